@@ -1,0 +1,98 @@
+* pixel bench of sokbias, three pixels in a chain
+* ------------------------------------------------------------------------------
+* pixel.sp   delays, direction pulses and supply of the pixel
+* ------------------------------------------------------------------------------
+.param dset    = 0
+.param scale   = {1/(dset+1)}
+.param i_ps    = {30n*scale}
+.param i_pl    = {15n*scale}
+.param i_n     = {30n*scale}
+.param t_dark  = 12u
+.param t_left  = {t_dark + 18u*(dset+1)}
+.param t_stop  = {t_left + 10u}
+.param half    = {vdd/2}
+
+* supplies
+Vdd     vdd     0       {vdd}
+Vpix    vddpix  0       {vdd}
+
+* pixel bias, master legs stood in by current sources
+Xbias0  vdd 0 ps0 pl0 nl0  sokbias_pixbias
+Xbias1  vdd 0 ps1 pl1 nl1  sokbias_pixbias
+Xbias2  vdd 0 ps2 pl2 nl2  sokbias_pixbias
+Ips0    ps0     0       {i_ps}
+Ipl0    pl0     0       {i_pl}
+In0     vdd     nl0     {i_n}
+Ips1    ps1     0       {i_ps}
+Ipl1    pl1     0       {i_pl}
+In1     vdd     nl1     {i_n}
+Ips2    ps2     0       {i_ps}
+Ipl2    pl2     0       {i_pl}
+In2     vdd     nl2     {i_n}
+
+* pixels, pixel 2 is the edge of the row
+Xpix0   vddpix 0 pd0 ps0 pl0 nl0 fp1 fp0 dir0  sokbias_pixel
+Xpix1   vddpix 0 pd1 ps1 pl1 nl1 fp2 fp1 dir1  sokbias_pixel
+Xpix2   vddpix 0 pd2 ps2 pl2 nl2 fp2 fp2 dir2  sokbias_pixel
+
+* dummy gate on FP of pixel 0, stands for a missing left neighbour
+Xdum0p  vddpix fp0 vddpix vddpix  sg13_lv_pmos w=0.15u l=4u ng=1 m=1
+Xdum0n  0      fp0 0      0       sg13_lv_nmos w=0.15u l=1u ng=1 m=1
+
+* photodiodes
+Cpd0    pd0     0       50f
+Cpd1    pd1     0       50f
+Cpd2    pd2     0       50f
+Idark0  vdd     pd0     0.5n
+Idark1  vdd     pd1     0.5n
+Idark2  vdd     pd2     0.5n
+Gph0    vdd     pd0     light0  0  100n
+Gph1    vdd     pd1     light1  0  100n
+Gph2    vdd     pd2     light2  0  100n
+
+* light, right sweep, all dark, left sweep
+Vlight0 light0  0  pwl(0 0 2u 0 2.01u 1 {t_dark} 1 {t_dark+10n} 0 {t_left+2u} 0 {t_left+2u+10n} 1)
+Vlight1 light1  0  pwl(0 0 3u 0 3.01u 1 {t_dark} 1 {t_dark+10n} 0 {t_left+1u} 0 {t_left+1u+10n} 1)
+Vlight2 light2  0  pwl(0 0 4u 0 4.01u 1 {t_dark} 1 {t_dark+10n} 0 {t_left}    0 {t_left+10n}    1)
+
+.option method=gear reltol=1e-4
+.save v(light1) v(xpix1.f) v(fp1) v(xpix1.r) v(dir1) v(xpix1.t) v(xpix1.s) i(vpix)
+
+.control
+set num_threads=1
+tran 5n {t_stop}
+
+* delays of pixel 1
+meas tran fall_delay  trig v(light1) val=0.5 fall=1 targ v(xpix1.f) val={half} rise=1
+meas tran rise_delay  trig v(light1) val=0.5 rise=1 targ v(xpix1.r) val={half} fall=1
+meas tran f_left      when v(xpix1.f)={half} fall=1 td={t_left+1u}
+meas tran fp_left     when v(fp1)={half}     fall=1 td={t_left+1u}
+meas tran t_left_rise when v(xpix1.t)={half} rise=1 td={t_left+1u}
+meas tran s_left_fall when v(xpix1.s)={half} fall=1 td={t_left+1u}
+
+* pulse widths as the area under DIR, zero when there is no pulse
+meas tran pref_area   integ v(dir1) from=2u to={t_dark}
+meas tran null_area   integ v(dir1) from={t_left} to={t_stop}
+
+* supply per pixel, settled dark and settled lit
+meas tran idd_dark    avg i(vpix) from=1u to=2u
+meas tran idd_lit     avg i(vpix) from={t_dark-1u} to={t_dark}
+
+let fall_delay_us   = fall_delay*1e6
+let rise_delay_us   = rise_delay*1e6
+let lead_ns         = (f_left-fp_left)*1e9
+let logic_lead_ns   = (t_left_rise-s_left_fall)*1e9
+let pref_pulse_ns   = pref_area/{vdd}*1e9
+let null_pulse_ns   = null_area/{vdd}*1e9
+let idd_dark_na     = -idd_dark/3*1e9
+let idd_lit_na      = -idd_lit/3*1e9
+echo "fall_delay_us = $&fall_delay_us"
+echo "rise_delay_us = $&rise_delay_us"
+echo "lead_ns = $&lead_ns"
+echo "logic_lead_ns = $&logic_lead_ns"
+echo "pref_pulse_ns = $&pref_pulse_ns"
+echo "null_pulse_ns = $&null_pulse_ns"
+echo "idd_dark_na = $&idd_dark_na"
+echo "idd_lit_na = $&idd_lit_na"
+.endc
+.end

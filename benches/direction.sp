@@ -1,0 +1,123 @@
+* direction bench of the sokbias row
+* ------------------------------------------------------------------------------
+* direction.sp   light edge swept left then right
+* ------------------------------------------------------------------------------
+.include benches/row_bench.spice
+
+* ------------------------------------------------------------------------------
+* Timing
+* ------------------------------------------------------------------------------
+* The edge moves one pixel per microsecond. After the left sweep every pixel
+* goes dark at once and the row gets 24 us before the right sweep, so the
+* spurious S pulses of that step fall outside both windows.
+
+.param step=1u edge=10n
+.param t_null={10u}
+.param t_dark={t_null+16*step+2u+dset*step}
+.param t_pref={t_dark+24u}
+.param t_end={t_pref+16*step+2u+(dset+1)*1.2u}
+.csparam step={step} t_null={t_null} t_dark={t_dark} t_pref={t_pref} t_end={t_end}
+.csparam supply={vdd}
+
+.subckt sweep light index=0
+Vlight light 0 pwl(0 0  {t_null+(16-index)*step} 0  {t_null+(16-index)*step+edge} 1
++                  {t_dark} 1  {t_dark+edge} 0
++                  {t_pref+index*step} 0  {t_pref+index*step+edge} 1  {t_end} 1)
+.ends
+
+* ------------------------------------------------------------------------------
+* Light
+* ------------------------------------------------------------------------------
+Xlight0   light0   sweep index=0
+Xlight1   light1   sweep index=1
+Xlight2   light2   sweep index=2
+Xlight3   light3   sweep index=3
+Xlight4   light4   sweep index=4
+Xlight5   light5   sweep index=5
+Xlight6   light6   sweep index=6
+Xlight7   light7   sweep index=7
+Xlight8   light8   sweep index=8
+Xlight9   light9   sweep index=9
+Xlight10  light10  sweep index=10
+Xlight11  light11  sweep index=11
+Xlight12  light12  sweep index=12
+Xlight13  light13  sweep index=13
+Xlight14  light14  sweep index=14
+Xlight15  light15  sweep index=15
+Xlight16  light16  sweep index=16
+
+.save v(vdd) v(dir0) v(dir1) v(dir2) v(dir3) v(dir4) v(dir5) v(dir6) v(dir7)
++ v(dir8) v(dir9) v(dir10) v(dir11) v(dir12) v(dir13) v(dir14) v(dir15)
++ v(light0) v(light16)
+.save v(xrow.xpix0.t) v(xrow.xpix0.s)
+.save v(xrow.xpix1.t) v(xrow.xpix1.s)
+.save v(xrow.xpix2.t) v(xrow.xpix2.s)
+.save v(xrow.xpix3.t) v(xrow.xpix3.s)
+.save v(xrow.xpix4.t) v(xrow.xpix4.s)
+.save v(xrow.xpix5.t) v(xrow.xpix5.s)
+.save v(xrow.xpix6.t) v(xrow.xpix6.s)
+.save v(xrow.xpix7.t) v(xrow.xpix7.s)
+.save v(xrow.xpix8.t) v(xrow.xpix8.s)
+.save v(xrow.xpix9.t) v(xrow.xpix9.s)
+.save v(xrow.xpix10.t) v(xrow.xpix10.s)
+.save v(xrow.xpix11.t) v(xrow.xpix11.s)
+.save v(xrow.xpix12.t) v(xrow.xpix12.s)
+.save v(xrow.xpix13.t) v(xrow.xpix13.s)
+.save v(xrow.xpix14.t) v(xrow.xpix14.s)
+.save v(xrow.xpix15.t) v(xrow.xpix15.s)
+
+.control
+tran 5n $&t_end 0 20n
+
+* ------------------------------------------------------------------------------
+* Pulse counts
+* ------------------------------------------------------------------------------
+* A pixel pulses when its DIR passes VDD/2 inside the sweep window. The null
+* window closes when every pixel goes dark. The printed widths are the DIR
+* area over VDD, so a partial glitch shows as a short width.
+
+let half      = supply/2
+let preferred = 0
+let null      = 0
+let lead_min  = 1
+let i = 0
+while i < 16
+  let dmax = 0
+  let area = 0
+  meas tran dmax max v(dir$&i) from=$&t_pref to=$&t_end
+  meas tran area integ v(dir$&i) from=$&t_pref to=$&t_end
+  let pref_ns = area/supply*1e9
+  if dmax > half
+    let preferred = preferred + 1
+  end
+  let dmax = 0
+  let area = 0
+  meas tran dmax max v(dir$&i) from=$&t_null to=$&t_dark
+  meas tran area integ v(dir$&i) from=$&t_null to=$&t_dark
+  let null_ns = area/supply*1e9
+  if dmax > half
+    let null = null + 1
+  end
+  echo "pixel $&i  preferred $&pref_ns ns  null $&null_ns ns"
+
+* lead of S falling over T rising as pixel i lights in the null sweep
+  let t_lit = t_null + (16 - i)*step
+  let s_fall = 1
+  let t_rise = -1
+  meas tran s_fall when v(xrow.xpix$&i.s)=$&half fall=1 from=$&t_lit to=$&t_dark
+  meas tran t_rise when v(xrow.xpix$&i.t)=$&half rise=1 from=$&t_lit to=$&t_dark
+  let lead = t_rise - s_fall
+  if lead < lead_min
+    let lead_min = lead
+  end
+  let i = i + 1
+end
+
+let dir_errors   = 16 - preferred + null
+let null_lead_ns = lead_min*1e9
+echo "preferred_pixels = $&preferred"
+echo "null_pixels = $&null"
+echo "dir_errors = $&dir_errors"
+echo "null_lead_ns = $&null_lead_ns"
+.endc
+.end

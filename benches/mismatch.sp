@@ -1,0 +1,67 @@
+* mismatch bench of the sokbias row
+* ------------------------------------------------------------------------------
+* mismatch.sp   one light step on every pixel at once
+* ------------------------------------------------------------------------------
+.include benches/row_bench.spice
+
+* ------------------------------------------------------------------------------
+* Timing
+* ------------------------------------------------------------------------------
+* The light stays on long enough for every R stage to fall at the 4 us
+* setting, then goes off on every pixel at once. The post step reads the
+* delays from run.raw.
+
+.param edge=10n
+.param t_on={5u}
+.param t_off={t_on+3u+3u*(dset+1)}
+.param t_end={t_off+3u+3u*(dset+1)}
+.csparam t_end={t_end}
+
+.subckt step light
+Vlight light 0 pwl(0 0  {t_on} 0  {t_on+edge} 1  {t_off} 1  {t_off+edge} 0  {t_end} 0)
+.ends
+
+* ------------------------------------------------------------------------------
+* Light
+* ------------------------------------------------------------------------------
+Xlight0   light0   step
+Xlight1   light1   step
+Xlight2   light2   step
+Xlight3   light3   step
+Xlight4   light4   step
+Xlight5   light5   step
+Xlight6   light6   step
+Xlight7   light7   step
+Xlight8   light8   step
+Xlight9   light9   step
+Xlight10  light10  step
+Xlight11  light11  step
+Xlight12  light12  step
+Xlight13  light13  step
+Xlight14  light14  step
+Xlight15  light15  step
+Xlight16  light16  step
+
+.control
+save v(vdd) v(light0) v(light1) v(light2) v(light3) v(light4) v(light5) v(light6) v(light7) v(light8) v(light9) v(light10) v(light11) v(light12) v(light13) v(light14) v(light15) v(light16)
+save v(xrow.xpix0.f) v(xrow.xpix0.r)
+save v(xrow.xpix1.f) v(xrow.xpix1.r)
+save v(xrow.xpix2.f) v(xrow.xpix2.r)
+save v(xrow.xpix3.f) v(xrow.xpix3.r)
+save v(xrow.xpix4.f) v(xrow.xpix4.r)
+save v(xrow.xpix5.f) v(xrow.xpix5.r)
+save v(xrow.xpix6.f) v(xrow.xpix6.r)
+save v(xrow.xpix7.f) v(xrow.xpix7.r)
+save v(xrow.xpix8.f) v(xrow.xpix8.r)
+save v(xrow.xpix9.f) v(xrow.xpix9.r)
+save v(xrow.xpix10.f) v(xrow.xpix10.r)
+save v(xrow.xpix11.f) v(xrow.xpix11.r)
+save v(xrow.xpix12.f) v(xrow.xpix12.r)
+save v(xrow.xpix13.f) v(xrow.xpix13.r)
+save v(xrow.xpix14.f) v(xrow.xpix14.r)
+save v(xrow.xpix15.f) v(xrow.xpix15.r)
+save v(xrow.xpix16.f) v(xrow.xpix16.r)
+tran 5n $&t_end 0 20n
+write run.raw
+.endc
+.end

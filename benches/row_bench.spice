@@ -1,0 +1,123 @@
+* ------------------------------------------------------------------------------
+* row_bench.spice   supply, pins, photodiodes and loads of the row
+* ------------------------------------------------------------------------------
+* Each bench sets the light of pixel N on node lightN, in units of the lit
+* level, and the parameter dset. Light currents are the bench model of the
+* photodiode, not part of the row.
+
+.include row/sokbias_row.spice
+
+.param dset=0
+.param dset1={floor(dset/2)} dset0={dset-2*floor(dset/2)}
+.param lit=100n dark=0.5n cpd=50f vpin=0.5
+
+* ------------------------------------------------------------------------------
+* Supply and pins
+* ------------------------------------------------------------------------------
+
+Vdd      vdd      0        {vdd}
+
+* trim code 1000
+Vtrim3   trim3_s  0        pwl(0 0 1n {vdd})
+Vtrim0   trim0_s  0        0
+Rtrim3   trim3_s  trim3    1k
+Rtrim2   trim0_s  trim2    1k
+Rtrim1   trim0_s  trim1    1k
+Rtrim0   trim0_s  trim0    1k
+
+Vdset1   dset1_s  0        pwl(0 0 1n {vdd*dset1})
+Vdset0   dset0_s  0        pwl(0 0 1n {vdd*dset0})
+Rdset1   dset1_s  dset1    1k
+Rdset0   dset0_s  dset0    1k
+
+* test mode off
+Vtest    test_s   0        0
+Rinj_en  test_s   inj_en   1k
+.subckt inj_pin pin off
+R1 off pin 1k
+.ends
+Xinj0    inj0  test_s  inj_pin
+Xinj1    inj1  test_s  inj_pin
+Xinj2    inj2  test_s  inj_pin
+Xinj3    inj3  test_s  inj_pin
+Xinj4    inj4  test_s  inj_pin
+Xinj5    inj5  test_s  inj_pin
+Xinj6    inj6  test_s  inj_pin
+Xinj7    inj7  test_s  inj_pin
+Xinj8    inj8  test_s  inj_pin
+Xinj9    inj9  test_s  inj_pin
+Xinj10   inj10 test_s  inj_pin
+Xinj11   inj11 test_s  inj_pin
+Xinj12   inj12 test_s  inj_pin
+Xinj13   inj13 test_s  inj_pin
+Xinj14   inj14 test_s  inj_pin
+Xinj15   inj15 test_s  inj_pin
+Xinj16   inj16 test_s  inj_pin
+
+* tester pin held through 100 Ohm
+Vpin     pin_s    0        {vpin}
+Rpin     pin_s    ipin     100
+
+* ------------------------------------------------------------------------------
+* Row
+* ------------------------------------------------------------------------------
+
+Xrow vdd 0 trim3 trim2 trim1 trim0 dset1 dset0 inj_en
++ inj0 inj1 inj2 inj3 inj4 inj5 inj6 inj7 inj8 inj9 inj10 inj11 inj12 inj13 inj14 inj15 inj16
++ pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15 pd16
++ ipin
++ dir0 dir1 dir2 dir3 dir4 dir5 dir6 dir7 dir8 dir9 dir10 dir11 dir12 dir13 dir14 dir15
++ sokbias_row
+
+* ------------------------------------------------------------------------------
+* Photodiodes
+* ------------------------------------------------------------------------------
+
+.subckt photodiode vdd pd light
+Glight   vdd  pd  light  0  {lit}
+Idark    vdd  pd  {dark}
+Cpd      pd   0   {cpd}
+.ends
+
+Xpd0     vdd pd0  light0  photodiode
+Xpd1     vdd pd1  light1  photodiode
+Xpd2     vdd pd2  light2  photodiode
+Xpd3     vdd pd3  light3  photodiode
+Xpd4     vdd pd4  light4  photodiode
+Xpd5     vdd pd5  light5  photodiode
+Xpd6     vdd pd6  light6  photodiode
+Xpd7     vdd pd7  light7  photodiode
+Xpd8     vdd pd8  light8  photodiode
+Xpd9     vdd pd9  light9  photodiode
+Xpd10    vdd pd10 light10 photodiode
+Xpd11    vdd pd11 light11 photodiode
+Xpd12    vdd pd12 light12 photodiode
+Xpd13    vdd pd13 light13 photodiode
+Xpd14    vdd pd14 light14 photodiode
+Xpd15    vdd pd15 light15 photodiode
+Xpd16    vdd pd16 light16 photodiode
+
+* ------------------------------------------------------------------------------
+* Capture flops of the self-test as the DIR loads
+* ------------------------------------------------------------------------------
+
+.subckt capture dir vdd
+X1 q qn dir vdd vdd vdd 0 sg13g2_dfrbp_1
+.ends
+
+Xcap0    dir0  vdd  capture
+Xcap1    dir1  vdd  capture
+Xcap2    dir2  vdd  capture
+Xcap3    dir3  vdd  capture
+Xcap4    dir4  vdd  capture
+Xcap5    dir5  vdd  capture
+Xcap6    dir6  vdd  capture
+Xcap7    dir7  vdd  capture
+Xcap8    dir8  vdd  capture
+Xcap9    dir9  vdd  capture
+Xcap10   dir10 vdd  capture
+Xcap11   dir11 vdd  capture
+Xcap12   dir12 vdd  capture
+Xcap13   dir13 vdd  capture
+Xcap14   dir14 vdd  capture
+Xcap15   dir15 vdd  capture

@@ -1,0 +1,77 @@
+* supply bench of the sokbias row
+* ------------------------------------------------------------------------------
+* supply.sp   row current dark, lit and during a sweep
+* ------------------------------------------------------------------------------
+.include benches/row_bench.spice
+
+* ------------------------------------------------------------------------------
+* Timing
+* ------------------------------------------------------------------------------
+* Dark until the bias has settled, then a bright edge sweeps right one pixel
+* per microsecond and the row stays lit. The tester pin current flows from
+* VDD through the test mirror, so it is subtracted.
+
+.param step=1u edge=10n
+.param t_sweep={20u}
+.param t_lit={t_sweep+17*step+3u*(dset+1)}
+.param t_end={t_lit+5u}
+.csparam t_sweep={t_sweep} t_lit={t_lit} t_end={t_end} step={step}
+
+.subckt sweep light index=0
+Vlight light 0 pwl(0 0  {t_sweep+index*step} 0  {t_sweep+index*step+edge} 1  {t_end} 1)
+.ends
+
+* ------------------------------------------------------------------------------
+* Light
+* ------------------------------------------------------------------------------
+Xlight0   light0   sweep index=0
+Xlight1   light1   sweep index=1
+Xlight2   light2   sweep index=2
+Xlight3   light3   sweep index=3
+Xlight4   light4   sweep index=4
+Xlight5   light5   sweep index=5
+Xlight6   light6   sweep index=6
+Xlight7   light7   sweep index=7
+Xlight8   light8   sweep index=8
+Xlight9   light9   sweep index=9
+Xlight10  light10  sweep index=10
+Xlight11  light11  sweep index=11
+Xlight12  light12  sweep index=12
+Xlight13  light13  sweep index=13
+Xlight14  light14  sweep index=14
+Xlight15  light15  sweep index=15
+Xlight16  light16  sweep index=16
+
+.save i(vdd) i(vpin)
+
+.control
+tran 5n $&t_end 0 20n
+
+* currents out of VDD and into the pin source, averaged
+let idd = -i(vdd)
+let ipin = i(vpin)
+let t_dark0 = t_sweep - 5u
+let t_sweep1 = t_sweep + 17*step
+meas tran dark_dd  avg idd  from=$&t_dark0  to=$&t_sweep
+meas tran dark_pin avg ipin from=$&t_dark0  to=$&t_sweep
+meas tran sweep_dd  avg idd  from=$&t_sweep to=$&t_sweep1
+meas tran sweep_pin avg ipin from=$&t_sweep to=$&t_sweep1
+meas tran lit_dd  avg idd  from=$&t_lit to=$&t_end
+meas tran lit_pin avg ipin from=$&t_lit to=$&t_end
+
+let dark  = (dark_dd - dark_pin)*1e6
+let sweep = (sweep_dd - sweep_pin)*1e6
+let lit   = (lit_dd - lit_pin)*1e6
+let worst = dark
+if sweep > worst
+  let worst = sweep
+end
+if lit > worst
+  let worst = lit
+end
+echo "idd_dark_ua = $&dark"
+echo "idd_sweep_ua = $&sweep"
+echo "idd_lit_ua = $&lit"
+echo "idd_ua = $&worst"
+.endc
+.end

@@ -1,0 +1,181 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {sokbias_pixel.sch   motion pixel with delay filters F, F' and R} -200 -500 0 0 0.4 0.4 {}
+C {iopin.sym} -200 -400 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -200 -370 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -200 -340 0 0 {name=p3 lab=PD}
+C {iopin.sym} -200 -310 0 0 {name=p4 lab=VPS}
+C {iopin.sym} -200 -280 0 0 {name=p5 lab=VPL}
+C {iopin.sym} -200 -250 0 0 {name=p6 lab=VN}
+C {iopin.sym} -200 -220 0 0 {name=p7 lab=FPN}
+C {iopin.sym} -200 -190 0 0 {name=p8 lab=FP}
+C {iopin.sym} -200 -160 0 0 {name=p9 lab=DIR}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=PD}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=PD}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
+T {photodiode load, 10 um2 for 1% mirror match} 60 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2 l=5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=F}
+C {lab_pin.sym} 380 0 0 0 {name=l6 lab=PD}
+C {lab_pin.sym} 420 30 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 420 0 0 1 {name=l8 lab=VSS}
+T {F stage, ratio 1} 460 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M3 l=5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=FP}
+C {lab_pin.sym} 780 0 0 0 {name=l10 lab=PD}
+C {lab_pin.sym} 820 30 0 1 {name=l11 lab=VSS}
+C {lab_pin.sym} 820 0 0 1 {name=l12 lab=VSS}
+T {F' stage, ratio 2 with M4} 860 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M4 l=5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 1 {name=l13 lab=FP}
+C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=PD}
+C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=VSS}
+T {F' stage, separate unit} 1260 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=M5 l=20u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -170 0 1 {name=l17 lab=F}
+C {lab_pin.sym} 380 -200 0 0 {name=l18 lab=VPS}
+C {lab_pin.sym} 420 -230 0 1 {name=l19 lab=VDD}
+C {lab_pin.sym} 420 -200 0 1 {name=l20 lab=VDD}
+T {F load, matched to the PS diode} 460 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=M6 l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -170 0 1 {name=l21 lab=FP}
+C {lab_pin.sym} 780 -200 0 0 {name=l22 lab=VPL}
+C {lab_pin.sym} 820 -230 0 1 {name=l23 lab=VDD}
+C {lab_pin.sym} 820 -200 0 1 {name=l24 lab=VDD}
+T {F' load, matched to the PL diode} 860 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -200 0 0 {name=M7 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -170 0 1 {name=l25 lab=R}
+C {lab_pin.sym} 1580 -200 0 0 {name=l26 lab=FPB}
+C {lab_pin.sym} 1620 -230 0 1 {name=l27 lab=VDD}
+C {lab_pin.sym} 1620 -200 0 1 {name=l28 lab=VDD}
+T {R switch, on in the dark} 1660 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=M8 l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -30 0 1 {name=l29 lab=R}
+C {lab_pin.sym} 1580 0 0 0 {name=l30 lab=VN}
+C {lab_pin.sym} 1620 30 0 1 {name=l31 lab=VSS}
+C {lab_pin.sym} 1620 0 0 1 {name=l32 lab=VSS}
+T {R load, matched to the NL diode} 1660 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -200 0 0 {name=M9 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 -170 0 1 {name=l33 lab=VDD}
+C {lab_pin.sym} 1980 -200 0 0 {name=l34 lab=FB}
+C {lab_pin.sym} 2020 -230 0 1 {name=l35 lab=VDD}
+C {lab_pin.sym} 2020 -200 0 1 {name=l36 lab=VDD}
+T {dummy, equals the M7 gate load on FB} 2060 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 200 0 0 {name=C1 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {lab_pin.sym} 400 170 0 1 {name=l37 lab=F}
+C {lab_pin.sym} 400 230 0 1 {name=l38 lab=VSS}
+T {F node to 50 fF with gate and junction load} 460 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 200 0 0 {name=C2 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {lab_pin.sym} 800 170 0 1 {name=l39 lab=FP}
+C {lab_pin.sym} 800 230 0 1 {name=l40 lab=VSS}
+T {F' node to 50 fF} 860 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 200 0 0 {name=C3 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 170 0 1 {name=l41 lab=R}
+C {lab_pin.sym} 1600 230 0 1 {name=l42 lab=VSS}
+T {R node to 50 fF} 1660 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MI1P l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 530 0 1 {name=l43 lab=FB}
+C {lab_pin.sym} -20 500 0 0 {name=l44 lab=F}
+C {lab_pin.sym} 20 470 0 1 {name=l45 lab=VDD}
+C {lab_pin.sym} 20 500 0 1 {name=l46 lab=VDD}
+T {long pMOS sets the trip} 60 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 620 0 0 {name=MI1N l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 590 0 1 {name=l47 lab=FB}
+C {lab_pin.sym} -20 620 0 0 {name=l48 lab=F}
+C {lab_pin.sym} 20 650 0 1 {name=l49 lab=FB_S}
+C {lab_pin.sym} 20 620 0 1 {name=l50 lab=VSS}
+T {switch} 60 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 740 0 0 {name=MI1S l=5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 710 0 1 {name=l51 lab=FB_S}
+C {lab_pin.sym} -20 740 0 0 {name=l52 lab=VN}
+C {lab_pin.sym} 20 770 0 1 {name=l53 lab=VSS}
+C {lab_pin.sym} 20 740 0 1 {name=l54 lab=VSS}
+T {starved at twice I_n} 60 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 500 0 0 {name=MI2P l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 530 0 1 {name=l55 lab=FPB}
+C {lab_pin.sym} 380 500 0 0 {name=l56 lab=FP}
+C {lab_pin.sym} 420 470 0 1 {name=l57 lab=VDD}
+C {lab_pin.sym} 420 500 0 1 {name=l58 lab=VDD}
+T {inverter on F'} 460 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 620 0 0 {name=MI2N l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 590 0 1 {name=l59 lab=FPB}
+C {lab_pin.sym} 380 620 0 0 {name=l60 lab=FP}
+C {lab_pin.sym} 420 650 0 1 {name=l61 lab=FPB_S}
+C {lab_pin.sym} 420 620 0 1 {name=l62 lab=VSS}
+T {switch} 460 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 740 0 0 {name=MI2S l=5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 710 0 1 {name=l63 lab=FPB_S}
+C {lab_pin.sym} 380 740 0 0 {name=l64 lab=VN}
+C {lab_pin.sym} 420 770 0 1 {name=l65 lab=VSS}
+C {lab_pin.sym} 420 740 0 1 {name=l66 lab=VSS}
+T {starved at twice I_n} 460 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 500 0 0 {name=MI3P l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 530 0 1 {name=l67 lab=RB}
+C {lab_pin.sym} 780 500 0 0 {name=l68 lab=R}
+C {lab_pin.sym} 820 470 0 1 {name=l69 lab=VDD}
+C {lab_pin.sym} 820 500 0 1 {name=l70 lab=VDD}
+T {inverter on R} 860 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 620 0 0 {name=MI3N l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 590 0 1 {name=l71 lab=RB}
+C {lab_pin.sym} 780 620 0 0 {name=l72 lab=R}
+C {lab_pin.sym} 820 650 0 1 {name=l73 lab=RB_S}
+C {lab_pin.sym} 820 620 0 1 {name=l74 lab=VSS}
+T {switch} 860 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 740 0 0 {name=MI3S l=5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 710 0 1 {name=l75 lab=RB_S}
+C {lab_pin.sym} 780 740 0 0 {name=l76 lab=VN}
+C {lab_pin.sym} 820 770 0 1 {name=l77 lab=VSS}
+C {lab_pin.sym} 820 740 0 1 {name=l78 lab=VSS}
+T {starved at twice I_n} 860 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 500 0 0 {name=MI4P l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 530 0 1 {name=l79 lab=FPNB}
+C {lab_pin.sym} 1180 500 0 0 {name=l80 lab=FPN}
+C {lab_pin.sym} 1220 470 0 1 {name=l81 lab=VDD}
+C {lab_pin.sym} 1220 500 0 1 {name=l82 lab=VDD}
+T {inverter on the neighbour F'} 1260 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 620 0 0 {name=MI4N l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 590 0 1 {name=l83 lab=FPNB}
+C {lab_pin.sym} 1180 620 0 0 {name=l84 lab=FPN}
+C {lab_pin.sym} 1220 650 0 1 {name=l85 lab=FPNB_S}
+C {lab_pin.sym} 1220 620 0 1 {name=l86 lab=VSS}
+T {switch} 1260 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 740 0 0 {name=MI4S l=5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 710 0 1 {name=l87 lab=FPNB_S}
+C {lab_pin.sym} 1180 740 0 0 {name=l88 lab=VN}
+C {lab_pin.sym} 1220 770 0 1 {name=l89 lab=VSS}
+C {lab_pin.sym} 1220 740 0 1 {name=l90 lab=VSS}
+T {starved at twice I_n} 1260 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 500 0 0 {name=MD1 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 530 0 1 {name=l91 lab=VDD}
+C {lab_pin.sym} 1580 500 0 0 {name=l92 lab=F}
+C {lab_pin.sym} 1620 470 0 1 {name=l93 lab=VDD}
+C {lab_pin.sym} 1620 500 0 1 {name=l94 lab=VDD}
+T {dummy gate, matches the neighbour load on F'} 1660 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 620 0 0 {name=MD2 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 590 0 1 {name=l95 lab=VSS}
+C {lab_pin.sym} 1580 620 0 0 {name=l96 lab=F}
+C {lab_pin.sym} 1620 650 0 1 {name=l97 lab=VSS}
+C {lab_pin.sym} 1620 620 0 1 {name=l98 lab=VSS}
+T {dummy gate, passes no current} 1660 560 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_xor2_1.sym} 400 1000 0 0 {name=x1 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 340 980 0 0 {name=l99 lab=FB}
+C {lab_pin.sym} 340 1020 0 0 {name=l100 lab=RB}
+C {lab_pin.sym} 460 1000 0 1 {name=l101 lab=T}
+T {T = F xor R} 460 940 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_xor2_1.sym} 800 1000 0 0 {name=x2 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 740 980 0 0 {name=l102 lab=FPB}
+C {lab_pin.sym} 740 1020 0 0 {name=l103 lab=FPNB}
+C {lab_pin.sym} 860 1000 0 1 {name=l104 lab=S}
+T {S = F' xor FPN} 860 940 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 1200 1000 0 0 {name=x3 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 1140 980 0 0 {name=l105 lab=T}
+C {lab_pin.sym} 1140 1020 0 0 {name=l106 lab=S}
+C {lab_pin.sym} 1260 1000 0 1 {name=l107 lab=DIR}
+T {direction output} 1260 940 0 0 0.2 0.2 {}
