@@ -13,13 +13,21 @@ SEED       ?= 7
 SAMPLES    ?= 5
 PYTHON     ?= python3
 
-.PHONY: all netlist typ corners mc test bright crossings extract tester signoff clean
+.PHONY: all schematics netlist typ corners mc test bright crossings extract tester signoff clean
 
 all: netlist
 
 # ------------------------------------------------------------------------------
-# Netlists
+# Schematics and netlists
 # ------------------------------------------------------------------------------
+# The leaf schematics are written by the scripts in scripts/. Run this after
+# editing a script and commit the schematics with it.
+
+schematics:
+	$(PYTHON) scripts/reference_cells.py cells
+	$(PYTHON) scripts/master_cells.py cells
+	$(PYTHON) scripts/pixel_cells.py cells
+
 # Each cell gets its own xschem run, one after the other, because runs that
 # start together can exit with no netlist.
 

@@ -12,7 +12,7 @@
 * spurious S pulses of that step fall outside both windows.
 
 .param step=1u edge=10n
-.param t_null={10u}
+.param t_null={5u}
 .param t_dark={t_null+16*step+2u+dset*step}
 .param t_pref={t_dark+24u}
 .param t_end={t_pref+16*step+2u+(dset+1)*1.2u}

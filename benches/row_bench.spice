@@ -98,26 +98,29 @@ Xpd15    vdd pd15 light15 photodiode
 Xpd16    vdd pd16 light16 photodiode
 
 * ------------------------------------------------------------------------------
-* Capture flops of the self-test as the DIR loads
+* DIR loads
 * ------------------------------------------------------------------------------
+* The clock pin of the capture flop (sg13g2_dfrbp_1) enters one inverter of
+* inv_1 size, so that inverter alone stands in for the flop. It keeps 544
+* flop devices out of every row run.
 
 .subckt capture dir vdd
-X1 q qn dir vdd vdd vdd 0 sg13g2_dfrbp_1
+X1 clkneg dir vdd 0 sg13g2_inv_1
 .ends
 
-Xcap0    dir0  vdd  capture
-Xcap1    dir1  vdd  capture
-Xcap2    dir2  vdd  capture
-Xcap3    dir3  vdd  capture
-Xcap4    dir4  vdd  capture
-Xcap5    dir5  vdd  capture
-Xcap6    dir6  vdd  capture
-Xcap7    dir7  vdd  capture
-Xcap8    dir8  vdd  capture
-Xcap9    dir9  vdd  capture
-Xcap10   dir10 vdd  capture
-Xcap11   dir11 vdd  capture
-Xcap12   dir12 vdd  capture
-Xcap13   dir13 vdd  capture
-Xcap14   dir14 vdd  capture
-Xcap15   dir15 vdd  capture
+Xcap0     dir0   vdd  capture
+Xcap1     dir1   vdd  capture
+Xcap2     dir2   vdd  capture
+Xcap3     dir3   vdd  capture
+Xcap4     dir4   vdd  capture
+Xcap5     dir5   vdd  capture
+Xcap6     dir6   vdd  capture
+Xcap7     dir7   vdd  capture
+Xcap8     dir8   vdd  capture
+Xcap9     dir9   vdd  capture
+Xcap10    dir10  vdd  capture
+Xcap11    dir11  vdd  capture
+Xcap12    dir12  vdd  capture
+Xcap13    dir13  vdd  capture
+Xcap14    dir14  vdd  capture
+Xcap15    dir15  vdd  capture

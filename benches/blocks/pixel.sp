@@ -8,6 +8,9 @@
 .param i_pl    = {15n*scale}
 .param i_n     = {30n*scale}
 .param t_dark  = 12u
+
+* F' recovers slowly at the long settings, so the left sweep waits 18 us
+* per step of the delay setting
 .param t_left  = {t_dark + 18u*(dset+1)}
 .param t_stop  = {t_left + 10u}
 .param half    = {vdd/2}
@@ -29,6 +32,17 @@ In1     vdd     nl1     {i_n}
 Ips2    ps2     0       {i_ps}
 Ipl2    pl2     0       {i_pl}
 In2     vdd     nl2     {i_n}
+
+* bias line wiring, also keeps the current-fed nodes from stalling the timestep
+Cps0    ps0     0       100f
+Cpl0    pl0     0       100f
+Cnl0    nl0     0       100f
+Cps1    ps1     0       100f
+Cpl1    pl1     0       100f
+Cnl1    nl1     0       100f
+Cps2    ps2     0       100f
+Cpl2    pl2     0       100f
+Cnl2    nl2     0       100f
 
 * pixels, pixel 2 is the edge of the row
 Xpix0   vddpix 0 pd0 ps0 pl0 nl0 fp1 fp0 dir0  sokbias_pixel
@@ -57,42 +71,43 @@ Vlight2 light2  0  pwl(0 0 4u 0 4.01u 1 {t_dark} 1 {t_dark+10n} 0 {t_left}    0 
 
 .option method=gear reltol=1e-4
 .save v(light1) v(xpix1.f) v(fp1) v(xpix1.r) v(dir1) v(xpix1.t) v(xpix1.s) i(vpix)
+.save @n.xpix1.xmi1s.nsg13_lv_nmos[ids] @n.xpix1.xmi2s.nsg13_lv_nmos[ids]
+.save @n.xpix1.xmi3s.nsg13_lv_nmos[ids] @n.xpix1.xmi4s.nsg13_lv_nmos[ids]
 
-.control
-set num_threads=1
-tran 5n {t_stop}
+.tran 5n {t_stop}
 
 * delays of pixel 1
-meas tran fall_delay  trig v(light1) val=0.5 fall=1 targ v(xpix1.f) val={half} rise=1
-meas tran rise_delay  trig v(light1) val=0.5 rise=1 targ v(xpix1.r) val={half} fall=1
-meas tran f_left      when v(xpix1.f)={half} fall=1 td={t_left+1u}
-meas tran fp_left     when v(fp1)={half}     fall=1 td={t_left+1u}
-meas tran t_left_rise when v(xpix1.t)={half} rise=1 td={t_left+1u}
-meas tran s_left_fall when v(xpix1.s)={half} fall=1 td={t_left+1u}
+.meas tran fall_delay  trig v(light1) val=0.5 fall=1 targ v(xpix1.f) val={half} rise=1
+.meas tran rise_delay  trig v(light1) val=0.5 rise=1 targ v(xpix1.r) val={half} fall=1
+.meas tran f_left      when v(xpix1.f)={half} fall=1 td={t_left+1u}
+.meas tran fp_left     when v(fp1)={half}     fall=1 td={t_left+1u}
+.meas tran t_left_rise when v(xpix1.t)={half} rise=1 td={t_left+1u}
+.meas tran s_left_fall when v(xpix1.s)={half} fall=1 td={t_left+1u}
 
 * pulse widths as the area under DIR, zero when there is no pulse
-meas tran pref_area   integ v(dir1) from=2u to={t_dark}
-meas tran null_area   integ v(dir1) from={t_left} to={t_stop}
+.meas tran pref_area   integ v(dir1) from=2u to={t_dark}
+.meas tran null_area   integ v(dir1) from={t_left} to={t_stop}
 
-* supply per pixel, settled dark and settled lit
-meas tran idd_dark    avg i(vpix) from=1u to=2u
-meas tran idd_lit     avg i(vpix) from={t_dark-1u} to={t_dark}
+* supply per pixel, settled lit, settled dark and over the left sweep
+.meas tran idd_lit     avg i(vpix) from={t_dark-1u} to={t_dark}
+.meas tran idd_dark    avg i(vpix) from={t_left-1u} to={t_left}
+.meas tran idd_sweep   avg i(vpix) from={t_left} to={t_stop}
 
-let fall_delay_us   = fall_delay*1e6
-let rise_delay_us   = rise_delay*1e6
-let lead_ns         = (f_left-fp_left)*1e9
-let logic_lead_ns   = (t_left_rise-s_left_fall)*1e9
-let pref_pulse_ns   = pref_area/{vdd}*1e9
-let null_pulse_ns   = null_area/{vdd}*1e9
-let idd_dark_na     = -idd_dark/3*1e9
-let idd_lit_na      = -idd_lit/3*1e9
-echo "fall_delay_us = $&fall_delay_us"
-echo "rise_delay_us = $&rise_delay_us"
-echo "lead_ns = $&lead_ns"
-echo "logic_lead_ns = $&logic_lead_ns"
-echo "pref_pulse_ns = $&pref_pulse_ns"
-echo "null_pulse_ns = $&null_pulse_ns"
-echo "idd_dark_na = $&idd_dark_na"
-echo "idd_lit_na = $&idd_lit_na"
-.endc
+* starved inverter peak current, an upper bound of the crowbar
+.meas tran inv1_peak   max @n.xpix1.xmi1s.nsg13_lv_nmos[ids]
+.meas tran inv2_peak   max @n.xpix1.xmi2s.nsg13_lv_nmos[ids]
+.meas tran inv3_peak   max @n.xpix1.xmi3s.nsg13_lv_nmos[ids]
+.meas tran inv4_peak   max @n.xpix1.xmi4s.nsg13_lv_nmos[ids]
+
+* figures
+.meas tran fall_delay_us  param='fall_delay*1e6'
+.meas tran rise_delay_us  param='rise_delay*1e6'
+.meas tran lead_ns        param='(f_left-fp_left)*1e9'
+.meas tran logic_lead_ns  param='(t_left_rise-s_left_fall)*1e9'
+.meas tran pref_pulse_ns  param='pref_area/vdd*1e9'
+.meas tran null_pulse_ns  param='floor(null_area/vdd*1e10+0.5)/10'
+.meas tran idd_dark_na    param='-idd_dark/3*1e9'
+.meas tran idd_lit_na     param='-idd_lit/3*1e9'
+.meas tran idd_sweep_na   param='-idd_sweep/3*1e9'
+.meas tran crowbar_na     param='max(max(inv1_peak,inv2_peak),max(inv3_peak,inv4_peak))*1e9'
 .end

@@ -1,0 +1,256 @@
+* shortest bench of the sokbias master mirror and injector
+* ------------------------------------------------------------------------------
+* master.sp   master legs and injector current at one DSET
+* ------------------------------------------------------------------------------
+.param dset=0 inj_en=1
+.option method=gear reltol=1e-4
+
+* supplies
+Vdd      vdd      0        {vdd}
+Vddm     vdd      vddm     0
+
+* reference stand-in, 1 uA from a low-voltage cascode pMOS mirror
+Iref     mref     0        1u
+Ibias    vcb      0        1u
+XMB      vcb      vcb      vdd      vdd      sg13_lv_pmos w=2u l=10u
+XMR      mr_d     mref     vdd      vdd      sg13_lv_pmos w=20u l=10u
+XMRC     mref     vcb      mr_d     vdd      sg13_lv_pmos w=20u l=2u
+XMO      mo_d     mref     vdd      vdd      sg13_lv_pmos w=20u l=10u
+XMOC     iin_s    vcb      mo_d     vdd      sg13_lv_pmos w=20u l=2u
+Viin     iin_s    iin      0
+
+* control pins
+Rdset1   dset1    dset1_s  1k
+Vdset1   dset1_s  0        pwl(0 0 1u 0 1.001u {vdd*floor(dset/2)})
+Rdset0   dset0    dset0_s  1k
+Vdset0   dset0_s  0        pwl(0 0 1u 0 1.001u {vdd*(dset-2*floor(dset/2))})
+Rinj_en  inj_en   inj_en_s 1k
+Vinj_en  inj_en_s 0        pwl(0 0 30u 0 30.001u {vdd*inj_en})
+Rinj     inj      inj_s    1k
+Vinj     inj_s    0        pwl(0 0 45u 0 45.001u {vdd})
+Vdset    dset_p   0        {dset}
+
+* master
+Xmaster  vddm 0 iin dset1 dset0 inj_en
++        ps0 ps1 ps2 ps3 ps4 ps5 ps6 ps7 ps8 ps9 ps10 ps11 ps12 ps13 ps14 ps15 ps16
++        pl0 pl1 pl2 pl3 pl4 pl5 pl6 pl7 pl8 pl9 pl10 pl11 pl12 pl13 pl14 pl15 pl16
++        nl0 nl1 nl2 nl3 nl4 nl5 nl6 nl7 nl8 nl9 nl10 nl11 nl12 nl13 nl14 nl15 nl16
++        vbpi sokbias_master
+
+* pixel bias diodes behind ammeters
+* The ammeters on PS16, PL16 and NL16 ramp after 61 us to push the leg drain
+* towards the rail, so the 1% drop point gives the headroom margin.
+XDPS0    dps0     dps0     vdd      vdd      sg13_lv_pmos w=2u l=10u
+XDPL0    dpl0     dpl0     vdd      vdd      sg13_lv_pmos w=2u l=10u
+XDNL0    dnl0     dnl0     0        0        sg13_lv_nmos w=2u l=10u
+VAPS0    dps0     ps0      0
+VAPL0    dpl0     pl0      0
+VANL0    nl0      dnl0     0
+XDPS1    dps1     dps1     vdd      vdd      sg13_lv_pmos w=2u l=10u
+XDPL1    dpl1     dpl1     vdd      vdd      sg13_lv_pmos w=2u l=10u
+XDNL1    dnl1     dnl1     0        0        sg13_lv_nmos w=2u l=10u
+VAPS1    dps1     ps1      0
+VAPL1    dpl1     pl1      0
+VANL1    nl1      dnl1     0
+XDPS2    dps2     dps2     vdd      vdd      sg13_lv_pmos w=2u l=10u
+XDPL2    dpl2     dpl2     vdd      vdd      sg13_lv_pmos w=2u l=10u
+XDNL2    dnl2     dnl2     0        0        sg13_lv_nmos w=2u l=10u
+VAPS2    dps2     ps2      0
+VAPL2    dpl2     pl2      0
+VANL2    nl2      dnl2     0
+XDPS3    dps3     dps3     vdd      vdd      sg13_lv_pmos w=2u l=10u
+XDPL3    dpl3     dpl3     vdd      vdd      sg13_lv_pmos w=2u l=10u
+XDNL3    dnl3     dnl3     0        0        sg13_lv_nmos w=2u l=10u
+VAPS3    dps3     ps3      0
+VAPL3    dpl3     pl3      0
+VANL3    nl3      dnl3     0
+XDPS4    dps4     dps4     vdd      vdd      sg13_lv_pmos w=2u l=10u
+XDPL4    dpl4     dpl4     vdd      vdd      sg13_lv_pmos w=2u l=10u
+XDNL4    dnl4     dnl4     0        0        sg13_lv_nmos w=2u l=10u
+VAPS4    dps4     ps4      0
+VAPL4    dpl4     pl4      0
+VANL4    nl4      dnl4     0
+XDPS5    dps5     dps5     vdd      vdd      sg13_lv_pmos w=2u l=10u
+XDPL5    dpl5     dpl5     vdd      vdd      sg13_lv_pmos w=2u l=10u
+XDNL5    dnl5     dnl5     0        0        sg13_lv_nmos w=2u l=10u
+VAPS5    dps5     ps5      0
+VAPL5    dpl5     pl5      0
+VANL5    nl5      dnl5     0
+XDPS6    dps6     dps6     vdd      vdd      sg13_lv_pmos w=2u l=10u
+XDPL6    dpl6     dpl6     vdd      vdd      sg13_lv_pmos w=2u l=10u
+XDNL6    dnl6     dnl6     0        0        sg13_lv_nmos w=2u l=10u
+VAPS6    dps6     ps6      0
+VAPL6    dpl6     pl6      0
+VANL6    nl6      dnl6     0
+XDPS7    dps7     dps7     vdd      vdd      sg13_lv_pmos w=2u l=10u
+XDPL7    dpl7     dpl7     vdd      vdd      sg13_lv_pmos w=2u l=10u
+XDNL7    dnl7     dnl7     0        0        sg13_lv_nmos w=2u l=10u
+VAPS7    dps7     ps7      0
+VAPL7    dpl7     pl7      0
+VANL7    nl7      dnl7     0
+XDPS8    dps8     dps8     vdd      vdd      sg13_lv_pmos w=2u l=10u
+XDPL8    dpl8     dpl8     vdd      vdd      sg13_lv_pmos w=2u l=10u
+XDNL8    dnl8     dnl8     0        0        sg13_lv_nmos w=2u l=10u
+VAPS8    dps8     ps8      0
+VAPL8    dpl8     pl8      0
+VANL8    nl8      dnl8     0
+XDPS9    dps9     dps9     vdd      vdd      sg13_lv_pmos w=2u l=10u
+XDPL9    dpl9     dpl9     vdd      vdd      sg13_lv_pmos w=2u l=10u
+XDNL9    dnl9     dnl9     0        0        sg13_lv_nmos w=2u l=10u
+VAPS9    dps9     ps9      0
+VAPL9    dpl9     pl9      0
+VANL9    nl9      dnl9     0
+XDPS10   dps10    dps10    vdd      vdd      sg13_lv_pmos w=2u l=10u
+XDPL10   dpl10    dpl10    vdd      vdd      sg13_lv_pmos w=2u l=10u
+XDNL10   dnl10    dnl10    0        0        sg13_lv_nmos w=2u l=10u
+VAPS10   dps10    ps10     0
+VAPL10   dpl10    pl10     0
+VANL10   nl10     dnl10    0
+XDPS11   dps11    dps11    vdd      vdd      sg13_lv_pmos w=2u l=10u
+XDPL11   dpl11    dpl11    vdd      vdd      sg13_lv_pmos w=2u l=10u
+XDNL11   dnl11    dnl11    0        0        sg13_lv_nmos w=2u l=10u
+VAPS11   dps11    ps11     0
+VAPL11   dpl11    pl11     0
+VANL11   nl11     dnl11    0
+XDPS12   dps12    dps12    vdd      vdd      sg13_lv_pmos w=2u l=10u
+XDPL12   dpl12    dpl12    vdd      vdd      sg13_lv_pmos w=2u l=10u
+XDNL12   dnl12    dnl12    0        0        sg13_lv_nmos w=2u l=10u
+VAPS12   dps12    ps12     0
+VAPL12   dpl12    pl12     0
+VANL12   nl12     dnl12    0
+XDPS13   dps13    dps13    vdd      vdd      sg13_lv_pmos w=2u l=10u
+XDPL13   dpl13    dpl13    vdd      vdd      sg13_lv_pmos w=2u l=10u
+XDNL13   dnl13    dnl13    0        0        sg13_lv_nmos w=2u l=10u
+VAPS13   dps13    ps13     0
+VAPL13   dpl13    pl13     0
+VANL13   nl13     dnl13    0
+XDPS14   dps14    dps14    vdd      vdd      sg13_lv_pmos w=2u l=10u
+XDPL14   dpl14    dpl14    vdd      vdd      sg13_lv_pmos w=2u l=10u
+XDNL14   dnl14    dnl14    0        0        sg13_lv_nmos w=2u l=10u
+VAPS14   dps14    ps14     0
+VAPL14   dpl14    pl14     0
+VANL14   nl14     dnl14    0
+XDPS15   dps15    dps15    vdd      vdd      sg13_lv_pmos w=2u l=10u
+XDPL15   dpl15    dpl15    vdd      vdd      sg13_lv_pmos w=2u l=10u
+XDNL15   dnl15    dnl15    0        0        sg13_lv_nmos w=2u l=10u
+VAPS15   dps15    ps15     0
+VAPL15   dpl15    pl15     0
+VANL15   nl15     dnl15    0
+XDPS16   dps16    dps16    vdd      vdd      sg13_lv_pmos w=2u l=10u
+XDPL16   dpl16    dpl16    vdd      vdd      sg13_lv_pmos w=2u l=10u
+XDNL16   dnl16    dnl16    0        0        sg13_lv_nmos w=2u l=10u
+VAPS16   dps16    ps16     pwl(0 0 61u 0 311u 1.0)
+VAPL16   dpl16    pl16     pwl(0 0 61u 0 311u 1.0)
+VANL16   nl16     dnl16    pwl(0 0 61u 0 311u 1.25)
+
+* injector under test, photodiode node held by an nMOS diode
+Xinject  vdd 0 vbpi inj pd_inj sokbias_inject
+Vainj    pd_inj   pd       0
+XDPD     pd       pd       0        0        sg13_lv_nmos w=0.3u l=20u
+Cpd      pd       0        50f
+Idark    0        pd       0.5n
+
+* the other 16 injectors load VBPI and stay off
+Rinj_idle inj_idle inj_idle_s 100
+Vinj_idle inj_idle_s 0      0
+Xidle1   vdd 0 vbpi inj_idle pd_idle sokbias_inject
+Xidle2   vdd 0 vbpi inj_idle pd_idle sokbias_inject
+Xidle3   vdd 0 vbpi inj_idle pd_idle sokbias_inject
+Xidle4   vdd 0 vbpi inj_idle pd_idle sokbias_inject
+Xidle5   vdd 0 vbpi inj_idle pd_idle sokbias_inject
+Xidle6   vdd 0 vbpi inj_idle pd_idle sokbias_inject
+Xidle7   vdd 0 vbpi inj_idle pd_idle sokbias_inject
+Xidle8   vdd 0 vbpi inj_idle pd_idle sokbias_inject
+Xidle9   vdd 0 vbpi inj_idle pd_idle sokbias_inject
+Xidle10  vdd 0 vbpi inj_idle pd_idle sokbias_inject
+Xidle11  vdd 0 vbpi inj_idle pd_idle sokbias_inject
+Xidle12  vdd 0 vbpi inj_idle pd_idle sokbias_inject
+Xidle13  vdd 0 vbpi inj_idle pd_idle sokbias_inject
+Xidle14  vdd 0 vbpi inj_idle pd_idle sokbias_inject
+Xidle15  vdd 0 vbpi inj_idle pd_idle sokbias_inject
+Xidle16  vdd 0 vbpi inj_idle pd_idle sokbias_inject
+Vpd_idle pd_idle  0        0.35
+
+.control
+set num_threads=1
+save all
+tran 20n 312u
+
+* supply of the master with INJ_EN low
+meas tran idd_master find i(vddm) at=29u
+let inl_sum = 0
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  meas tran inl_t$k find i(vanl$k) at=29u
+  let inl_sum = inl_sum + inl_t$k
+end
+let idd_master_ua = idd_master*1e6
+let iint_ua = (idd_master - inl_sum)*1e6
+echo "idd_master_ua = $&idd_master_ua"
+echo "iint_ua = $&iint_ua"
+
+* legs and their spread
+foreach leg ps pl nl
+  let sum = 0
+  foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+    meas tran i_$leg$k find i(va$leg$k) at=60u
+    let sum = sum + i_$leg$k
+  end
+  let mean = sum/17
+  let var = 0
+  foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+    let var = var + (i_$leg$k - mean)^2
+  end
+  let sigma_pct = 100*sqrt(var/16)/mean
+  let first_na = i_$leg{0}*1e9
+  let last_na = i_$leg{16}*1e9
+  echo "i$leg{0}_na = $&first_na"
+  echo "i$leg{16}_na = $&last_na"
+  echo "$leg{}_sigma_pct = $&sigma_pct"
+end
+meas tran dset_v find v(dset_p) at=60u
+meas tran iin_i find i(viin) at=60u
+let iin_na = iin_i*1e9
+echo "iin_na = $&iin_na"
+let ps_ratio_err_pct = 100*abs(i_ps0*(dset_v+1)/30n - 1)
+echo "ps_ratio_err_pct = $&ps_ratio_err_pct"
+
+* injector current and the charge kick as INJ rises
+* The kick is the PD step over the first 5 ns less what 5 ns of steady
+* injector current would give, as charge on the 50 fF node.
+meas tran iinj find i(vainj) at=60u
+meas tran vpd_before find v(pd) at=44.99u
+meas tran vpd_after find v(pd) at=45.005u
+let iinj_na = iinj*1e9
+let kick_fc = (50f*(vpd_after - vpd_before) - iinj*5n)*1e15
+echo "iinj_na = $&iinj_na"
+echo "kick_fc = $&kick_fc"
+
+* bias nodes
+meas tran v_iin find v(iin) at=60u
+meas tran v_vgn find v(xmaster.vgn) at=60u
+meas tran v_vgp find v(xmaster.vgp) at=60u
+meas tran v_vcp find v(xmaster.vcp) at=60u
+meas tran v_vbpi find v(vbpi) at=60u
+meas tran v_pd find v(pd) at=60u
+echo "v_iin = $&v_iin"
+echo "v_vgn = $&v_vgn"
+echo "v_vgp = $&v_vgp"
+echo "v_vcp = $&v_vcp"
+echo "v_vbpi = $&v_vbpi"
+echo "v_pd = $&v_pd"
+
+* headroom of pixel 16 legs, drain travel to a 1% drop
+foreach leg ps pl nl
+  meas tran i0_$leg find i(va$leg{16}) at=60.9u
+  meas tran v0_$leg find v($leg{16}) at=60.9u
+  let thr = 0.99*i0_$leg
+  meas tran t1_$leg when i(va$leg{16})=$&thr fall=1 td=61u
+  meas tran v1_$leg find v($leg{16}) at=t1_$leg
+  let margin_mv = 1000*abs(v0_$leg - v1_$leg)
+  let drain_v = v0_$leg
+  echo "$leg{}_drain_v = $&drain_v"
+  echo "$leg{}_headroom_mv = $&margin_mv"
+end
+.endc
+
+.end

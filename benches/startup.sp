@@ -1,0 +1,96 @@
+* start-up bench of the sokbias reference
+* ------------------------------------------------------------------------------
+* startup.sp   settling of the reference after a fast and a slow supply ramp
+* ------------------------------------------------------------------------------
+
+* supply ramp to vfinal, end time tramp
+.param tramp=1u vfinal={vdd}
+Vsup vdd 0 dc {vfinal} pwl(0 0 {tramp} {vfinal})
+Rtrim3 trim3 vdd 1k
+Rtrim2 trim2 0 1k
+Rtrim1 trim1 0 1k
+Rtrim0 trim0 0 1k
+
+* reference into the master input
+Xref vdd 0 trim3 trim2 trim1 trim0 iout vbp vbpc sokbias_ref
+Vmeter iout iin 0
+Xmaster vdd 0 iin dset1 dset0 inj_en
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ vbpi sokbias_master
+Rdset1 dset1 0 1k
+Rdset0 dset0 0 1k
+Rinj inj_en 0 1k
+
+* on state, for the operating point at the held supply only
+.nodeset v(vbp)=0.65 v(xref.ng)=0.2 v(vbpc)=0.55 v(iin)=0.15
+
+.option method=gear reltol=1e-4
+.csparam vdd_nominal={vdd}
+
+.control
+set num_threads=1
+save vmeter#branch
+let vdd_a = vdd_nominal
+set vnom = $&vdd_a
+
+* run (a): 0 V to vdd in 1 us
+alterparam tramp = 1u
+alterparam vfinal = $vnom
+reset
+op
+let iop = i(vmeter)
+set iop = $&iop
+tran 10n 120u 0 50n uic
+let t0 = 1u * 1.08 / $vnom
+let iref = i(vmeter)
+let outside = abs(iref - $iop) gt 0.01 * $iop
+let tout = vecmax(time * outside)
+let tentry = vecmin(time + (time le tout))
+let tend = vecmax(time)
+if tout ge tend
+  let settle = (tend - t0) * 1e6
+else
+  let settle = (tentry - t0) * 1e6
+end
+let iop_ua = $iop * 1e6
+echo "iop_ua_ramp_1us = $&iop_ua"
+if settle gt 0
+  echo "settle_us_ramp_1us = $&settle"
+else
+  echo "settle_us_ramp_1us = 0"
+end
+
+* run (b): slope of a 10 ms ramp to vdd, held at 1.08 V
+let tramp_b = 10m * 1.08 / $vnom
+set tramp_b = $&tramp_b
+let tstop_b = tramp_b + 150u
+set tstop_b = $&tstop_b
+alterparam tramp = $tramp_b
+alterparam vfinal = 1.08
+reset
+op
+let iop = i(vmeter)
+set iop = $&iop
+tran 1u $tstop_b 0 1u uic
+let t0 = $tramp_b
+let iref = i(vmeter)
+let outside = abs(iref - $iop) gt 0.01 * $iop
+let tout = vecmax(time * outside)
+let tentry = vecmin(time + (time le tout))
+let tend = vecmax(time)
+if tout ge tend
+  let settle = (tend - t0) * 1e6
+else
+  let settle = (tentry - t0) * 1e6
+end
+let iop_ua = $iop * 1e6
+echo "iop_ua_ramp_10ms = $&iop_ua"
+if settle gt 0
+  echo "settle_us_ramp_10ms = $&settle"
+else
+  echo "settle_us_ramp_10ms = 0"
+end
+.endc
+.end
