@@ -82,6 +82,7 @@ let null      = 0
 let lead_min  = 1
 let i = 0
 while i < 16
+  set idx = "$&i"
   let dmax = 0
   let area = 0
   meas tran dmax max v(dir$&i) from=$&t_pref to=$&t_end
@@ -104,8 +105,8 @@ while i < 16
   let t_lit = t_null + (16 - i)*step
   let s_fall = 1
   let t_rise = -1
-  meas tran s_fall when v(xrow.xpix$&i.s)=$&half fall=1 from=$&t_lit to=$&t_dark
-  meas tran t_rise when v(xrow.xpix$&i.t)=$&half rise=1 from=$&t_lit to=$&t_dark
+  meas tran s_fall when v(xrow.xpix{$idx}.s)=$&half fall=1 from=$&t_lit to=$&t_dark
+  meas tran t_rise when v(xrow.xpix{$idx}.t)=$&half rise=1 from=$&t_lit to=$&t_dark
   let lead = t_rise - s_fall
   if lead < lead_min
     let lead_min = lead

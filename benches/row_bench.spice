@@ -9,7 +9,7 @@
 
 .param dset=0
 .param dset1={floor(dset/2)} dset0={dset-2*floor(dset/2)}
-.param lit=100n dark=0.5n cpd=50f vpin=0.5
+.param lit=100n dark=0.5n cpd=50f vpin=0.5 cpad=0.5p
 
 * ------------------------------------------------------------------------------
 * Supply and pins
@@ -35,6 +35,7 @@ Vtest    test_s   0        0
 Rinj_en  test_s   inj_en   1k
 .subckt inj_pin pin off
 R1 off pin 1k
+C1 pin 0   {cpad}
 .ends
 Xinj0    inj0  test_s  inj_pin
 Xinj1    inj1  test_s  inj_pin
@@ -53,6 +54,16 @@ Xinj13   inj13 test_s  inj_pin
 Xinj14   inj14 test_s  inj_pin
 Xinj15   inj15 test_s  inj_pin
 Xinj16   inj16 test_s  inj_pin
+
+* pad and wire on every control pin, so no pin node is a bare gate behind
+* 1 kOhm, which stalled the time step of the row transient
+Cpad_trim3  trim3  0  {cpad}
+Cpad_trim2  trim2  0  {cpad}
+Cpad_trim1  trim1  0  {cpad}
+Cpad_trim0  trim0  0  {cpad}
+Cpad_dset1  dset1  0  {cpad}
+Cpad_dset0  dset0  0  {cpad}
+Cpad_inj_en inj_en 0  {cpad}
 
 * tester pin held through 100 Ohm
 Vpin     pin_s    0        {vpin}

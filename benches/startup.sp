@@ -40,27 +40,12 @@ alterparam tramp = 1u
 alterparam vfinal = $vnom
 reset
 op
-let iop = i(vmeter)
-set iop = $&iop
-tran 10n 120u 0 50n uic
-let t0 = 1u * 1.08 / $vnom
-let iref = i(vmeter)
-let outside = abs(iref - $iop) gt 0.01 * $iop
-let tout = vecmax(time * outside)
-let tentry = vecmin(time + (time le tout))
-let tend = vecmax(time)
-if tout ge tend
-  let settle = (tend - t0) * 1e6
-else
-  let settle = (tentry - t0) * 1e6
-end
-let iop_ua = $iop * 1e6
+let iop_ua = i(vmeter) * 1e6
+let t0_us = 1.08 / $vnom
 echo "iop_ua_ramp_1us = $&iop_ua"
-if settle gt 0
-  echo "settle_us_ramp_1us = $&settle"
-else
-  echo "settle_us_ramp_1us = 0"
-end
+echo "t0_us_ramp_1us = $&t0_us"
+tran 10n 120u 0 50n uic
+write ramp_1us.raw i(vmeter)
 
 * run (b): slope of a 10 ms ramp to vdd, held at 1.08 V
 let tramp_b = 10m * 1.08 / $vnom
@@ -71,26 +56,11 @@ alterparam tramp = $tramp_b
 alterparam vfinal = 1.08
 reset
 op
-let iop = i(vmeter)
-set iop = $&iop
-tran 1u $tstop_b 0 1u uic
-let t0 = $tramp_b
-let iref = i(vmeter)
-let outside = abs(iref - $iop) gt 0.01 * $iop
-let tout = vecmax(time * outside)
-let tentry = vecmin(time + (time le tout))
-let tend = vecmax(time)
-if tout ge tend
-  let settle = (tend - t0) * 1e6
-else
-  let settle = (tentry - t0) * 1e6
-end
-let iop_ua = $iop * 1e6
+let iop_ua = i(vmeter) * 1e6
+let t0_us = $tramp_b * 1e6
 echo "iop_ua_ramp_10ms = $&iop_ua"
-if settle gt 0
-  echo "settle_us_ramp_10ms = $&settle"
-else
-  echo "settle_us_ramp_10ms = 0"
-end
+echo "t0_us_ramp_10ms = $&t0_us"
+tran 1u $tstop_b 0 1u uic
+write ramp_10ms.raw i(vmeter)
 .endc
 .end

@@ -1,0 +1,146 @@
+====================
+sokbias design notes
+====================
+
+Each note below records a design failure met while the first cut of the
+row was built, with its cause and its fix. The figures are from block
+benches on the schematic at the corners named.
+
+1. Reference
+============
+
+1.1 Line change of the plain core
+---------------------------------
+
+The first core used plain long-channel nMOS devices and its output moved 5%
+to 7% from 1.08 V to 1.32 V. The cause is the drain-voltage sensitivity of
+weak-inversion nMOS in the kit's models, about 40% of current per volt at
+L = 4 um and still 22% per volt at L = 20 um. Each core nMOS was split into
+a lower device under a wider upper device on the same gate, which holds the
+lower drain near 2 UT. The line change dropped to 1.0% at tt. The split adds
+no bias line and costs about 50 mV of headroom.
+
+1.2 Start-up fighting the core
+------------------------------
+
+With a small sense device (1/2 or 5/2 um) the start-up could not pull its
+node low once the core gate sat near 0.1 V, so the kick stayed on in normal
+operation and the line change rose to 27% at ss_cold. The sense device is
+now a copy of the core's lower nMOS, which clamps the start-up node once the
+core runs.
+
+1.3 False zero settle time
+--------------------------
+
+The first start-up bench printed 0 us at every corner. In an ngspice control
+block ``>`` is taken as output redirection, and a value from the operating
+point run is gone after the transient. The bench now compares with ``gt``
+and ``le`` and carries the operating point in a shell variable.
+
+1.4 Planted start-up fault caught at one corner only
+----------------------------------------------------
+
+With the start-up kick device disabled, the reference still starts through
+leakage at tt and ff_hot, because at near-zero current the core's loop gain
+of 8 makes the zero state unstable. The fault shows only at ss_cold, where
+the 1 us ramp figure becomes 24.2 us. The design was not weakened to make
+the fault visible at more corners.
+
+2. Master mirror
+================
+
+2.1 Two labels on one pin
+-------------------------
+
+Labels vgn and id0 on the same drain of input unit 0 left the unit without
+its diode connection and xschem exited with status 10. Every pin end now
+carries exactly one net label, which the schematic script enforces by
+construction.
+
+2.2 One wide finger against narrow legs
+---------------------------------------
+
+An input unit drawn as one 66.7 um finger was about 7.6 times stronger than
+33 legs of 2 um because of the narrow-width effect, and the legs carried
+3.95 nA instead of 30 nA. Each unit is now 33 fingers of 2 um plus a stack
+of three leg devices.
+
+2.3 No room for a wide-swing nMOS cascode
+-----------------------------------------
+
+Long sg13_lv nMOS at these current densities has a gate-source voltage of
+only 0.07 V to 0.25 V, less than the saturation voltage of the main device
+plus that of the cascode. The input became a stacked diode, so every leg's
+main device runs at the input's drain voltage.
+
+2.4 Leakage of the off input units at ff_hot
+--------------------------------------------
+
+The off unit switches (2/0.5 um, gate-source 0 V) leaked about 9 nA each at
+ff_hot, which made PS 2.7% low and the injector 13% high. A 1/8 um switch
+instead added about 6 nA of gate tunnelling per unit and made PS 8% high at
+DSET 3. Two small switches in series fixed both.
+
+2.5 Headroom ramp too fast
+--------------------------
+
+The block bench first moved the leg drain so fast that its displacement
+current read as a 1% drop at 3.7 nA. The ramp now runs at 4 mV/us.
+
+2.6 Leg area
+------------
+
+Legs of 40 um2 gave 1.9% sigma on PS at DSET 3, because the model's gm/Id
+there is about 32 /V rather than 24. The leg length went to 40 um (80 um2),
+which gave 1.29% over 5 samples.
+
+3. Pixel
+========
+
+3.1 DIBL of the R load
+----------------------
+
+With the R load at L = 20 um its current was 25% high with R at VDD. The
+load and its pixbias partner went to L = 40 um.
+
+3.2 F' stuck mid-rail at ff_hot, DSET 3
+---------------------------------------
+
+With a 1/10 um photodiode load the dark photodiode node sat near 20 mV at
+ff_hot, and the F' stage mirrored 3.8 nA of dark current against an I_pl of
+3.75 nA, so F' stopped mid-rail. The photodiode load and the stages are now
+W/L = 1/40 at L = 20 um.
+
+3.3 Short F' lead at tt, DSET 3
+-------------------------------
+
+Stages at L = 5 um drew extra current through DIBL and the F' lead fell to
+150 ns. Stages at L = 20 um restored about 250 ns.
+
+3.4 Rejected inverter changes
+-----------------------------
+
+A second starved stage slowed the edges into the kit gates and lost the
+preferred pulse at ff_hot, DSET 3. A longer inverter pMOS (L = 8 um) lowered
+the trip by only 40 mV but added about 15 fF on each input. Both were taken
+out.
+
+4. Row runs
+===========
+
+4.1 Time step too small in the row transient
+--------------------------------------------
+
+The direction bench stopped with "timestep too small" at 19.5 us (Gear,
+reltol 1e-4) and at 29.6 us (Gear, reltol 1e-3 with KLU). The same deck ran
+through with the sparse solver at reltol 1e-3, which is also about half the
+run time of reltol 1e-4. Every row bench now runs with Gear integration and
+reltol 1e-3 on the sparse solver.
+
+4.2 Run time of the row
+-----------------------
+
+The first direction run needed about 30 ms for each Newton iteration of the
+row. The 16 capture flops that load DIR added 544 devices, while the load
+they present is the single inv_1-sized inverter on their clock pin, so that
+inverter now stands in for each flop.
