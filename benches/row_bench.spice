@@ -9,7 +9,7 @@
 
 .param dset=0
 .param dset1={floor(dset/2)} dset0={dset-2*floor(dset/2)}
-.param lit=100n dark=0.5n cpd=50f vpin=0.5 cpad=0.5p
+.param lit=100n dark=0.5n cpd=50f vpin=0.5 cpad=0.5p vlow=1m
 
 * ------------------------------------------------------------------------------
 * Supply and pins
@@ -18,20 +18,23 @@
 Vdd      vdd      0        {vdd}
 
 * trim code 1000
-Vtrim3   trim3_s  0        pwl(0 0 1n {vdd})
-Vtrim0   trim0_s  0        0
+* A low pin sits at 1 mV, as a real driver does. A gate held at exactly
+* 0 V behind 1 kOhm stalled the time step in the gate current of the kit's
+* MOS model.
+Vtrim3   trim3_s  0        pwl(0 {vlow} 1n {vdd})
+Vtrim0   trim0_s  0        {vlow}
 Rtrim3   trim3_s  trim3    1k
 Rtrim2   trim0_s  trim2    1k
 Rtrim1   trim0_s  trim1    1k
 Rtrim0   trim0_s  trim0    1k
 
-Vdset1   dset1_s  0        pwl(0 0 1n {vdd*dset1})
-Vdset0   dset0_s  0        pwl(0 0 1n {vdd*dset0})
+Vdset1   dset1_s  0        pwl(0 {vlow} 1n {vlow+(vdd-vlow)*dset1})
+Vdset0   dset0_s  0        pwl(0 {vlow} 1n {vlow+(vdd-vlow)*dset0})
 Rdset1   dset1_s  dset1    1k
 Rdset0   dset0_s  dset0    1k
 
 * test mode off
-Vtest    test_s   0        0
+Vtest    test_s   0        {vlow}
 Rinj_en  test_s   inj_en   1k
 .subckt inj_pin pin off
 R1 off pin 1k
@@ -55,8 +58,7 @@ Xinj14   inj14 test_s  inj_pin
 Xinj15   inj15 test_s  inj_pin
 Xinj16   inj16 test_s  inj_pin
 
-* pad and wire on every control pin, so no pin node is a bare gate behind
-* 1 kOhm, which stalled the time step of the row transient
+* pad and wire on every control pin
 Cpad_trim3  trim3  0  {cpad}
 Cpad_trim2  trim2  0  {cpad}
 Cpad_trim1  trim1  0  {cpad}

@@ -125,17 +125,60 @@ preferred pulse at ff_hot, DSET 3. A longer inverter pMOS (L = 8 um) lowered
 the trip by only 40 mV but added about 15 fF on each input. Both were taken
 out.
 
+3.5 Slow recovery of F' at the 4 us setting
+-------------------------------------------
+
+In the first row runs at DSET 3 the first pixels of the right sweep gave no
+pulse (tt: pixel 0, ss_cold: pixels 0 to 4), and the ff_hot run did not
+finish. The preferred sweep starts 24 us after every pixel goes dark, and
+F' had not yet climbed back to the trip of its starved inverter. Two terms
+make F' slow there. The photodiode node carried about 340 fF of gate on top
+of its 50 fF, so the photodiode current took several microseconds to fall
+below the F' trip current, and the dark current reaches F' multiplied by
+the mirror ratio of 2 and by the drain-voltage gain of the F' stage, which
+leaves little of the 3.75 nA of I_pl to charge the node. The photodiode
+load and the three stage units were cut from 0.5/20 um to 0.35/14 um at the
+same W/L, halving the gate on the photodiode node. tt and ff_hot then gave
+all 16 pulses and ss_cold 14 (pixels 0 and 1 miss), while the fall-delay
+sigma at DSET 3 rose from 3.3% to 3.7%. In a row run at ss_cold F' of
+pixel 0 was still at 0.65 V when its light came, below the inverter trip
+near 0.7 V. The row at ss_cold, DSET 3 stays open.
+
 4. Row runs
 ===========
 
 4.1 Time step too small in the row transient
 --------------------------------------------
 
-The direction bench stopped with "timestep too small" at 19.5 us (Gear,
-reltol 1e-4) and at 29.6 us (Gear, reltol 1e-3 with KLU). The same deck ran
-through with the sparse solver at reltol 1e-3, which is also about half the
-run time of reltol 1e-4. Every row bench now runs with Gear integration and
-reltol 1e-3 on the sparse solver.
+Row transients stopped with "timestep too small" at a control pin node
+(trim3, inj_en or inj1), at different times for different runs: 19.5 us
+with Gear at reltol 1e-4, 29.6 us with Gear at reltol 1e-3 and KLU, 30.2 us
+at ss_cold, 7.5 us at ff_hot and 16.5 us in one mismatch sample with the
+sparse solver. Each such node is a MOS gate behind the 1 kOhm pin drive.
+A 0.5 pF pad capacitance on every control pin cured the ss_cold case but
+not the other two. A shunt of 1e12 Ohm from every node to ground (rshunt)
+cured those two, but the ff_hot run then stopped at 27.4 us on inj14, while
+the kit gates of all 17 pixels crawl through their thresholds as F'
+recovers. That run went through with trapezoidal integration, and with
+Gear at reltol 1e-4 in twice the time, but not with Gear at maxord 2 or
+with looser vntol and abstol. Trapezoidal integration in turn stopped
+two mismatch samples at 5.5 us on trim2. Those went through when the low
+pins sat at 1 mV instead of exactly 0 V, so the low pins now sit at 1 mV,
+as a real driver does. The next full run still stopped one mismatch sample
+at 5.5 us on inj4 and the ff_hot run at 27.4 us on inj_en, both at moments
+when many pixels switch together and the injector switches sit near zero
+bias on every terminal. Both went through with reltol 1e-4, with either
+integration method, and with gmin 1e-10. At reltol 1e-4 the full run then
+stopped the ss_cold run at 8.5 us on inj13, 0.46 us after pixel 13 lit,
+which gmin 1e-10 cured. The kit's MOS model keeps its own fixed gmin of
+1e-15, so the option reaches only the rppd body terminals and the matrix,
+and a tt run with and without it gave the same fall delay (1.8486 us), the
+same rise delay within 0.01% and the same supply current within 0.05%.
+Every row bench now runs with trapezoidal integration, reltol 1e-4, rshunt
+1e12 and gmin 1e-10 on the sparse solver. The shunt adds 1 pA per volt,
+more than two decades below the 0.5 nA dark current. The failures were met
+at fixed seeds on one machine and repeat exactly, so a full run that passes
+here repeats on the same tools.
 
 4.2 Run time of the row
 -----------------------

@@ -13,7 +13,7 @@ SIZE = {
     "ps": ("2u", "20u"),
     "pl": ("2u", "10u"),
     "n": ("0.5u", "40u"),
-    "photo": ("0.5u", "20u"),
+    "photo": ("0.35u", "14u"),
     "inv_p": ("0.15u", "4u"),
     "inv_n": ("0.15u", "1u"),
     "starve": ("0.15u", "15u"),
@@ -50,7 +50,7 @@ def pixel():
 
     # photodiode load and the two nMOS stages
     w, l = SIZE["photo"]
-    s.mos("nmos", "M1", 0, 0, w, l, "PD", "PD", "VSS", "VSS", "photodiode load, 10 um2, W/L=1/40 lifts dark PD, L=20u against DIBL")
+    s.mos("nmos", "M1", 0, 0, w, l, "PD", "PD", "VSS", "VSS", "photodiode load, W/L=1/40 lifts dark PD, 4.9 um2 keeps the PD turn-off short")
     s.mos("nmos", "M2", 400, 0, w, l, "F", "PD", "VSS", "VSS", "F stage, ratio 1")
     s.mos("nmos", "M3", 800, 0, w, l, "FP", "PD", "VSS", "VSS", "F' stage, ratio 2 with M4")
     s.mos("nmos", "M4", 1200, 0, w, l, "FP", "PD", "VSS", "VSS", "F' stage, separate unit")

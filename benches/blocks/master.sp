@@ -9,14 +9,14 @@
 Vdd      vdd      0        {vdd}
 Vddm     vdd      vddm     0
 
-* reference stand-in, 1 uA from a low-voltage cascode pMOS mirror
-Iref     mref     0        1u
-Ibias    vcb      0        1u
-XMB      vcb      vcb      vdd      vdd      sg13_lv_pmos w=2u l=10u
-XMR      mr_d     mref     vdd      vdd      sg13_lv_pmos w=20u l=10u
-XMRC     mref     vcb      mr_d     vdd      sg13_lv_pmos w=20u l=2u
-XMO      mo_d     mref     vdd      vdd      sg13_lv_pmos w=20u l=10u
-XMOC     iin_s    vcb      mo_d     vdd      sg13_lv_pmos w=20u l=2u
+* reference, trim code 1000
+Vtrim3   trim3_s  0        {vdd}
+Vtrim0   trim0_s  0        0
+Rtrim3   trim3_s  trim3    1k
+Rtrim2   trim0_s  trim2    1k
+Rtrim1   trim0_s  trim1    1k
+Rtrim0   trim0_s  trim0    1k
+Xref     vdd 0 trim3 trim2 trim1 trim0 iin_s vbp vbpc  sokbias_ref
 Viin     iin_s    iin      0
 
 * control pins

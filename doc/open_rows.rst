@@ -1,0 +1,47 @@
+==================
+sokbias open rows
+==================
+
+1. Direction output at ss_cold, DSET 3
+======================================
+
+The specification asks for a direction pulse at every pixel for the
+preferred direction at every corner and at the 1 us and 4 us settings. The
+row meets it at every corner at DSET 0 and at tt and ff_hot at DSET 3. At
+ss_cold and DSET 3 the first pixels of the right sweep give no pulse,
+because their F' has not climbed back to the trip of its starved inverter
+when their light comes, 24 us after every pixel went dark. The table below
+records each attempt with the run that measured it. Every figure is from
+the schematic with estimated wire loads, run by ``signoff run
+signoff/sokbias.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 16 16 20
+
+   * - Attempt
+     - Change
+     - tt, DSET 3
+     - ss_cold, DSET 3
+     - ff_hot, DSET 3
+   * - 1
+     - First cut of the row. Photodiode load and stage units 0.5/20 um.
+     - 15 of 16
+     - 11 of 16
+     - no value (time step)
+   * - 2
+     - Photodiode load and stage units 0.35/14 um at the same W/L, which
+       halves the gate on the photodiode node. Fall-delay sigma at DSET 3
+       rose from 3.3% to 3.7%.
+     - 16 of 16
+     - 14 of 16
+     - 16 of 16
+
+In the attempt 2 run at ss_cold, F' of pixel 0 had reached 0.65 V when its
+light came, against an inverter trip near 0.7 V at 1.08 V. Three ways
+remain open for the third attempt: a lower trip of the starved inverter on
+F' (it is set high by the starve device on VN, which carries only a few
+nanoamperes at DSET 3), a stage whose drain voltage does not raise the
+mirrored dark current (about twice the photodiode dark current now), and
+less gate on the photodiode node at a matching cost. The 24 us wait is the
+bench of the architecture and was not lengthened.
