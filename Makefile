@@ -49,16 +49,17 @@ typ: netlist
 	@echo "results in build/signoff/sokbias.sim.direction"
 
 corners: netlist
-	signoff sim $(CONFIG) $(ROW_BENCH) $(REF_BENCH) --samples 0
-	@echo "results in build/signoff/sokbias.sim.*/spec/table.md"
+	signoff sim $(CONFIG) $(ROW_BENCH) $(REF_BENCH) --samples 0 --out build/signoff/corners
+	@echo "results in build/signoff/corners/spec/table.md"
 
 mc: netlist
-	signoff sim $(CONFIG) mismatch testpin --samples $(SAMPLES) --seed $(SEED) --corner tt
-	@echo "results in build/signoff/sokbias.sim.mismatch/spec/table.md"
+	signoff sim $(CONFIG) mismatch testpin --samples $(SAMPLES) --seed $(SEED) --corner tt --out build/signoff/mc
+	@echo "results in build/signoff/mc/spec/table.md"
 
 bright: netlist
-	signoff sim $(CONFIG) direction --at dset=0,3 --at lit=1u
-	@echo "results in build/signoff/sokbias.sim.direction/spec/table.md, recorded in doc/bright_light.rst"
+	signoff sim $(CONFIG) direction --at dset=0,3 --at lit=1u --out build/signoff/bright
+	@grep -h '_pixels =\|null_lead_ns =' build/signoff/bright/spec/direction/*/run.log
+	@echo "results in build/signoff/bright/spec/table.md, recorded in doc/bright_light.rst"
 
 signoff: netlist
 	signoff run $(CONFIG)

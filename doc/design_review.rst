@@ -9,8 +9,7 @@ The plan of the row was reviewed against the specification before design
 work, by working concrete cases through it by hand, without simulation. A
 second read of the plan and the specification added R11 and R12. The table
 below keeps each finding with its failing case, its severity, the fix and
-the run or test that covers it. Status is as of the runs named in the
-README results table.
+the run or test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -110,8 +109,11 @@ README results table.
      - The figure is the last entry into the band after which the current
        stays inside it to the end of the run, minus t0, floored at 0. A run
        that ends outside the band reports its length after t0, so the row
-       fails. Each run lasts at least t0 + 100 us.
-     - Rows startup_ramp_1us and startup_ramp_10ms.
+       fails. Each run lasts at least t0 + 119 us. The measurement is the
+       settle module of the delay package, run as the bench's post step.
+     - Rows startup_ramp_1us and startup_ramp_10ms; the settle tests on
+       this case, the 10 ms case that returns 60 us after t0, a slow entry
+       with no exit, and a run that never enters the band.
    * - R12
      - Tester at DSET 3 with TCLK at 1 MHz. An injector leg scaled with
        DSET gives 25 nA, so F falls only after 1.7 us while the next pixel
@@ -120,5 +122,5 @@ README results table.
      - The injector current is 100 nA at every DSET. The master makes VBPI
        from a second bank of four units switched with the same decode as
        the input bank, so the DSET scaling cancels.
-     - Row tester_bits (pending); the master block bench prints the
-       injector current at each DSET.
+     - The project's row injector_current on the master block bench at
+       DSET 0 and 3; row tester_bits (pending).

@@ -28,11 +28,39 @@ fall delay, 6% one-sigma untrimmed.
 
 ## 1 Results
 
-Every figure below is from the schematic with estimated wire loads, run by
-`signoff run signoff/sokbias.toml` as CI runs it, unless the run column says
-otherwise. Nothing is extracted yet, because no block is drawn.
+No block is drawn yet, so every figure is from the schematic with
+estimated wire loads, and nothing is extracted. The table below gives each
+row of the specification with its worst figure over the corners, delay settings and mismatch samples that the row names.
+Every figure comes from `signoff run signoff/sokbias.toml` on the schematic,
+through the bench named in the run column.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Where | Run | Status |
+|---|---|---|---|---|---|
+| fall_mismatch | at most 6 % | 3.69 % | tt, DSET 3, sample 1 | mismatch, 5 samples at DSET 0 and 3 | met |
+| fall_mismatch_stretch | at most 4 % | 3.69 % | tt, DSET 3, sample 1 | mismatch | met (stretch) |
+| iref_trimmed | at most 5 % | 2.40 % | ss_cold, 27 C, 1.08 V | trim | met |
+| iref_line | at most 3 % | 1.43 % | ss_cold | line | met |
+| startup_ramp_1us | at most 20 us | 2.36 us | tt | startup | met |
+| startup_ramp_10ms | at most 20 us | 0 us | every corner | startup | met |
+| testpin_copy | at most 2 % | 1.45 % | ss_cold, sample 4 | testpin, 5 samples | met |
+| direction_typ | 0 errors | 0 | tt, DSET 0 | direction | met |
+| direction_preferred | at least 16 | 14 | ss_cold, DSET 3 | direction | **open**, 16 at the other five |
+| direction_null | 0 | 0 | every corner, DSET 0 and 3 | direction | met |
+| flicker_null | 0 | 0 | tt, DSET 0 and 3 | flicker | met (stretch) |
+| supply_current | at most 12 uA | 7.29 uA | tt, DSET 0, sweep | supply | met |
+| injector_current (project row) | 90 to 110 nA | 99.5 to 100.3 nA | tt, DSET 0 and 3 | master | met |
+| tester_bits | 0 | | | | not built |
+| model_fall_agreement | at most 10 % | | | | not built |
+| sequencer_bench, sequencer_reset | 0 | | | | not built |
+| flow_route, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | | | | not built |
+
+The smallest lead of S falling over T rising in the null sweep
+(null_lead_ns) is 193 ns, at tt and DSET 3. The planted start-up fault
+(tests/faults/no_startup.patch) is caught: with the start-up kick disabled
+the 1 us ramp figure fails at ss_cold. At tt and ff_hot the reference still
+starts through leakage. The whole run takes about 15 minutes on 8 cores.
+The open items, with their reasons, are in `signoff/pending`, and the
+attempts on the open direction row in doc/open_rows.rst.
 
 ## 2 Set-up and runs
 
