@@ -3,24 +3,11 @@
 * line.sp   reference current over the supply range
 * ------------------------------------------------------------------------------
 
-* supply and trim code 1000
+* supply
 Vsup vdd 0 {vdd}
-Rtrim3 trim3 vdd 1k
-Rtrim2 trim2 0 1k
-Rtrim1 trim1 0 1k
-Rtrim0 trim0 0 1k
 
 * reference into the master input
-Xref vdd 0 trim3 trim2 trim1 trim0 iout vbp vbpc sokbias_ref
-Vmeter iout iin 0
-Xmaster vdd 0 iin dset1 dset0 inj_en
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ vbpi sokbias_master
-Rdset1 dset1 0 1k
-Rdset0 dset0 0 1k
-Rinj inj_en 0 1k
+.include benches/ref_bench.spice
 
 .control
 set num_threads=1

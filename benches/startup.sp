@@ -6,22 +6,9 @@
 * supply ramp to vfinal, end time tramp
 .param tramp=1u vfinal={vdd}
 Vsup vdd 0 dc {vfinal} pwl(0 0 {tramp} {vfinal})
-Rtrim3 trim3 vdd 1k
-Rtrim2 trim2 0 1k
-Rtrim1 trim1 0 1k
-Rtrim0 trim0 0 1k
 
 * reference into the master input
-Xref vdd 0 trim3 trim2 trim1 trim0 iout vbp vbpc sokbias_ref
-Vmeter iout iin 0
-Xmaster vdd 0 iin dset1 dset0 inj_en
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ vbpi sokbias_master
-Rdset1 dset1 0 1k
-Rdset0 dset0 0 1k
-Rinj inj_en 0 1k
+.include benches/ref_bench.spice
 
 * on state, for the operating point at the held supply only
 .nodeset v(vbp)=0.65 v(xref.ng)=0.2 v(vbpc)=0.55 v(iin)=0.15
