@@ -78,7 +78,7 @@ Xpix16   VDD VSS PD16 PS16 PL16 NL16 FP16 FP16 DIR16  sokbias_pixel
 
 * dummy gate on FP0 in place of a left neighbour's FPN input
 XdumN    VSS FP0 VSS VSS  sg13_lv_nmos w=0.15u l=1u ng=1 m=1
-XdumP    VDD FP0 VDD VDD  sg13_lv_pmos w=0.15u l=4u ng=1 m=1
+XdumP    VDD FP0 VDD VDD  sg13_lv_pmos w=0.6u l=1u ng=1 m=1
 
 * ------------------------------------------------------------------------------
 * Injectors
