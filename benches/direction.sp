@@ -49,24 +49,29 @@ Xlight16  light16  sweep index=16
 .save v(vdd) v(dir0) v(dir1) v(dir2) v(dir3) v(dir4) v(dir5) v(dir6) v(dir7)
 + v(dir8) v(dir9) v(dir10) v(dir11) v(dir12) v(dir13) v(dir14) v(dir15)
 + v(light0) v(light16)
-.save v(xrow.xpix0.t) v(xrow.xpix0.s)
-.save v(xrow.xpix1.t) v(xrow.xpix1.s)
-.save v(xrow.xpix2.t) v(xrow.xpix2.s)
-.save v(xrow.xpix3.t) v(xrow.xpix3.s)
-.save v(xrow.xpix4.t) v(xrow.xpix4.s)
-.save v(xrow.xpix5.t) v(xrow.xpix5.s)
-.save v(xrow.xpix6.t) v(xrow.xpix6.s)
-.save v(xrow.xpix7.t) v(xrow.xpix7.s)
-.save v(xrow.xpix8.t) v(xrow.xpix8.s)
-.save v(xrow.xpix9.t) v(xrow.xpix9.s)
-.save v(xrow.xpix10.t) v(xrow.xpix10.s)
-.save v(xrow.xpix11.t) v(xrow.xpix11.s)
-.save v(xrow.xpix12.t) v(xrow.xpix12.s)
-.save v(xrow.xpix13.t) v(xrow.xpix13.s)
-.save v(xrow.xpix14.t) v(xrow.xpix14.s)
-.save v(xrow.xpix15.t) v(xrow.xpix15.s)
+.save v(xrow.xpix0.t) v(xrow.xpix0.s) v(xrow.xpix0.fb) v(xrow.xpix0.rb) v(xrow.xpix0.r)
+.save v(xrow.xpix1.t) v(xrow.xpix1.s) v(xrow.xpix1.fb) v(xrow.xpix1.rb) v(xrow.xpix1.r)
+.save v(xrow.xpix2.t) v(xrow.xpix2.s) v(xrow.xpix2.fb) v(xrow.xpix2.rb) v(xrow.xpix2.r)
+.save v(xrow.xpix3.t) v(xrow.xpix3.s) v(xrow.xpix3.fb) v(xrow.xpix3.rb) v(xrow.xpix3.r)
+.save v(xrow.xpix4.t) v(xrow.xpix4.s) v(xrow.xpix4.fb) v(xrow.xpix4.rb) v(xrow.xpix4.r)
+.save v(xrow.xpix5.t) v(xrow.xpix5.s) v(xrow.xpix5.fb) v(xrow.xpix5.rb) v(xrow.xpix5.r)
+.save v(xrow.xpix6.t) v(xrow.xpix6.s) v(xrow.xpix6.fb) v(xrow.xpix6.rb) v(xrow.xpix6.r)
+.save v(xrow.xpix7.t) v(xrow.xpix7.s) v(xrow.xpix7.fb) v(xrow.xpix7.rb) v(xrow.xpix7.r)
+.save v(xrow.xpix8.t) v(xrow.xpix8.s) v(xrow.xpix8.fb) v(xrow.xpix8.rb) v(xrow.xpix8.r)
+.save v(xrow.xpix9.t) v(xrow.xpix9.s) v(xrow.xpix9.fb) v(xrow.xpix9.rb) v(xrow.xpix9.r)
+.save v(xrow.xpix10.t) v(xrow.xpix10.s) v(xrow.xpix10.fb) v(xrow.xpix10.rb) v(xrow.xpix10.r)
+.save v(xrow.xpix11.t) v(xrow.xpix11.s) v(xrow.xpix11.fb) v(xrow.xpix11.rb) v(xrow.xpix11.r)
+.save v(xrow.xpix12.t) v(xrow.xpix12.s) v(xrow.xpix12.fb) v(xrow.xpix12.rb) v(xrow.xpix12.r)
+.save v(xrow.xpix13.t) v(xrow.xpix13.s) v(xrow.xpix13.fb) v(xrow.xpix13.rb) v(xrow.xpix13.r)
+.save v(xrow.xpix14.t) v(xrow.xpix14.s) v(xrow.xpix14.fb) v(xrow.xpix14.rb) v(xrow.xpix14.r)
+.save v(xrow.xpix15.t) v(xrow.xpix15.s) v(xrow.xpix15.fb) v(xrow.xpix15.rb) v(xrow.xpix15.r)
+.save v(xrow.xpix16.r)
 
 .control
+* The bias lines settle through nanoamperes in tens of microseconds. Where
+* the operating point does not converge, ngspice finds it with a transient,
+* which must then run long enough for the bias to settle before t = 0.
+optran 1 1 1 1u 300u 0
 tran 5n $&t_end 0 20n
 
 * ------------------------------------------------------------------------------
@@ -80,6 +85,7 @@ let half      = supply/2
 let preferred = 0
 let null      = 0
 let lead_min  = 1
+let window_min = 1
 let i = 0
 while i < 16
   set idx = "$&i"
@@ -88,7 +94,7 @@ while i < 16
   meas tran dmax max v(dir$&i) from=$&t_pref to=$&t_end
   meas tran area integ v(dir$&i) from=$&t_pref to=$&t_end
   let pref_ns = area/supply*1e9
-  if dmax > half
+  if dmax gt half
     let preferred = preferred + 1
   end
   let dmax = 0
@@ -96,7 +102,7 @@ while i < 16
   meas tran dmax max v(dir$&i) from=$&t_null to=$&t_dark
   meas tran area integ v(dir$&i) from=$&t_null to=$&t_dark
   let null_ns = area/supply*1e9
-  if dmax > half
+  if dmax gt half
     let null = null + 1
   end
   echo "pixel $&i  preferred $&pref_ns ns  null $&null_ns ns"
@@ -108,17 +114,52 @@ while i < 16
   meas tran s_fall when v(xrow.xpix{$idx}.s)=$&half fall=1 from=$&t_lit to=$&t_dark
   meas tran t_rise when v(xrow.xpix{$idx}.t)=$&half rise=1 from=$&t_lit to=$&t_dark
   let lead = t_rise - s_fall
-  if lead < lead_min
+  if lead lt lead_min
     let lead_min = lead
+  end
+
+* window of FB rising before RB as pixel i lights in the preferred sweep
+  let t_lit = t_pref + i*step
+  let fb_on = 1
+  let rb_on = -1
+  meas tran fb_on when v(xrow.xpix{$idx}.fb)=$&half rise=1 from=$&t_lit to=$&t_end
+  meas tran rb_on when v(xrow.xpix{$idx}.rb)=$&half rise=1 from=$&t_lit to=$&t_end
+  let window = rb_on - fb_on
+  if window lt window_min
+    let window_min = window
+  end
+  let i = i + 1
+end
+
+* recovery, all dark until the last R is back above VDD/2
+* A pixel whose R is still low at the preferred sweep counts the whole gap,
+* and one whose R never went low counts nothing.
+let back_last = t_dark
+let i = 0
+while i < 17
+  set idx = "$&i"
+  meas tran r_end find v(xrow.xpix{$idx}.r) at=$&t_pref
+  let r_back = t_dark
+  if r_end lt half
+    let r_back = t_pref
+  else
+    meas tran r_back when v(xrow.xpix{$idx}.r)=$&half rise=last from=$&t_dark to=$&t_pref
+  end
+  if r_back gt back_last
+    let back_last = r_back
   end
   let i = i + 1
 end
 
 let dir_errors   = 16 - preferred + null
 let null_lead_ns = lead_min*1e9
+let t_window_ns  = window_min*1e9
+let recovery_us  = (back_last - t_dark)*1e6
 echo "preferred_pixels = $&preferred"
 echo "null_pixels = $&null"
 echo "dir_errors = $&dir_errors"
 echo "null_lead_ns = $&null_lead_ns"
+echo "t_window_ns = $&t_window_ns"
+echo "recovery_us = $&recovery_us"
 .endc
 .end

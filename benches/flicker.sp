@@ -44,6 +44,10 @@ Xlight16  light16  flicker
 .save v(vdd) v(dir0) v(dir1) v(dir2) v(dir3) v(dir4) v(dir5) v(dir6) v(dir7) v(dir8) v(dir9) v(dir10) v(dir11) v(dir12) v(dir13) v(dir14) v(dir15)
 
 .control
+* The bias lines settle through nanoamperes in tens of microseconds. Where
+* the operating point does not converge, ngspice finds it with a transient,
+* which must then run long enough for the bias to settle before t = 0.
+optran 1 1 1 1u 300u 0
 tran 5n $&t_end 0 20n
 
 let half  = supply/2

@@ -61,6 +61,10 @@ save v(xrow.xpix13.f) v(xrow.xpix13.r)
 save v(xrow.xpix14.f) v(xrow.xpix14.r)
 save v(xrow.xpix15.f) v(xrow.xpix15.r)
 save v(xrow.xpix16.f) v(xrow.xpix16.r)
+* The bias lines settle through nanoamperes in tens of microseconds. Where
+* the operating point does not converge, ngspice finds it with a transient,
+* which must then run long enough for the bias to settle before t = 0.
+optran 1 1 1 1u 300u 0
 tran 5n $&t_end 0 20n
 write run.raw
 .endc

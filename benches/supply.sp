@@ -45,6 +45,10 @@ Xlight16  light16  sweep index=16
 .save i(vdd) i(vpin)
 
 .control
+* The bias lines settle through nanoamperes in tens of microseconds. Where
+* the operating point does not converge, ngspice finds it with a transient,
+* which must then run long enough for the bias to settle before t = 0.
+optran 1 1 1 1u 300u 0
 tran 5n $&t_end 0 20n
 
 * currents out of VDD and into the pin source, averaged

@@ -16,23 +16,11 @@ DECK = """trim search
 .include {header}
 .include {netlist}
 
-* supply and trim pins
+* supply
 Vsup vdd 0 {search_vdd}
-Vtrim3 tsrc3 0 0
-Vtrim2 tsrc2 0 0
-Vtrim1 tsrc1 0 0
-Vtrim0 tsrc0 0 0
-Rtrim3 trim3 tsrc3 1k
-Rtrim2 trim2 tsrc2 1k
-Rtrim1 trim1 tsrc1 1k
-Rtrim0 trim0 tsrc0 1k
 
-* reference into the master input
-Xref vdd 0 trim3 trim2 trim1 trim0 iout vbp vbpc sokbias_ref
-Vmeter iout iin 0
-{load}
-
-.temp {temp}
+* reference into the master input, trim pins on Vtrim3 to Vtrim0
+.include {fixture}
 
 .control
 set num_threads=1
@@ -41,26 +29,16 @@ set num_threads=1
 .end
 """
 
-# One operating point per code and supply. The trim sources follow the
-# supply because a high trim level is VDD.
-MASTER = """Xmaster vdd 0 iin dset1 dset0 inj_en
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ vbpi sokbias_master
-Rdset1 dset1 0 1k
-Rdset0 dset0 0 1k
-Rinj inj_en 0 1k"""
+FIXTURE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "ref_bench.spice")
 
-# Input diode of the master at DSET 0, for netlists that carry the reference
-# alone.
-STAND_IN = "Xload iin iin 0 0 sg13_lv_nmos w=20u l=4u ng=1 m=1"
+# The fixture refers the source of a high pin to vdd and that of a low pin
+# to ground, and a low pin sits at 1 mV.
+REFERRED_TO_VDD = {"Vtrim3"}
+PINS = ["Vtrim3", "Vtrim2", "Vtrim1", "Vtrim0"]
+LOW = 1e-3
 
 RUN = """alter Vsup dc = {vdd}
-alter Vtrim3 dc = {b3}
-alter Vtrim2 dc = {b2}
-alter Vtrim1 dc = {b1}
-alter Vtrim0 dc = {b0}
+{pins}
 op
 let iref = i(Vmeter)
 echo "point {code} {vdd} $&iref"
@@ -79,14 +57,18 @@ def environment(name):
     return value
 
 
-def runs_for(vdd):
+def pin_levels(code, vdd):
     text = []
-    for code in CODES:
-        bits = [(code >> k) & 1 for k in (3, 2, 1, 0)]
-        text.append(RUN.format(vdd=vdd, code=code,
-                               b3=bits[0] * vdd, b2=bits[1] * vdd,
-                               b1=bits[2] * vdd, b0=bits[3] * vdd))
-    return "".join(text)
+    for k, pin in enumerate(PINS):
+        level = vdd if (code >> (3 - k)) & 1 else LOW
+        if pin in REFERRED_TO_VDD:
+            level -= vdd
+        text.append("alter %s dc = %.6g" % (pin, level))
+    return "\n".join(text)
+
+
+def runs_for(vdd):
+    return "".join(RUN.format(vdd=vdd, code=code, pins=pin_levels(code, vdd)) for code in CODES)
 
 
 def main():
@@ -94,14 +76,15 @@ def main():
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     held_vdd = float(environment("SIGNOFF_VDD"))
-    temp = float(environment("SIGNOFF_TEMP"))
 
     with open(netlist) as f:
-        has_master = re.search(r"^\.subckt\s+sokbias_master\s", f.read(), re.I | re.M)
-    load = MASTER if has_master else STAND_IN
+        cells = {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", f.read(), re.I | re.M)}
+    for cell in ("sokbias_ref", "sokbias_master"):
+        if cell not in cells:
+            fail("%s is not in %s; the bench must list it in cell" % (cell, netlist))
 
-    deck = DECK.format(header=header, netlist=netlist, search_vdd=SEARCH_VDD, load=load,
-                       temp=temp, runs=runs_for(SEARCH_VDD) + runs_for(held_vdd))
+    deck = DECK.format(header=header, netlist=netlist, search_vdd=SEARCH_VDD, fixture=FIXTURE,
+                       runs=runs_for(SEARCH_VDD) + runs_for(held_vdd))
     path = os.path.join(folder, "trim.sp")
     with open(path, "w") as f:
         f.write(deck)

@@ -11,7 +11,7 @@ Vddm     vdd      vddm     0
 
 * reference, trim code 1000
 Vtrim3   trim3_s  0        {vdd}
-Vtrim0   trim0_s  0        0
+Vtrim0   trim0_s  0        1m
 Rtrim3   trim3_s  trim3    1k
 Rtrim2   trim0_s  trim2    1k
 Rtrim1   trim0_s  trim1    1k
@@ -21,13 +21,13 @@ Viin     iin_s    iin      0
 
 * control pins
 Rdset1   dset1    dset1_s  1k
-Vdset1   dset1_s  0        pwl(0 0 1u 0 1.001u {vdd*floor(dset/2)})
+Vdset1   dset1_s  0        {1m+(vdd-1m)*floor(dset/2)}
 Rdset0   dset0    dset0_s  1k
-Vdset0   dset0_s  0        pwl(0 0 1u 0 1.001u {vdd*(dset-2*floor(dset/2))})
+Vdset0   dset0_s  0        {1m+(vdd-1m)*(dset-2*floor(dset/2))}
 Rinj_en  inj_en   inj_en_s 1k
-Vinj_en  inj_en_s 0        pwl(0 0 30u 0 30.001u {vdd*inj_en})
+Vinj_en  inj_en_s 0        pwl(0 1m 30u 1m 30.001u {1m+(vdd-1m)*inj_en})
 Rinj     inj      inj_s    1k
-Vinj     inj_s    0        pwl(0 0 45u 0 45.001u {vdd})
+Vinj     inj_s    0        pwl(0 1m 45u 1m 45.001u {vdd})
 Vdset    dset_p   0        {dset}
 
 * master
@@ -40,105 +40,71 @@ Xmaster  vddm 0 iin dset1 dset0 inj_en
 * pixel bias diodes behind ammeters
 * The ammeters on PS16, PL16 and NL16 ramp after 61 us to push the leg drain
 * towards the rail, so the 1% drop point gives the headroom margin.
-XDPS0    dps0     dps0     vdd      vdd      sg13_lv_pmos w=2u l=10u
-XDPL0    dpl0     dpl0     vdd      vdd      sg13_lv_pmos w=2u l=10u
-XDNL0    dnl0     dnl0     0        0        sg13_lv_nmos w=2u l=10u
-VAPS0    dps0     ps0      0
-VAPL0    dpl0     pl0      0
-VANL0    nl0      dnl0     0
-XDPS1    dps1     dps1     vdd      vdd      sg13_lv_pmos w=2u l=10u
-XDPL1    dpl1     dpl1     vdd      vdd      sg13_lv_pmos w=2u l=10u
-XDNL1    dnl1     dnl1     0        0        sg13_lv_nmos w=2u l=10u
-VAPS1    dps1     ps1      0
-VAPL1    dpl1     pl1      0
-VANL1    nl1      dnl1     0
-XDPS2    dps2     dps2     vdd      vdd      sg13_lv_pmos w=2u l=10u
-XDPL2    dpl2     dpl2     vdd      vdd      sg13_lv_pmos w=2u l=10u
-XDNL2    dnl2     dnl2     0        0        sg13_lv_nmos w=2u l=10u
-VAPS2    dps2     ps2      0
-VAPL2    dpl2     pl2      0
-VANL2    nl2      dnl2     0
-XDPS3    dps3     dps3     vdd      vdd      sg13_lv_pmos w=2u l=10u
-XDPL3    dpl3     dpl3     vdd      vdd      sg13_lv_pmos w=2u l=10u
-XDNL3    dnl3     dnl3     0        0        sg13_lv_nmos w=2u l=10u
-VAPS3    dps3     ps3      0
-VAPL3    dpl3     pl3      0
-VANL3    nl3      dnl3     0
-XDPS4    dps4     dps4     vdd      vdd      sg13_lv_pmos w=2u l=10u
-XDPL4    dpl4     dpl4     vdd      vdd      sg13_lv_pmos w=2u l=10u
-XDNL4    dnl4     dnl4     0        0        sg13_lv_nmos w=2u l=10u
-VAPS4    dps4     ps4      0
-VAPL4    dpl4     pl4      0
-VANL4    nl4      dnl4     0
-XDPS5    dps5     dps5     vdd      vdd      sg13_lv_pmos w=2u l=10u
-XDPL5    dpl5     dpl5     vdd      vdd      sg13_lv_pmos w=2u l=10u
-XDNL5    dnl5     dnl5     0        0        sg13_lv_nmos w=2u l=10u
-VAPS5    dps5     ps5      0
-VAPL5    dpl5     pl5      0
-VANL5    nl5      dnl5     0
-XDPS6    dps6     dps6     vdd      vdd      sg13_lv_pmos w=2u l=10u
-XDPL6    dpl6     dpl6     vdd      vdd      sg13_lv_pmos w=2u l=10u
-XDNL6    dnl6     dnl6     0        0        sg13_lv_nmos w=2u l=10u
-VAPS6    dps6     ps6      0
-VAPL6    dpl6     pl6      0
-VANL6    nl6      dnl6     0
-XDPS7    dps7     dps7     vdd      vdd      sg13_lv_pmos w=2u l=10u
-XDPL7    dpl7     dpl7     vdd      vdd      sg13_lv_pmos w=2u l=10u
-XDNL7    dnl7     dnl7     0        0        sg13_lv_nmos w=2u l=10u
-VAPS7    dps7     ps7      0
-VAPL7    dpl7     pl7      0
-VANL7    nl7      dnl7     0
-XDPS8    dps8     dps8     vdd      vdd      sg13_lv_pmos w=2u l=10u
-XDPL8    dpl8     dpl8     vdd      vdd      sg13_lv_pmos w=2u l=10u
-XDNL8    dnl8     dnl8     0        0        sg13_lv_nmos w=2u l=10u
-VAPS8    dps8     ps8      0
-VAPL8    dpl8     pl8      0
-VANL8    nl8      dnl8     0
-XDPS9    dps9     dps9     vdd      vdd      sg13_lv_pmos w=2u l=10u
-XDPL9    dpl9     dpl9     vdd      vdd      sg13_lv_pmos w=2u l=10u
-XDNL9    dnl9     dnl9     0        0        sg13_lv_nmos w=2u l=10u
-VAPS9    dps9     ps9      0
-VAPL9    dpl9     pl9      0
-VANL9    nl9      dnl9     0
-XDPS10   dps10    dps10    vdd      vdd      sg13_lv_pmos w=2u l=10u
-XDPL10   dpl10    dpl10    vdd      vdd      sg13_lv_pmos w=2u l=10u
-XDNL10   dnl10    dnl10    0        0        sg13_lv_nmos w=2u l=10u
+Xpb0      vdd 0 dps0 dpl0 dnl0  sokbias_pixbias
+VAPS0    dps0    ps0     0
+VAPL0    dpl0    pl0     0
+VANL0    nl0     dnl0    0
+Xpb1      vdd 0 dps1 dpl1 dnl1  sokbias_pixbias
+VAPS1    dps1    ps1     0
+VAPL1    dpl1    pl1     0
+VANL1    nl1     dnl1    0
+Xpb2      vdd 0 dps2 dpl2 dnl2  sokbias_pixbias
+VAPS2    dps2    ps2     0
+VAPL2    dpl2    pl2     0
+VANL2    nl2     dnl2    0
+Xpb3      vdd 0 dps3 dpl3 dnl3  sokbias_pixbias
+VAPS3    dps3    ps3     0
+VAPL3    dpl3    pl3     0
+VANL3    nl3     dnl3    0
+Xpb4      vdd 0 dps4 dpl4 dnl4  sokbias_pixbias
+VAPS4    dps4    ps4     0
+VAPL4    dpl4    pl4     0
+VANL4    nl4     dnl4    0
+Xpb5      vdd 0 dps5 dpl5 dnl5  sokbias_pixbias
+VAPS5    dps5    ps5     0
+VAPL5    dpl5    pl5     0
+VANL5    nl5     dnl5    0
+Xpb6      vdd 0 dps6 dpl6 dnl6  sokbias_pixbias
+VAPS6    dps6    ps6     0
+VAPL6    dpl6    pl6     0
+VANL6    nl6     dnl6    0
+Xpb7      vdd 0 dps7 dpl7 dnl7  sokbias_pixbias
+VAPS7    dps7    ps7     0
+VAPL7    dpl7    pl7     0
+VANL7    nl7     dnl7    0
+Xpb8      vdd 0 dps8 dpl8 dnl8  sokbias_pixbias
+VAPS8    dps8    ps8     0
+VAPL8    dpl8    pl8     0
+VANL8    nl8     dnl8    0
+Xpb9      vdd 0 dps9 dpl9 dnl9  sokbias_pixbias
+VAPS9    dps9    ps9     0
+VAPL9    dpl9    pl9     0
+VANL9    nl9     dnl9    0
+Xpb10     vdd 0 dps10 dpl10 dnl10  sokbias_pixbias
 VAPS10   dps10    ps10     0
 VAPL10   dpl10    pl10     0
 VANL10   nl10     dnl10    0
-XDPS11   dps11    dps11    vdd      vdd      sg13_lv_pmos w=2u l=10u
-XDPL11   dpl11    dpl11    vdd      vdd      sg13_lv_pmos w=2u l=10u
-XDNL11   dnl11    dnl11    0        0        sg13_lv_nmos w=2u l=10u
+Xpb11     vdd 0 dps11 dpl11 dnl11  sokbias_pixbias
 VAPS11   dps11    ps11     0
 VAPL11   dpl11    pl11     0
 VANL11   nl11     dnl11    0
-XDPS12   dps12    dps12    vdd      vdd      sg13_lv_pmos w=2u l=10u
-XDPL12   dpl12    dpl12    vdd      vdd      sg13_lv_pmos w=2u l=10u
-XDNL12   dnl12    dnl12    0        0        sg13_lv_nmos w=2u l=10u
+Xpb12     vdd 0 dps12 dpl12 dnl12  sokbias_pixbias
 VAPS12   dps12    ps12     0
 VAPL12   dpl12    pl12     0
 VANL12   nl12     dnl12    0
-XDPS13   dps13    dps13    vdd      vdd      sg13_lv_pmos w=2u l=10u
-XDPL13   dpl13    dpl13    vdd      vdd      sg13_lv_pmos w=2u l=10u
-XDNL13   dnl13    dnl13    0        0        sg13_lv_nmos w=2u l=10u
+Xpb13     vdd 0 dps13 dpl13 dnl13  sokbias_pixbias
 VAPS13   dps13    ps13     0
 VAPL13   dpl13    pl13     0
 VANL13   nl13     dnl13    0
-XDPS14   dps14    dps14    vdd      vdd      sg13_lv_pmos w=2u l=10u
-XDPL14   dpl14    dpl14    vdd      vdd      sg13_lv_pmos w=2u l=10u
-XDNL14   dnl14    dnl14    0        0        sg13_lv_nmos w=2u l=10u
+Xpb14     vdd 0 dps14 dpl14 dnl14  sokbias_pixbias
 VAPS14   dps14    ps14     0
 VAPL14   dpl14    pl14     0
 VANL14   nl14     dnl14    0
-XDPS15   dps15    dps15    vdd      vdd      sg13_lv_pmos w=2u l=10u
-XDPL15   dpl15    dpl15    vdd      vdd      sg13_lv_pmos w=2u l=10u
-XDNL15   dnl15    dnl15    0        0        sg13_lv_nmos w=2u l=10u
+Xpb15     vdd 0 dps15 dpl15 dnl15  sokbias_pixbias
 VAPS15   dps15    ps15     0
 VAPL15   dpl15    pl15     0
 VANL15   nl15     dnl15    0
-XDPS16   dps16    dps16    vdd      vdd      sg13_lv_pmos w=2u l=10u
-XDPL16   dpl16    dpl16    vdd      vdd      sg13_lv_pmos w=2u l=10u
-XDNL16   dnl16    dnl16    0        0        sg13_lv_nmos w=2u l=10u
+Xpb16     vdd 0 dps16 dpl16 dnl16  sokbias_pixbias
 VAPS16   dps16    ps16     pwl(0 0 61u 0 311u 1.0)
 VAPL16   dpl16    pl16     pwl(0 0 61u 0 311u 1.0)
 VANL16   nl16     dnl16    pwl(0 0 61u 0 311u 1.25)
@@ -211,7 +177,8 @@ meas tran dset_v find v(dset_p) at=60u
 meas tran iin_i find i(viin) at=60u
 let iin_na = iin_i*1e9
 echo "iin_na = $&iin_na"
-let ps_ratio_err_pct = 100*abs(i_ps0*(dset_v+1)/30n - 1)
+* input units of 30 and 100/3 leg fingers
+let ps_ratio_err_pct = 100*abs(i_ps0*(30 + dset_v*100/3)/iin_i - 1)
 echo "ps_ratio_err_pct = $&ps_ratio_err_pct"
 
 * injector current and the charge kick as INJ rises

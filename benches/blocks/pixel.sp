@@ -3,10 +3,10 @@
 * pixel.sp   delays, direction pulses and supply of the pixel
 * ------------------------------------------------------------------------------
 .param dset    = 0
-.param scale   = {1/(dset+1)}
-.param i_ps    = {30n*scale}
-.param i_pl    = {15n*scale}
-.param i_n     = {30n*scale}
+* master legs at 1 uA into 30 + 100/3 DSET leg fingers
+.param i_ps    = {1u/(30+dset*100/3)}
+.param i_pl    = {i_ps}
+.param i_n     = {0.6*i_ps}
 .param t_dark  = 12u
 
 * F' recovers slowly at the long settings, so the left sweep waits 18 us

@@ -1,26 +1,44 @@
-* shortest bench of the sokbias reference
+* reference bench of the drawn sokbias reference
 * ------------------------------------------------------------------------------
-* ref.sp   reference current and start-up, shortest run
+* ref.sp   line change and start-up of the reference into the master input
 * ------------------------------------------------------------------------------
 
-* supply and trim code 1000
-Vsup vdd 0 dc {vdd} pwl(0 0 1u {vdd})
-Rtrim3 trim3 vdd 1k
-Rtrim2 trim2 0 1k
-Rtrim1 trim1 0 1k
-Rtrim0 trim0 0 1k
+* ------------------------------------------------------------------------------
+* Supply and pins
+* ------------------------------------------------------------------------------
+* The dc sweep runs on the dc value, the start-up run on the 1 us ramp. The
+* high trim pin follows the supply, the low pins sit at 1 mV, all from t = 0.
 
-* reference into the master input
-Xref vdd 0 trim3 trim2 trim1 trim0 iout vbp vbpc sokbias_ref
-Vmeter iout iin 0
-Xmaster vdd 0 iin dset1 dset0 inj_en
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ vbpi sokbias_master
-Rdset1 dset1 0 1k
-Rdset0 dset0 0 1k
-Rinj inj_en 0 1k
+Vsup    vdd      0        dc {vdd} pwl(0 0 1u {vdd})
+
+Vtrim3  trim3_s  vdd      0
+Vtrim2  trim2_s  0        1m
+Vtrim1  trim1_s  0        1m
+Vtrim0  trim0_s  0        1m
+Rtrim3  trim3_s  trim3    1k
+Rtrim2  trim2_s  trim2    1k
+Rtrim1  trim1_s  trim1    1k
+Rtrim0  trim0_s  trim0    1k
+
+* ------------------------------------------------------------------------------
+* Reference
+* ------------------------------------------------------------------------------
+
+Xref    vdd 0 trim3 trim2 trim1 trim0 iout vbp vbpc sokbias_ref
+Vmeter  iout     iin      0
+
+* ------------------------------------------------------------------------------
+* Master input, copy of unit 0 of sokbias_master at DSET 0
+* ------------------------------------------------------------------------------
+* Sizes as in cells/sokbias_master.sch. Keep them equal to the master's.
+
+XMSW0A  iin   vdd  iw0  0  sg13_lv_nmos  w=0.3u   l=1u   ng=1   m=1
+XMSW0B  iw0   vdd  ic0  0  sg13_lv_nmos  w=0.3u   l=1u   ng=1   m=1
+XMCI0   ic0   iin  vgn  0  sg13_lv_nmos  w=13.2u  l=20u  ng=33  m=1
+XMNI0   vgn   vgn  0    0  sg13_lv_nmos  w=66u    l=40u  ng=33  m=1
+XMTI0A  vgn   vgn  it0  0  sg13_lv_nmos  w=2u     l=40u  ng=1   m=1
+XMTI0B  it0   vgn  iu0  0  sg13_lv_nmos  w=2u     l=40u  ng=1   m=1
+XMTI0C  iu0   vgn  0    0  sg13_lv_nmos  w=2u     l=40u  ng=1   m=1
 
 .nodeset v(vbp)=0.65 v(xref.ng)=0.2 v(vbpc)=0.55 v(iin)=0.15
 .option method=gear reltol=1e-4
@@ -28,7 +46,18 @@ Rinj inj_en 0 1k
 
 .control
 set num_threads=1
-save vmeter#branch vsup#branch
+save vmeter#branch vsup#branch vdd
+
+* line change over the supply range
+dc Vsup 1.08 1.32 0.01
+let iref = i(vmeter)
+let inom = iref[12]
+if inom lt 1e-7
+  echo "ref: reference current at 1.2 V is only $&inom A"
+  quit 1
+end
+let change = 100 * (vecmax(iref) - vecmin(iref)) / inom
+echo "iref_change_pct = $&change"
 
 * operating point at the held supply
 op
@@ -58,5 +87,6 @@ if settle gt 0
 else
   echo "settle_us = 0"
 end
+write ref.raw i(vmeter) v(vdd)
 .endc
 .end
