@@ -11,23 +11,32 @@ ROW_BENCH  := direction mismatch flicker supply
 REF_BENCH  := trim line startup testpin
 SEED       ?= 7
 SAMPLES    ?= 5
-PYTHON     ?= python3
+VENV       := build/venv
+PYTHON     := $(VENV)/bin/python
 
-.PHONY: all schematics netlist typ corners mc test bright crossings extract tester signoff clean
+# The post steps of the benches call python3, which must be the one in the
+# project's environment. KLayout's module stays with the system's Python.
+KLAYOUT_PY := $(or $(PYTHON_EXE),$(shell command -v python3))
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-all: netlist
+.PHONY: all netlist venv typ corners mc test bright settle crossings extract tester signoff clean
+
+all: netlist layout
 
 # ------------------------------------------------------------------------------
-# Schematics and netlists
+# Python environment
 # ------------------------------------------------------------------------------
-# The leaf schematics are written by the scripts in scripts/. Run this after
-# editing a script and commit the schematics with it.
 
-schematics:
-	$(PYTHON) scripts/reference_cells.py cells
-	$(PYTHON) scripts/master_cells.py cells
-	$(PYTHON) scripts/pixel_cells.py cells
+venv: $(VENV)/.done
 
+$(VENV)/.done: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -e '.[test]'
+	@touch $@
+
+# ------------------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------------------
 # Each cell gets its own xschem run, one after the other, because runs that
 # start together can exit with no netlist.
 
@@ -43,33 +52,84 @@ $(NETLIST)/%.spice: cells/%.sch
 # Row runs
 # ------------------------------------------------------------------------------
 
-typ: netlist
+typ: all venv
 	signoff sim $(CONFIG) direction --corner tt --at dset=0
 	@grep -h '^pixel' build/signoff/sokbias.sim.direction/spec/direction/tt*/run.log
 	@echo "results in build/signoff/sokbias.sim.direction"
 
-corners: netlist
+corners: all venv
 	signoff sim $(CONFIG) $(ROW_BENCH) $(REF_BENCH) --samples 0 --out build/signoff/corners
 	@echo "results in build/signoff/corners/spec/table.md"
 
-mc: netlist
+mc: all venv
 	signoff sim $(CONFIG) mismatch testpin --samples $(SAMPLES) --seed $(SEED) --corner tt --out build/signoff/mc
 	@echo "results in build/signoff/mc/spec/table.md"
 
-bright: netlist
+bright: all venv
 	signoff sim $(CONFIG) direction --at dset=0,3 --at lit=1u --out build/signoff/bright
 	@grep -h '_pixels =\|null_lead_ns =' build/signoff/bright/spec/direction/*/run.log
 	@echo "results in build/signoff/bright/spec/table.md, recorded in doc/bright_light.rst"
 
-signoff: netlist
+settle: all venv
+	signoff sim $(CONFIG) settle --corner tt,ss_cold,ff_hot --out build/signoff/settle
+	@echo "results in build/signoff/settle/spec/table.md, recorded in doc/datasheet.rst"
+
+signoff: all venv
 	signoff run $(CONFIG)
+
+# ------------------------------------------------------------------------------
+# Layouts
+# ------------------------------------------------------------------------------
+# Magic draws each block from its script in build/layout. The script also
+# writes the centroids of its matched groups there. Magic writes rppd
+# without EXTBlock, so scripts/extblock.py adds it to the GDS. Magic exits 0
+# when a script fails, so the rule looks for its outputs.
+
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS    := sokbias_ref sokbias_master
+
+.PHONY: layout
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+	@echo "layouts in build/layout"
+
+build/layout/%.gds: layout/%.tcl scripts/extblock.py
+	@mkdir -p build/layout
+	@rm -f $@ build/layout/$*.centroids build/layout/$*.mag
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl \
+	    < /dev/null > $*.magic.log 2>&1
+	@if grep -q "^Error\|^Failure\|I/O error" build/layout/$*.magic.log || [ ! -s $@ ]; then \
+	    tail -5 build/layout/$*.magic.log; rm -f $@; exit 1; fi
+	$(KLAYOUT_PY) scripts/extblock.py $@ || { rm -f $@; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Extracted core
+# ------------------------------------------------------------------------------
+# The row configuration names both layouts, so its benches simulate the
+# extracted reference and master.
+
+extract: all venv
+	signoff run signoff/sokbias_ref.toml
+	signoff run signoff/sokbias_master.toml
+	signoff sim $(CONFIG) $(ROW_BENCH) --samples 0 --out build/signoff/extract
+	@echo "results in build/signoff/sokbias_ref, build/signoff/sokbias_master and build/signoff/extract/spec/table.md"
+
+# ------------------------------------------------------------------------------
+# Crossings of the ranges
+# ------------------------------------------------------------------------------
+# Each block's shortest bench at the corners that the sign-off corners do not
+# reach, recorded in doc/crossings.rst.
+
+crossings: all venv
+	signoff sim benches/crossings/crossings.toml ref --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs \
+	    --out build/signoff/crossings_ref
+	signoff sim benches/crossings/crossings.toml master pixel --at dset=0,3 \
+	    --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs --out build/signoff/crossings_blocks
+	@echo "results in build/signoff/crossings_ref/spec/table.md and build/signoff/crossings_blocks/spec/table.md"
 
 # ------------------------------------------------------------------------------
 # Parts not built yet
 # ------------------------------------------------------------------------------
-
-extract:
-	@echo "make extract: the reference and master layouts are not drawn yet"; exit 1
 
 tester:
 	@echo "make tester: the self-test sequencer and its tester bench are not built yet"; exit 1
@@ -78,7 +138,7 @@ tester:
 # Tests
 # ------------------------------------------------------------------------------
 
-test:
+test: layout venv
 	$(PYTHON) -m pytest -q tests
 
 clean:
