@@ -34,11 +34,8 @@ Vmeter  iout     iin      0
 
 XMSW0A  iin   vdd  iw0  0  sg13_lv_nmos  w=0.3u   l=1u   ng=1   m=1
 XMSW0B  iw0   vdd  ic0  0  sg13_lv_nmos  w=0.3u   l=1u   ng=1   m=1
-XMCI0   ic0   iin  vgn  0  sg13_lv_nmos  w=13.2u  l=20u  ng=33  m=1
-XMNI0   vgn   vgn  0    0  sg13_lv_nmos  w=66u    l=40u  ng=33  m=1
-XMTI0A  vgn   vgn  it0  0  sg13_lv_nmos  w=2u     l=40u  ng=1   m=1
-XMTI0B  it0   vgn  iu0  0  sg13_lv_nmos  w=2u     l=40u  ng=1   m=1
-XMTI0C  iu0   vgn  0    0  sg13_lv_nmos  w=2u     l=40u  ng=1   m=1
+XMCI0   ic0   iin  vgn  0  sg13_lv_nmos  w=12u    l=20u  ng=30  m=1
+XMNI0   vgn   vgn  0    0  sg13_lv_nmos  w=60u    l=40u  ng=30  m=1
 
 .nodeset v(vbp)=0.65 v(xref.ng)=0.2 v(vbpc)=0.55 v(iin)=0.15
 .option method=gear reltol=1e-4
