@@ -19,7 +19,7 @@ PYTHON     := $(VENV)/bin/python
 KLAYOUT_PY := $(or $(PYTHON_EXE),$(shell command -v python3))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlist venv typ corners mc test bright settle crossings extract tester signoff clean
+.PHONY: all netlist venv typ corners mc delays test bright settle crossings extract tester signoff clean
 
 all: netlist layout
 
@@ -61,9 +61,20 @@ corners: all venv
 	signoff sim $(CONFIG) $(ROW_BENCH) $(REF_BENCH) --samples 0 --out build/signoff/corners
 	@echo "results in build/signoff/corners/spec/table.md"
 
+# SCHEMATIC=1 runs the drawn blocks from their schematics instead of their
+# extracted layouts.
+MC_OUT := build/signoff/mc$(if $(SCHEMATIC),_schematic)
+
 mc: all venv
-	signoff sim $(CONFIG) mismatch testpin --samples $(SAMPLES) --seed $(SEED) --corner tt --out build/signoff/mc
-	@echo "results in build/signoff/mc/spec/table.md"
+	signoff sim $(CONFIG) mismatch testpin --samples $(SAMPLES) --seed $(SEED) --corner tt \
+	    $(if $(SCHEMATIC),--schematic) --out $(MC_OUT)
+	@grep -H 'fall_sigma_pct' $(MC_OUT)/spec/mismatch/*/post.log
+	@echo "results in $(MC_OUT)/spec/table.md"
+
+# mean fall and rise delay of each of the four delay settings at tt
+delays: all venv
+	signoff sim $(CONFIG) mismatch --corner tt --at dset=0,1,2,3 --samples 0 --out build/signoff/delays
+	@grep -H '_mean_us' build/signoff/delays/spec/mismatch/*/post.log
 
 bright: all venv
 	signoff sim $(CONFIG) direction --at dset=0,3 --at lit=1u --out build/signoff/bright
