@@ -53,7 +53,7 @@ Temperature                        0 C to 70 C
 Devices                            sg13_lv, rppd, cap_cmim
 Photodiode (bench model)           50 fF, 0.5 nA dark current
 Lit level                          100 nA, 10 ns edges
-Control pin drive                  1 kOhm, 1 ns edges, 0.5 pF pad
+Control pin drive                  1 kOhm, low at 1 mV, 0.5 pF pad
 Tester pin hold                    0.2 V to 0.8 V through 100 Ohm
 ================================== ============================
 
@@ -61,60 +61,77 @@ Tester pin hold                    0.2 V to 0.8 V through 100 Ohm
 ==================
 
 The following table gives the figures of the specification rows, worst
-over the corners, delay settings and mismatch samples that each row names.
-Every figure is from the schematic with estimated wire loads, from one full
-``signoff run signoff/sokbias.toml``. Corners are tt (1.2 V, 27 C), ss_cold
-(1.08 V, 0 C) and ff_hot (1.32 V, 70 C).
+over the corners, delay settings and mismatch samples that each row names,
+from one whole ``signoff run signoff/sokbias.toml`` with Gear integration.
+The reference and the master are extracted from their layouts in every
+bench; the pixel, pixbias, injector and test mirror are schematics.
+Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V,
+70 C).
 
 ====================================== =============== ============== ==========================
 Parameter                              Limit           Worst          Condition
 ====================================== =============== ============== ==========================
-Fall-delay mismatch, sigma/mean        6 % (4 % aim)   3.69 %         tt, DSET 3, 5 samples
-Reference error after trim             5 %             2.40 %         ss_cold, 27 C, 1.08 V
-Reference change, 1.08 V to 1.32 V     3 %             1.43 %         ss_cold
-Start-up after a 1 us ramp             20 us           2.36 us        tt
+Fall-delay mismatch, sigma/mean        6 % (4 % aim)   3.64 %         tt, DSET 3, 9 of 10 runs
+Reference error after trim             5 %             1.72 %         ss_cold, 27 C, 1.08 V
+Reference change, 1.08 V to 1.32 V     3 %             1.32 %         ss_cold
+Start-up after a 1 us ramp             20 us           4.01 us        ss_cold
 Start-up after a 10 ms ramp            20 us           0 us           every corner
-Test pin copy error, 0.2 V to 0.8 V    2 %             1.45 %         ss_cold, 5 samples
-Preferred-direction pulses             16              14             ss_cold, DSET 3 (open)
-Null-direction pulses                  0               0              every corner, DSET 0 and 3
+Test pin copy error, 0.2 V to 0.8 V    2 %             0.77 %         ss_cold, 5 samples
+Preferred-direction pulses             16              16             5 of 6 runs (open)
+Null-direction pulses                  0               0              5 of 6 runs (open)
 Pulses under 100 kHz flicker           0               0              tt, DSET 0 and 3
-Supply current, injector off           12 uA           7.29 uA        tt, DSET 0, sweep
-Injector current                       90 to 110 nA    99.5 to 100.3  tt, DSET 0 and 3
+Supply current, injector off           12 uA           7.59 uA        tt, DSET 0, sweep
+Injector current                       90 to 110 nA    99.5 to 100.1  tt, DSET 0 and 3
 ====================================== =============== ============== ==========================
 
-The supply bench gives 5.08 uA settled dark, 7.00 uA settled lit and
-7.29 uA averaged over a sweep, with the 1 uA of the test pin subtracted.
-The smallest lead of S falling over T rising in the null sweep is 193 ns
-(tt, DSET 3) and 336 ns at DSET 0 (ss_cold).
+The direction run at ss_cold, DSET 0 and mismatch sample 2 at DSET 3 stop
+with "timestep too small" and give no figure; the design notes give the
+cause found. The supply bench gives 5.17 uA settled dark, 7.59 uA settled
+lit and 7.59 uA averaged over a sweep, with the 1 uA of the test pin
+subtracted. The direction bench prints three timing margins (limits of the
+project's own):
 
-5. Delays
-=========
+========================================= =========== ============ =====================
+Margin                                    Limit       Worst        Condition
+========================================= =========== ============ =====================
+T window, F's inverter ahead of R's       200 ns      457 ns       ff_hot, DSET 0
+Null lead, S falling ahead of T rising    150 ns      215 ns       ff_hot, DSET 3
+Recovery after all-dark                   20 us       9.21 us      ss_cold, DSET 3
+========================================= =========== ============ =====================
 
-The mismatch bench steps the light of every pixel at once. The table
-below gives the mean delays over the 16 matched pixels, from the delay
-extractor on the records of that bench (tt, 5 samples, schematic).
+5. Delays and bias settling
+===========================
 
-========== ================== ================== ==================
-DSET       Fall delay         Rise delay         Fall sigma/mean
-========== ================== ================== ==================
-0          1.81 to 1.89 us    1.49 to 1.55 us    1.99 to 3.17 %
-3          6.15 to 6.45 us    2.03 to 2.10 us    2.32 to 3.69 %
-========== ================== ================== ==================
+The mismatch bench steps the light of every pixel at once. The fall delay
+runs from light-off to F rising through VDD/2, the rise delay from
+light-on to R falling through VDD/2. The table gives the mean over the 16
+matched pixels at tt with no mismatch, from ``make delays`` (reference and
+master extracted, Gear).
 
-The delays depart from the nominal 1 us and 4 us of the settings. The fall
-delay carries the turn-off of the photodiode node, whose current must fall
-below the F trip current before F starts to rise. The rise delay at DSET 3
-is about half its nominal value. In the DSET 3 record R falls about twice
-as fast as the 7.5 nA of its load alone would move 50 fF, and the cause has
-not been found yet. No row of the specification
-binds the absolute delay.
+========== ================== ==================
+DSET       Fall delay         Rise delay
+========== ================== ==================
+0          1.028 us           1.902 us
+1          2.074 us           3.581 us
+2          3.075 us           5.239 us
+3          4.064 us           6.878 us
+========== ================== ==================
+
+R falls through its load, whose current follows the setting, once F' has
+fallen and turned the R stage's pMOS off, so the rise delay is 1.7 to 1.9
+times the fall delay. With mismatch, the ten samples of the sign-off run give fall
+sigmas of 2.10% to 3.33% at DSET 0 and 2.21% to 3.64% at DSET 3 (nine
+samples; sample 2 stops).
+
+BIAS_SETTLING_TABLE
 
 6. Curves
 =========
 
 The two figures below show the light, F and R of pixels 0 to 15 for one
-light step on every pixel at once, from mismatch sample 1 of the full run
-at tt (schematic).
+light step on every pixel at once, from mismatch sample 1 of the sign-off
+run at tt, with the reference and master extracted. The bias is settled
+before the light comes at 5 us.
 
 .. figure:: plots/light_step_dset0.png
 
@@ -127,12 +144,30 @@ at tt (schematic).
 The plots are written by ``scripts/plots.py`` from the run.raw of that
 bench.
 
-7. Open items
+7. Layout
+=========
+
+The reference (13,083 um2) and the master with its 51 legs (62,001 um2)
+are drawn in Magic by layout/sokbias_ref.tcl and layout/sokbias_master.tcl.
+The figures are written from the GDS by ``scripts/layout_png.py``.
+
+.. figure:: plots/sokbias_ref_layout.png
+
+   Reference, from the bottom: the resistor row with its trim segments
+   about the centre, the trim switches and start-up, the common-centroid
+   core units with their ring of dummies, and the mirrored pMOS rows at the
+   top.
+
+.. figure:: plots/sokbias_master_layout.png
+
+   Master, cut into three strips that follow on from the top: decode and
+   switches at the left, the interleaved nMOS array of input units,
+   injector units and legs, and the pMOS array at the right end.
+
+8. Open items
 =============
 
 Every row and part not met or not built stands in ``signoff/pending``
-with its reason. The direction output at ss_cold and DSET 3 is open, with
-its attempts in the open rows note. The self-test sequencer, its tester
-bench and flow, the Verilog-A model, the drawn reference and master, and
-the planted faults that go with them are not built yet, so every figure
-above is from the schematic.
+with its reason: the two row runs that stop, the self-test sequencer with
+its testbench, flow and tester run, the Verilog-A model, and the planted
+faults that go with them.

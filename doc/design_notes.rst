@@ -2,9 +2,10 @@
 sokbias design notes
 ====================
 
-Each note below records a design failure met while the first cut of the
-row was built, with its cause and its fix. The figures are from block
-benches on the schematic at the corners named.
+Each note below records a design failure met while the row was built,
+retuned and drawn, with its cause and its fix. Unless a note names the
+extracted layout, its figures are from block or row benches on the
+schematic at the corners named.
 
 1. Reference
 ============
@@ -54,8 +55,7 @@ the fault visible at more corners.
 
 Labels vgn and id0 on the same drain of input unit 0 left the unit without
 its diode connection and xschem exited with status 10. Every pin end now
-carries exactly one net label, which the schematic script enforces by
-construction.
+carries exactly one net label.
 
 2.2 One wide finger against narrow legs
 ---------------------------------------
@@ -174,8 +174,9 @@ which gmin 1e-10 cured. The kit's MOS model keeps its own fixed gmin of
 1e-15, so the option reaches only the rppd body terminals and the matrix,
 and a tt run with and without it gave the same fall delay (1.8486 us), the
 same rise delay within 0.01% and the same supply current within 0.05%.
-Every row bench now runs with trapezoidal integration, reltol 1e-4, rshunt
-1e12 and gmin 1e-10 on the sparse solver. The shunt adds 1 pA per volt,
+The row benches then ran with trapezoidal integration, reltol 1e-4, rshunt
+1e12 and gmin 1e-10 on the sparse solver; note 4.3 tells why they now run
+with Gear. The shunt adds 1 pA per volt,
 more than two decades below the 0.5 nA dark current. The failures were met
 at fixed seeds on one machine and repeat exactly, so a full run that passes
 here repeats on the same tools.
@@ -187,3 +188,145 @@ The first direction run needed about 30 ms for each Newton iteration of the
 row. The 16 capture flops that load DIR added 544 devices, while the load
 they present is the single inv_1-sized inverter on their clock pin, so that
 inverter now stands in for each flop.
+
+A fresh ``make typ`` (75 us of row at tt, DSET 0) then still took 6m39s.
+The transient was taken apart by counting its steps and iterations: each
+Newton iteration of the row (about 1,300 PSP devices) costs about 11 ms,
+and the DSET 0 run needs about 27,000 of them, 5m38s on one core. Most
+steps sit at the 20 ns maximum step while the bias and the light nodes move
+over microseconds, but the logic edges of the pixels need short steps, and
+a longer maximum step let the step pass over them: the null lead moved by
+about 9 ns and a mismatch rise delay by 17 ns, and some runs stalled. Gear
+was the most accurate of the settings tried and also the slowest. The
+20 ns maximum step stays, and ``make typ`` does not reach the 3 minutes
+that were aimed at; its time on the current row is in the README.
+
+4.3 Why the row transient stops
+-------------------------------
+
+With the retuned pixel and the reference and master extracted, a whole
+sign-off run with trapezoidal integration stopped three row transients,
+all at tt: the direction run at DSET 0 at 61.6 us (named node
+xrow.xmaster.ic[3]), the direction run at DSET 3 at 13.2 us (trim3) and
+the nominal mismatch run at DSET 3 at 5.2 us (trim3). Every other row run,
+and all ten mismatch samples, went through.
+
+The named node is only the first one in ngspice's node list that fails its
+test. Stopped runs of the retuned row on the schematic were taken apart at the step where they stop: a kit gate of a pixel
+(XOR or AND) flips inside one step while one input crawls out of a starved
+inverter and the gate's other nodes are held only by nanoamperes. Newton
+then moves those weakly held nodes by hundreds of volts, the kit's PSP
+model, compiled from Verilog-A, has no voltage limiting, the iterates grow
+to about 1e8 V and then to NaN, and ngspice retries every smaller step from
+that NaN iterate, so the step collapses to 2.5e-20 s. Nothing in the bench
+(pin drive, pad capacitance, tolerances) removes the flip; it moves it to
+another run.
+
+Two cures were tried on the circuit and the bench:
+
+- Plain long-channel inverters (0.3/1 and 0.15/1 um) between every starved
+  inverter and the kit gates, so that the gates see restored edges. The
+  three tt runs then went through, and the crossing benches kept every
+  figure within a few per cent while the kit gates drew far less current in
+  a sweep (ff_wcs, DSET 3: 282 nA per pixel against 1,190 nA). But the
+  operating point then failed at ff_hot, DSET 3, and in two of five
+  mismatch samples at DSET 3 (in one of them with NaN on every node at the
+  last iterate), and the ff_hot run at
+  DSET 0 stopped at 53.2 us. A guess at the reference's running state
+  (.nodeset on VBP, VBPC and IIN) and a separate operating point before the
+  transient did not help. The change was taken out.
+- Gear integration with the same tolerances on the pixel of the sign-off.
+  The three runs that stopped went through with Gear: direction at tt,
+  DSET 0 with 16 preferred pulses, null lead 365 ns and T window 967 ns;
+  at DSET 3 with 16 pulses, null lead 228 ns and T window 4,242 ns; the
+  nominal mismatch runs with mean fall delays of 1.028 us and 4.064 us.
+
+The whole sign-off run with Gear then stopped two other runs: the
+direction run at ss_cold, DSET 0 at 25.1 us, 2.1 us after every pixel goes
+dark, and mismatch sample 2 at DSET 3 at 26.9 us, both of which went
+through with the trapezoidal rule. The integration method moves the stop
+from run to run; it does not remove it. Gear stays, because with it the
+main function at typical (direction_typ) and both delay rows have their
+figures, and the two stopped runs stand in signoff/pending. A cure of the cause itself
+needs either a pixel whose kit-gate inputs and internal nodes are firmly
+held at every moment, with an operating point that still converges, or
+voltage limiting in the MOS model.
+
+5. Layout
+=========
+
+The notes below come from drawing the reference and the master in Magic
+with layout/sokbias_ref.tcl and layout/sokbias_master.tcl, checked with
+``signoff run`` on signoff/sokbias_ref.toml and signoff/sokbias_master.toml
+(DRC, LVS and the block rows on the extraction).
+
+5.1 The kit generator fails on repeated calls
+---------------------------------------------
+
+Calling the kit's device generator once for every resistor segment or
+every finger left Magic editing the generated cell after a few dozen
+calls, and later calls failed. Each device kind is now generated once and
+every copy is placed with ``getcell``; the master reads the terminal
+offsets once from a probe copy.
+
+5.2 Contacts cut to the edge of a tap
+-------------------------------------
+
+Magic cuts contacts right up to the edge of a contact area, so a tap drawn
+as one contact area broke the enclosure of its diffusion. The contact
+strip of every tap is now drawn 0.17 um inside the tap diffusion.
+
+5.3 No resistor in LVS
+----------------------
+
+Magic writes rppd without its EXTBlock marker (111/0), and the kit's LVS
+deck then found no resistor. scripts/extblock.py adds the marker over the
+GatPoly and PolyRes of each rppd cell, grown by 0.18 um, after Magic writes
+the GDS. The grown markers of neighbouring segments set the segment pitch
+of 1.2 um.
+
+5.4 Magic exits 0 on a failed script
+------------------------------------
+
+Magic in batch returned status 0 after an error in the layout script and
+could leave a partial layout. The make rule now fails when the log holds an
+error line or the GDS is empty, and removes the GDS.
+
+5.5 Width per finger
+--------------------
+
+A matched pair drawn with different finger widths missed its ratio, since
+the narrow-width effect of the kit's models acts per finger. The test
+mirror copies the fingering of IOUT, and every master group uses the 2 um
+leg finger.
+
+5.6 Metal2 area of the ports
+----------------------------
+
+A port that ended on a short Metal2 stub broke the minimum-area rule of
+Metal2. Each output stub of the master now ends in a pad large enough for
+the rule.
+
+5.7 Well taps of the pMOS bias device
+-------------------------------------
+
+MPB stood too far from a well tap. Taps now sit between all columns of
+each array, under its supply lane.
+
+5.8 A planted fault that LVS could not see
+------------------------------------------
+
+A first planted layout fault swapped the PS and PL stubs of one pixel.
+LVS still matched, because the two branches are the same devices on nets
+of the same kind, so the swap changes nothing that LVS compares. The
+planted fault is a missing Via1 on the gate line vgn
+(tests/faults/gate_via.patch), which LVS of the master's configuration
+catches.
+
+5.9 Tcl traps
+-------------
+
+Square brackets inside a string in a layout script were taken as command
+substitution, and ``split`` on a string with repeated spaces gave empty
+words, which placed pieces in the wrong spot without an error. The scripts
+keep their data in Tcl lists and dicts.

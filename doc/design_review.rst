@@ -124,3 +124,135 @@ the run or test that covers it.
        the input bank, so the DSET scaling cancels.
      - The project's row injector_current on the master block bench at
        DSET 0 and 3; row tester_bits (pending).
+
+2. Review of the first cut's changes
+====================================
+
+A review of the first cut, with a whole ``signoff run`` on a clean clone,
+found the cases R13 to R24. Each was fixed at its cause, with no limit
+eased. Unless the last column names the schematic, the figures are from the
+row benches with the reference and master extracted from their layouts
+(build/layout) and the pixel, pixbias, injector and test mirror on the
+schematic, in the run named in the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R13
+     - The row bench started every run at TRIM 0000 and DSET 0 and stepped
+       the pins 1 ns later, so the master's gate lines were still settling
+       through nanoamperes when the light came at 5 us.
+     - serious
+     - Every control pin holds its level from t = 0 (a low pin at 1 mV
+       behind 1 kOhm), so the operating point is the settled bias and the
+       light starts 5 us later. The settling bench measures the bias after
+       power-up and after a DSET change on the 51 pixbias diode nodes.
+     - Every row bench (benches/row_bench.spice); ``make settle``, whose
+       figures are in the datasheet.
+   * - R14
+     - Mean fall delay 1.89 us at DSET 0 and 6.45 us at DSET 3; equal
+       input units cannot give a delay ratio of 4 when the fall has a
+       fixed part.
+     - serious
+     - The photodiode load and the stages were made smaller
+       (0.25/10 um) and the input units weighted: unit 0 has 30 fingers,
+       units 1 to 3 have 33 1/3 each, so I_ps is 1 uA / (30 + 33.3 DSET).
+       The mean fall delay at tt is 1.03, 2.08, 3.08 and 4.07 us for DSET
+       0 to 3 on the schematic; the datasheet prints the rise delay of
+       each setting.
+     - The project's rows delay_1us and delay_4us at tt.
+   * - R15
+     - With I_ps near 65 to 70 nA, R's inverter switched before F's on
+       light-on at ss_cold, so T and every preferred pulse vanished.
+     - serious
+     - I_ps is 33 nA at DSET 0, below the 100 nA of light with the F
+       stage at a mirror ratio of 1. The R node cap is 5.8 by 5.8 um and
+       the R load 1/80 um, which hold R well behind F at ff_hot.
+     - The project's row t_window (at least 200 ns at every corner, DSET
+       0 and 3); row null_lead (at least 150 ns).
+   * - R16
+     - F' regained its inverter trip only 5.4 us after light-off at DSET
+       0 and not within 15 us at DSET 3; at ss_cold, DSET 3 pixels 0 and 1
+       missed their preferred pulse.
+     - serious
+     - F' carries no cmim and its pMOS load carries I_pl = I_ps, so F'
+       climbs back with the same current into less capacitance. The third
+       attempt on direction_preferred is in the open rows note.
+     - The project's row recovery (at most 20 us at DSET 3, every corner);
+       row direction_preferred at ss_cold, DSET 3.
+   * - R17
+     - Three of four direction runs with other stimuli and three of six
+       ``make bright`` runs stopped with "timestep too small".
+     - serious
+     - Not met. Cause: a kit XOR or AND gate of a pixel flips inside one
+       step while one input crawls out of a starved inverter and its other
+       nodes are held only by nanoamperes; the kit's MOS model has no
+       voltage limiting, so the Newton iterates run away to NaN and the
+       step collapses. Restoring inverters before the kit gates cured the
+       stops at tt but broke the operating point elsewhere and were taken
+       out; Gear integration moved the stops to other runs. Two of the 21
+       row runs of the sign-off still stop, and their rows stand in
+       signoff/pending. Design note 4.3.
+     - The whole sign-off run; ``make bright`` (bright-light note).
+   * - R18
+     - ``make test`` on a fresh clone stopped with "No module named
+       pytest".
+     - serious
+     - ``make typ`` and ``make test`` make a virtual environment under
+       build/venv with the package and its test extras when it is absent.
+     - .ci/run calls ``make test`` with an empty HOME.
+   * - R19
+     - cells/*.sch were written by a script and the master's 17 leg sets
+       filled 1,200 lines.
+     - minor
+     - The writer, its three scripts and ``make schematics`` are gone; the
+       schematics are the sources, and the master draws one leg of each
+       kind as xschem vector instances on buses PS[0:16], PL[0:16] and
+       NL[0:16].
+     - ``make all`` netlists every schematic; LVS of the master's
+       configuration compares the drawn master with it.
+   * - R20
+     - The trim search carried its own master instance and a stand-in
+       diode.
+     - minor
+     - The trim bench lists both blocks in its cell list and
+       benches/trim.py runs the shared fixture of the reference into the
+       master input.
+     - Row iref_trimmed.
+   * - R21
+     - The worst of 5 fall sigmas was 3.69% at DSET 3 against the 4%
+       stretch, before layout.
+     - minor
+     - ``make mc SEED=7 SAMPLES=30`` at DSET 0 and 3, recorded in the
+       mismatch note.
+     - The mismatch note (doc/mismatch.rst).
+   * - R22
+     - Thirty 3.6 um rppd units read about 8% above one 107 um piece.
+     - minor
+     - The schematic draws the same 3.6 um segments in series as the
+       layout (28 fixed, 8, 4, 2 and 1 for the trim bits) and the trim is
+       re-centred: code 1000 gives 0.996 uA at tt.
+     - Row iref_trimmed; LVS of the reference's configuration.
+   * - R23
+     - Extraction and random mismatch cannot tell a centred array from a
+       one-sided one.
+     - minor
+     - Each layout script writes the centroid of every matched group and
+       the dummies at each array end to build/layout/NAME.centroids.
+     - tests/test_layout.py, with planted arrangement faults in
+       tests/cases/layout_faults.centroids.
+   * - R24
+     - A fresh ``make typ`` took 6m39s for 75 us of row at tt.
+     - minor
+     - Not met. The transient spends its time in Newton iterations of
+       about 11 ms each (about 1,300 PSP devices), about 27,000 of them at
+       DSET 0, and looser step limits let the step pass over logic edges:
+       the null lead moved by about 9 ns and the mismatch rise delay by
+       17 ns. Design note 4.2.
+     - Not covered; the run time of ``make typ`` is in the README.

@@ -36,6 +36,15 @@ signoff/sokbias.toml``.
      - 16 of 16
      - 14 of 16
      - 16 of 16
+   * - 3
+     - Retune of the delay settings and the timing margins: photodiode
+       load and stages 0.25/10 um, no cmim on F', I_pl = I_ps, a wider
+       pMOS (0.6/1 um) in the inverters on F' and FPN, which raises their
+       trip, R node cap 5.8 by 5.8 um and R load 1/80 um. Recovery after
+       all-dark is now a row of its own (at most 20 us at DSET 3).
+     - 16 of 16
+     - 16 of 16, recovery 9.2 us
+     - 16 of 16, recovery 5.3 us
 
 In the attempt 2 run at ss_cold, F' of pixel 0 had reached 0.65 V when its
 light came, against an inverter trip near 0.7 V at 1.08 V. Three ways
@@ -43,5 +52,8 @@ remain open for the third attempt: a lower trip of the starved inverter on
 F' (it is set high by the starve device on VN, which carries only a few
 nanoamperes at DSET 3), a stage whose drain voltage does not raise the
 mirrored dark current (about twice the photodiode dark current now), and
-less gate on the photodiode node at a matching cost. The 24 us wait is the
-bench of the architecture and was not lengthened.
+less gate on the photodiode node at a matching cost. The third attempt
+took none of these: it removed the cmim from F' and gave the F' stage's
+pMOS load the full PS current, so the same current charges less
+capacitance. The 24 us wait is the bench of the architecture and was not
+lengthened.

@@ -26,66 +26,100 @@ fall delay, 6% one-sigma untrimmed.
                           +------------+
 ```
 
+The reference and the master are drawn in Magic (layout/); the pixel,
+pixbias, injector and test mirror are schematics.
+
 ## 1 Results
 
-No block is drawn yet, so every figure is from the schematic with
-estimated wire loads, and nothing is extracted. The table below gives each
-row of the specification with its worst figure over the corners, delay settings and mismatch samples that the row names.
-Every figure comes from `signoff run signoff/sokbias.toml` on the schematic,
-through the bench named in the run column.
+Every figure below comes from one whole run of `signoff run
+signoff/sokbias.toml` with Gear integration, in which every row bench and
+the trim search simulate the reference and the master extracted from their
+layouts (build/layout) and the pixel, pixbias, injector and test mirror from
+their schematics. The view column says which. Each row gives its worst
+figure over the corners, delay settings and mismatch samples that it names.
 
-| Row | Limit | Worst figure | Where | Run | Status |
-|---|---|---|---|---|---|
-| fall_mismatch | at most 6 % | 3.69 % | tt, DSET 3, sample 1 | mismatch, 5 samples at DSET 0 and 3 | met |
-| fall_mismatch_stretch | at most 4 % | 3.69 % | tt, DSET 3, sample 1 | mismatch | met (stretch) |
-| iref_trimmed | at most 5 % | 2.40 % | ss_cold, 27 C, 1.08 V | trim | met |
-| iref_line | at most 3 % | 1.43 % | ss_cold | line | met |
-| startup_ramp_1us | at most 20 us | 2.36 us | tt | startup | met |
-| startup_ramp_10ms | at most 20 us | 0 us | every corner | startup | met |
-| testpin_copy | at most 2 % | 1.45 % | ss_cold, sample 4 | testpin, 5 samples | met |
-| direction_typ | 0 errors | 0 | tt, DSET 0 | direction | met |
-| direction_preferred | at least 16 | 14 | ss_cold, DSET 3 | direction | **open**, 16 at the other five |
-| direction_null | 0 | 0 | every corner, DSET 0 and 3 | direction | met |
-| flicker_null | 0 | 0 | tt, DSET 0 and 3 | flicker | met (stretch) |
-| supply_current | at most 12 uA | 7.29 uA | tt, DSET 0, sweep | supply | met |
-| injector_current (project row) | 90 to 110 nA | 99.5 to 100.3 nA | tt, DSET 0 and 3 | master | met |
-| tester_bits | 0 | | | | not built |
-| model_fall_agreement | at most 10 % | | | | not built |
-| sequencer_bench, sequencer_reset | 0 | | | | not built |
-| flow_route, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | | | | not built |
+| Row | Limit | Worst figure | Where | View | Run (bench) | Status |
+|---|---|---|---|---|---|---|
+| fall_mismatch | at most 6 % | 3.64 % over 9 of 10 samples | tt, DSET 3, sample 5 | extracted core | mismatch, 5 samples at DSET 0 and 3 | **open**: sample 2 at DSET 3 stops at 26.9 us |
+| fall_mismatch_stretch | at most 4 % | 3.64 % over 9 of 10 samples | tt, DSET 3, sample 5 | extracted core | mismatch | not judged while a run stops |
+| iref_trimmed | at most 5 % | 1.72 % | ss_cold, 27 C, 1.08 V | reference and master extracted | trim | met |
+| iref_line | at most 3 % | 1.32 % | ss_cold | reference and master extracted | line | met |
+| startup_ramp_1us | at most 20 us | 4.01 us | ss_cold | reference and master extracted | startup | met |
+| startup_ramp_10ms | at most 20 us | 0 us | every corner | reference and master extracted | startup | met |
+| testpin_copy | at most 2 % | 0.77 % | ss_cold, sample 1 | extracted core | testpin, 5 samples | met |
+| direction_typ | 0 errors | 0 | tt, DSET 0 | extracted core | direction | met |
+| direction_preferred | at least 16 | 16 in 5 of 6 runs | every corner and DSET but ss_cold, DSET 0 | extracted core | direction | **open**: ss_cold, DSET 0 stops at 25.1 us |
+| direction_null | 0 | 0 in 5 of 6 runs | as above | extracted core | direction | **open**: as above |
+| flicker_null | 0 | 0 | tt, DSET 0 and 3 | extracted core | flicker | met (stretch) |
+| supply_current | at most 12 uA | 7.59 uA | tt, DSET 0, sweep | extracted core | supply | met |
+| delay_1us (project) | 0.9 to 1.1 us | 1.028 us | tt, DSET 0 | extracted core | mismatch | met |
+| delay_4us (project) | 3.6 to 4.4 us | 4.064 us | tt, DSET 3 | extracted core | mismatch | met |
+| t_window (project) | at least 200 ns | 457 ns in 5 of 6 runs | ff_hot, DSET 0 | extracted core | direction | **open**: ss_cold, DSET 0 stops |
+| null_lead (project) | at least 150 ns | 215 ns in 5 of 6 runs | ff_hot, DSET 3 | extracted core | direction | **open**: ss_cold, DSET 0 stops |
+| recovery (project) | at most 20 us | 9.21 us | ss_cold, DSET 3 | extracted core | direction | met |
+| injector_current (project) | 90 to 110 nA | 99.5 to 100.1 nA | tt, DSET 0 and 3 | extracted core | master | met |
+| tester_bits | 0 | | | | | not built |
+| model_fall_agreement | at most 10 % | | | | | not built |
+| sequencer_bench, sequencer_reset | 0 | | | | | not built |
+| flow_route, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | | | | | not built |
 
-The smallest lead of S falling over T rising in the null sweep
-(null_lead_ns) is 193 ns, at tt and DSET 3. The planted start-up fault
-(tests/faults/no_startup.patch) is caught: with the start-up kick disabled
-the 1 us ramp figure fails at ss_cold. At tt and ff_hot the reference still
-starts through leakage. The whole run takes about 15 minutes on 8 cores.
-The open items, with their reasons, are in `signoff/pending`, and the
-attempts on the open direction row in doc/open_rows.rst.
+"Extracted core" means the reference and master extracted with the pixel,
+pixbias, injector and test mirror on the schematic; the sign-off prints
+such rows as met on the schematic, because part of their netlist is one.
+
+The drawn blocks are signed off on their own, each end SIGNOFF PASS with
+zero DRC errors, LVS matched and its row met on the extraction at tt,
+ss_cold and ff_hot:
+
+| Configuration | Row | Limit | Worst figure | Where |
+|---|---|---|---|---|
+| signoff/sokbias_ref.toml | ref_line | at most 3 % | 1.32 % | ss_cold |
+| signoff/sokbias_master.toml | leg_mismatch | at most 6 % | 1.52 % | tt, DSET 3, sample 2 |
+
+The planted layout fault (tests/faults/gate_via.patch, a missing via on
+the master's gate line) is caught by LVS of the master's configuration.
+The planted start-up fault (tests/faults/no_startup.patch, the kick device
+of the reference disabled in the schematic and the layout alike) is caught
+by startup_ramp_1us at ss_cold (21.4 us against 20 us).
+
+Two of the 21 row runs stop with "timestep too small"; the cause found and
+the attempts on it are in the design notes, and their rows stand in
+`signoff/pending` with the open items of the sequencer, model, tester and
+flow. The whole row run took 35 minutes on 8 cores. `make typ` runs the
+direction deck at tt, DSET 0, which took 18 minutes on one core inside that
+run, with the other cores busy; that is far over the 3 minutes that were
+aimed at, and the design notes tell where its time goes.
 
 ## 2 Set-up and runs
 
-The project needs the sign-off command `signoff`, ngspice 45, xschem and the
-IHP SG13G2 kit under `$PDK_ROOT`, all present on the project's machines.
-Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that every failing item stands in `signoff/pending`, which lists every row
-and part of the specification not met or not built yet.
+The project needs the sign-off command `signoff`, ngspice 45, xschem,
+Magic, KLayout with its Python module and the IHP SG13G2 kit under
+`$PDK_ROOT`, all present on the project's machines. Only a run whose last
+line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
+item stands in `signoff/pending`, which lists every row and part of the
+specification not met or not built yet.
 
     make typ      # the whole row at typical, prints the direction pulses of all 16 pixels
-    make test     # tests of the delay extractor
+    make test     # tests of the delay extractor and of the drawn arrangement
 
-`.ci/run` installs what it uses, netlists every cell, runs `signoff run` on
-each configuration in `signoff/` and prints its verdict and the pending list,
-then runs `make test`.
+Both make their own Python environment under build/venv when it is absent.
+`.ci/run` checks the tools, builds every netlist and both layouts, runs
+`signoff run` on each configuration in `signoff/` and prints its verdict
+and the pending list, then runs `make test`.
 
 The other targets are these.
 
 | target | what it runs |
 |---|---|
-| `make corners` | every row bench at tt, ss_cold and ff_hot, without mismatch |
-| `make mc SEED=7` | the mismatch and test pin benches with 5 samples of another draw |
+| `make` | every netlist and both layouts into build/ |
+| `make corners` | every row and reference bench at tt, ss_cold and ff_hot, without mismatch |
+| `make mc SEED=7 SAMPLES=30` | the mismatch and test pin benches with another draw of samples; `SCHEMATIC=1` runs the drawn blocks from their schematics |
+| `make delays` | the mean fall and rise delays of the four delay settings at tt |
 | `make bright` | the direction bench at 1 uA of light, recorded in doc/bright_light.rst |
-| `make schematics` | rewrites cells/*.sch from the scripts in scripts/ |
-| `make extract` | fails with its reason: no block is drawn yet |
+| `make settle` | bias settling after power-up and after a DSET change, recorded in the datasheet |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.rst |
+| `make extract` | both analog configurations and the row benches with the extracted core |
+| `make signoff` | `signoff run signoff/sokbias.toml` |
 | `make tester` | fails with its reason: the sequencer is not built yet |
 
 `python -m sokbias.delays run.raw` prints the rise and fall delay of every
@@ -98,10 +132,12 @@ The raw file is read with spicelib. Python 3.10 or newer with the packages of
 
 | folder | contents |
 |---|---|
-| cells/ | leaf schematics (xschem), written by scripts/*_cells.py |
+| cells/ | leaf schematics (xschem), the sources of every netlist |
+| layout/ | Magic Tcl scripts that draw the reference and the master |
 | row/ | the 17-pixel row and its estimated wire loads (SPICE) |
-| benches/ | the row and reference benches, and benches/blocks/ with each block's shortest bench |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| benches/ | the row and reference benches, benches/blocks/ with each block's shortest bench, benches/crossings/ with the crossing corners |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
 | sokbias/ | the delay extractor |
-| tests/ | its tests, their decks in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | datasheet, design review table and design notes |
+| scripts/ | the EXTBlock step of the layouts, the layout and datasheet plots |
+| tests/ | the tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | datasheet, design review table, design notes, open rows, crossings, bright-light and mismatch notes |
