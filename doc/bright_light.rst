@@ -6,34 +6,34 @@ sokbias at bright light
 ======
 
 ``make bright`` runs the direction bench with the lit level raised from
-100 nA to 1 uA, at tt, ss_cold and ff_hot and at DSET 0 and 3, on the
-schematic. At bright light the photodiode node rises faster, so F and F'
-fall closer together and the lead of S falling over T rising in the null
-sweep shrinks. The run recorded here was made once on the schematic with
-the row options of the full sign-off run (trapezoidal integration, reltol
-1e-4, rshunt 1e12, gmin 1e-10).
+100 nA to 1 uA, at tt, ss_cold and ff_hot and at DSET 0 and 3, with the
+reference and master extracted and the rest of the row on the schematic,
+with the options of the row configuration (Gear integration, reltol 1e-4,
+rshunt 1e12, gmin 1e-10). At bright light the photodiode node rises
+faster, so F and F' fall closer together and the lead of S falling over T
+rising in the null sweep shrinks. The run recorded here was made once.
 
 2. Results
 ==========
 
-The table below gives the figures that each run printed. Three of the six
-runs stopped with "timestep too small" and gave no figure.
+The table gives the figures that each run printed. One of the six runs
+stopped with "timestep too small" and gave no figure, so ``make bright``
+ends with an error.
 
-=========== ===== ================= ============ ==================
-Corner      DSET  Preferred pulses  Null pulses  Smallest lead (ns)
-=========== ===== ================= ============ ==================
-tt          0     no value          no value     no value
-tt          3     no value          no value     no value
-ss_cold     0     16                0            37.0
-ss_cold     3     14                0            31.4
-ff_hot      0     16                0            40.3
-ff_hot      3     no value          no value     no value
-=========== ===== ================= ============ ==================
+=========== ===== ========= ===== ============ ========= ==========
+Corner      DSET  Preferred Null  Null lead    T window  Recovery
+=========== ===== ========= ===== ============ ========= ==========
+tt          0     16        0     51.9 ns      1294 ns   1.86 us
+tt          3     16        0     46.4 ns      4448 ns   6.66 us
+ss_cold     0     16        0     51.7 ns      1853 ns   2.29 us
+ss_cold     3     16        0     47.7 ns      6741 ns   9.35 us
+ff_hot      0     no value  -     -            -         -
+ff_hot      3     16        0     46.2 ns      2519 ns   5.50 us
+=========== ===== ========= ===== ============ ========= ==========
 
-The tt runs stopped at 28.5 us (DSET 0) and 48.4 us (DSET 3) and the ff_hot
-run at DSET 3 at 5.1 us, each on a control pin node, as described in the
-design notes on the time step of the row transient. Where the runs went
-through, no pixel pulsed in the null direction, and the lead stayed
-positive at 31 ns to 40 ns against 190 ns to 420 ns at the lit level of
-100 nA. The two missing preferred pulses at ss_cold and DSET 3 are the same
-pixels 0 and 1 that miss at 100 nA.
+The ff_hot run at DSET 0 stopped at 24.5 us, 1.5 us after every pixel
+went dark; design note 4.3 gives the cause found for such stops. Where the
+runs went through, every pixel gave its preferred pulse, none pulsed in the
+null direction, and the null lead stayed positive at 46 ns to 52 ns
+against 215 ns to 419 ns at the lit level of 100 nA. The 150 ns of the
+null_lead row binds at the lit level of the specification, not here.

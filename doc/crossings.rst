@@ -75,3 +75,40 @@ IIN / (30 + 33.3 DSET). It is at most 2.13% (ff_wcs, DSET 3); the cause of
 the larger error at the fast crossings was not looked into. The injector
 keeps its ratio of 0.1 to IIN at every crossing and DSET.
 The injector row (90 to 110 nA) binds at tt only, where the trim sets IIN.
+
+4. Pixel
+========
+
+Three pixels in a chain, with their legs stood in by ideal currents of
+1 uA / (30 + 33.3 DSET) (PL equal to PS, NL 0.6 PS), so the pixel is judged
+alone. Delays are those of the middle pixel; the lead is F' falling ahead
+of F and the logic lead S falling ahead of T rising in the null step; the
+supply is per pixel.
+
+=========== ===== ========= ========= ======== ============ ========== ========== =========== ===========
+Crossing    DSET  Fall      Rise      F' lead  Logic lead   Preferred  Null       Supply dark Supply sweep
+=========== ===== ========= ========= ======== ============ ========== ========== =========== ===========
+ss_cold     0     0.923 us  1.811 us  307 ns   387 ns       631 ns     0          24.2 nA     79.8 nA
+ss_cold     3     3.681 us  6.718 us  181 ns   251 ns       767 ns     0          7.5 nA      46.6 nA
+ff_hot_low  0     0.989 us  1.628 us  313 ns   346 ns       672 ns     0          38.3 nA     252.2 nA
+ff_hot_low  3     4.005 us  6.773 us  176 ns   209 ns       808 ns     0          21.7 nA     394.9 nA
+ss_bcs      0     0.876 us  1.558 us  284 ns   362 ns       656 ns     0          24.2 nA     78.8 nA
+ss_bcs      3     3.474 us  5.672 us  162 ns   231 ns       787 ns     0          7.5 nA      44.0 nA
+ff_wcs      0     1.182 us  2.217 us  376 ns   356 ns       661 ns     0          45.2 nA     609.9 nA
+ff_wcs      3     4.848 us  9.091 us  219 ns   215 ns       800 ns     0          28.3 nA     1189.5 nA
+=========== ===== ========= ========= ======== ============ ========== ========== =========== ===========
+
+The preferred and null columns are the width of the DIR pulse of the
+middle pixel in each sweep. The pixel gives its preferred pulse and no null
+pulse at every crossing, and its smallest logic lead is 209 ns (ff_hot_low,
+DSET 3), above the 150 ns of the null_lead row. The largest sweep current,
+1.19 uA per pixel at ff_wcs and DSET 3, comes mostly from the kit gates
+while their inputs cross slowly: with restoring inverters before the gates
+(design note 4.3) the same case drew 282 nA. The supply row binds at tt,
+where the whole row draws 7.59 uA.
+
+5. Result
+=========
+
+No block stopped working or missed a row at the crossings, so no row of
+the project's own was added for them.

@@ -144,6 +144,39 @@ sigma at DSET 3 rose from 3.3% to 3.7%. In a row run at ss_cold F' of
 pixel 0 was still at 0.65 V when its light came, below the inverter trip
 near 0.7 V. The row at ss_cold, DSET 3 stays open.
 
+3.6 Delay settings off nominal
+------------------------------
+
+The first cut gave mean fall delays of 1.89 us at DSET 0 and 6.45 us at
+DSET 3, which fit tau_F = 0.37 us + 45.6 fC / I_ps. With a fixed part in
+the delay, equal input units cannot give a ratio of 4. The photodiode load
+and the stage devices went to 0.25/10 um, which cut the gate on the
+photodiode node, and the input units were weighted:
+unit 0 has 30 leg fingers and units 1 to 3 have 33 1/3 each (33 fingers
+and a stack of three), so I_ps = 1 uA / (30 + 33.3 DSET), 33 nA at DSET 0
+and 7.7 nA at DSET 3. The fall delay times I_ps is then 31 to 34 fC over
+the four settings, and the mean fall delays at tt are 1.03, 2.07, 3.08 and 4.06 us
+(``make delays``, reference and master extracted).
+
+3.7 T window against I_ps
+-------------------------
+
+Raising I_ps to shorten the fall delay closes the T window: on light-on F
+falls with the light current less I_ps, and near 65 to 70 nA of I_ps R's
+inverter switched before F's. A mirror ratio of 2 on the F stage was
+rejected, as it needed about 90 nA of I_ps and brought the supply near
+12 uA. I_ps stays at 33 nA at DSET 0 with a ratio of 1. At ff_hot, DSET 0
+the window was then only 300 ns on the schematic, so the R node cap went
+from 5.2 to 5.8 um square, which slows R's fall on light-on, and the R
+load from 0.5/40 to 1/80 um at the same W/L; the window became 457 ns with the core extracted.
+
+3.8 A cap lost in an edit
+-------------------------
+
+While the F' cmim (C2) was taken out, the R node cap C3 went with it, and
+the rise delay read 0.43 us instead of about 1.9 us at DSET 0. It showed in
+the rise column of the delay extractor and C3 was put back.
+
 4. Row runs
 ===========
 

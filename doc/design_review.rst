@@ -163,9 +163,9 @@ schematic, in the run named in the README's results table.
      - The photodiode load and the stages were made smaller
        (0.25/10 um) and the input units weighted: unit 0 has 30 fingers,
        units 1 to 3 have 33 1/3 each, so I_ps is 1 uA / (30 + 33.3 DSET).
-       The mean fall delay at tt is 1.03, 2.08, 3.08 and 4.07 us for DSET
-       0 to 3 on the schematic; the datasheet prints the rise delay of
-       each setting.
+       The mean fall delay at tt is 1.03, 2.07, 3.08 and 4.06 us for DSET
+       0 to 3 (``make delays``, reference and master extracted); the
+       datasheet prints the rise delay of each setting.
      - The project's rows delay_1us and delay_4us at tt.
    * - R15
      - With I_ps near 65 to 70 nA, R's inverter switched before F's on
