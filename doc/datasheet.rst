@@ -123,7 +123,23 @@ times the fall delay. With mismatch, the ten samples of the sign-off run give fa
 sigmas of 2.10% to 3.33% at DSET 0 and 2.21% to 3.64% at DSET 3 (nine
 samples; sample 2 stops).
 
-BIAS_SETTLING_TABLE
+The bias settles through the nanoampere legs into the pixbias diodes. The
+settling bench ramps the supply from 0 V in 1 us with every pixel dark,
+moves DSET from 0 to 3 at 80 us and back at 160 us, and reports the last
+moment at which any of the 51 diode voltages is outside 0.4 mV of its
+final value (about 1% of its current), from ``make settle`` (reference and
+master extracted, Gear):
+
+=========== ========================= ================ ================
+Corner      After power-up (1.08 V)   DSET 0 to 3      DSET 3 to 0
+=========== ========================= ================ ================
+tt          48.9 us                   42.3 us          41.6 us
+ss_cold     57.0 us                   41.1 us          42.6 us
+ff_hot      45.0 us                   43.2 us          41.4 us
+=========== ========================= ================ ================
+
+The row benches hold every pin at its level from t = 0, so their
+operating point is the settled bias and the light comes 5 us later.
 
 6. Curves
 =========
