@@ -229,9 +229,11 @@ schematic, in the run named in the README's results table.
      - The worst of 5 fall sigmas was 3.69% at DSET 3 against the 4%
        stretch, before layout.
      - minor
-     - ``make mc SEED=7 SAMPLES=30`` at DSET 0 and 3, recorded in the
-       mismatch note.
-     - The mismatch note (doc/mismatch.rst).
+     - ``make mc SEED=7 SAMPLES=30`` at DSET 0 and 3 after drawing: mean
+       3.16% and worst 4.16% at DSET 0 (27 samples), mean 3.49% and
+       worst 4.60% at DSET 3 (23 samples); ten runs stopped. The run
+       before drawing was not made.
+     - The mismatch note (doc/mismatch.rst); partly met.
    * - R22
      - Thirty 3.6 um rppd units read about 8% above one 107 um piece.
      - minor
