@@ -18,7 +18,7 @@ schematic (Gear integration). The run was made once, while other runs
 shared the machine.
 
 The matching run before drawing, ``make mc SEED=7 SAMPLES=30
-SCHEMATIC=1``, was not made: the run above took most of two hours of the
+SCHEMATIC=1``, was not made: the run above took about an hour and a half of the
 machine, and the time went to the runs of the sign-off. The only
 schematic figure before drawing is therefore the 5-sample one of the first
 cut.
