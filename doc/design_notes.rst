@@ -62,8 +62,9 @@ carries exactly one net label.
 
 An input unit drawn as one 66.7 um finger was about 7.6 times stronger than
 33 legs of 2 um because of the narrow-width effect, and the legs carried
-3.95 nA instead of 30 nA. Each unit is now 33 fingers of 2 um plus a stack
-of three leg devices.
+3.95 nA instead of 30 nA. Each unit became 33 fingers of 2 um plus a stack
+of three leg devices; the retune of note 3.6 later gave unit 0 30 fingers
+and no stack.
 
 2.3 No room for a wide-swing nMOS cascode
 -----------------------------------------
@@ -108,14 +109,15 @@ load and its pixbias partner went to L = 40 um.
 
 With a 1/10 um photodiode load the dark photodiode node sat near 20 mV at
 ff_hot, and the F' stage mirrored 3.8 nA of dark current against an I_pl of
-3.75 nA, so F' stopped mid-rail. The photodiode load and the stages are now
-W/L = 1/40 at L = 20 um.
+3.75 nA, so F' stopped mid-rail. The photodiode load and the stages went to
+W/L = 1/40 at L = 20 um (since changed, note 3.6).
 
 3.3 Short F' lead at tt, DSET 3
 -------------------------------
 
 Stages at L = 5 um drew extra current through DIBL and the F' lead fell to
-150 ns. Stages at L = 20 um restored about 250 ns.
+150 ns. Stages at L = 20 um restored about 250 ns. The retune of note 3.6
+uses 0.25/10 um stages; its smallest null lead is 215 ns (ff_hot, DSET 3).
 
 3.4 Rejected inverter changes
 -----------------------------
