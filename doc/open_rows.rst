@@ -6,14 +6,17 @@ sokbias open rows
 ======================================
 
 The specification asks for a direction pulse at every pixel for the
-preferred direction at every corner and at the 1 us and 4 us settings. The
-row meets it at every corner at DSET 0 and at tt and ff_hot at DSET 3. At
-ss_cold and DSET 3 the first pixels of the right sweep give no pulse,
-because their F' has not climbed back to the trip of its starved inverter
-when their light comes, 24 us after every pixel went dark. The table below
-records each attempt with the run that measured it. Every figure is from
-the schematic with estimated wire loads, run by ``signoff run
-signoff/sokbias.toml``.
+preferred direction at every corner and at the 1 us and 4 us settings.
+After the first two attempts the row met it at every corner at DSET 0 and
+at tt and ff_hot at DSET 3. At ss_cold and DSET 3 the first pixels of the
+right sweep gave no pulse, because their F' had not climbed back to the
+trip of its starved inverter when their light came, 24 us after every
+pixel went dark. The table below records each attempt with the run that
+measured it, each by ``signoff run signoff/sokbias.toml``: attempts 1 and
+2 on the schematic with estimated wire loads, attempt 3 with the reference
+and master extracted. The third attempt meets the row at ss_cold, DSET 3.
+The row still stands in the pending list for another reason: the ss_cold
+run at DSET 0 stops with "timestep too small" (design note 4.3).
 
 .. list-table::
    :header-rows: 1
