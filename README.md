@@ -85,7 +85,9 @@ by startup_ramp_1us at ss_cold (21.4 us against 20 us).
 Two of the 21 row runs stop with "timestep too small"; the cause found and
 the attempts on it are in the design notes, and their rows stand in
 `signoff/pending` with the open items of the sequencer, model, tester and
-flow. The whole row run took 35 minutes on 8 cores. `make typ` runs the
+flow. On a clean clone `.ci/run` took 34 minutes on 8 cores, of which the
+row configuration took 32 (28 for its rows, 4 for the planted start-up
+fault), over the 30 minutes that CI aims at. `make typ` runs the
 direction deck at tt, DSET 0, which took 18 minutes on one core inside that
 run, with the other cores busy; that is far over the 3 minutes that were
 aimed at, and the design notes tell where its time goes.
