@@ -19,7 +19,7 @@ PYTHON     := $(VENV)/bin/python
 KLAYOUT_PY := $(or $(PYTHON_EXE),$(shell command -v python3))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlist venv typ corners mc delays test bright settle crossings extract tester signoff clean
+.PHONY: all netlist venv typ corners mc delays test bright settle crossings extract tester sequencer signoff clean
 
 all: netlist layout
 
@@ -137,6 +137,15 @@ crossings: all venv
 	signoff sim benches/crossings/crossings.toml master pixel --at dset=0,3 \
 	    --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs --out build/signoff/crossings_blocks
 	@echo "results in build/signoff/crossings_ref/spec/table.md and build/signoff/crossings_blocks/spec/table.md"
+
+# ------------------------------------------------------------------------------
+# Self-test sequencer
+# ------------------------------------------------------------------------------
+# Icarus testbench around a behavioural row, and the reset test.
+
+sequencer:
+	bash benches/sequencer.sh build/sequencer
+	@echo "logs in build/sequencer"
 
 # ------------------------------------------------------------------------------
 # Parts not built yet
