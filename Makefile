@@ -19,7 +19,7 @@ PYTHON     := $(VENV)/bin/python
 KLAYOUT_PY := $(or $(PYTHON_EXE),$(shell command -v python3))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlist venv typ corners mc delays test bright settle crossings extract tester sequencer signoff clean
+.PHONY: all netlist venv typ corners mc delays test bright settle crossings extract tester sequencer flow signoff clean
 
 all: netlist layout
 
@@ -146,6 +146,18 @@ crossings: all venv
 sequencer:
 	bash benches/sequencer.sh build/sequencer
 	@echo "logs in build/sequencer"
+
+# ------------------------------------------------------------------------------
+# Sequencer layout
+# ------------------------------------------------------------------------------
+# The kit's OpenROAD flow on sokbias_seq, and a picture of the routed block.
+
+FLOW_GDS := build/flow/results/ihp-sg13g2/sokbias_seq/base/6_final.gds
+
+flow:
+	bash flow/run.sh
+	$(KLAYOUT_PY) scripts/layout_png.py $(FLOW_GDS) build/flow/sokbias_seq_layout.png
+	@echo "results in build/flow, figures in build/flow/report.log, picture in build/flow/sokbias_seq_layout.png"
 
 # ------------------------------------------------------------------------------
 # Parts not built yet
