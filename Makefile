@@ -160,11 +160,18 @@ flow:
 	@echo "results in build/flow, figures in build/flow/report.log, picture in build/flow/sokbias_seq_layout.png"
 
 # ------------------------------------------------------------------------------
-# Parts not built yet
+# Tester bench
 # ------------------------------------------------------------------------------
+# The production sequence of sokbias_seq in Icarus through d_cosim on the
+# transistor row, at tt and DSET 0. The run takes about 40 minutes.
 
-tester:
-	@echo "make tester: the self-test sequencer and its tester bench are not built yet"; exit 1
+TESTER_OUT := build/signoff/tester
+
+tester: all venv
+	@status=0; signoff sim $(CONFIG) tester --corner tt --at dset=0 --out $(TESTER_OUT) || status=$$?; \
+	grep -h '^tdo bits' $(TESTER_OUT)/spec/tester/tt*/run.log; \
+	echo "run folder $$(ls -d $(TESTER_OUT)/spec/tester/tt*)"; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Tests
