@@ -13,15 +13,16 @@ SEED       ?= 7
 SAMPLES    ?= 5
 VENV       := build/venv
 PYTHON     := $(VENV)/bin/python
+MODEL_OSDI := build/model/sokbias_pixel.osdi
 
 # The post steps of the benches call python3, which must be the one in the
 # project's environment. KLayout's module stays with the system's Python.
 KLAYOUT_PY := $(or $(PYTHON_EXE),$(shell command -v python3))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlist venv typ corners mc delays test bright settle crossings extract tester sequencer flow signoff clean
+.PHONY: all netlist venv typ corners mc delays test bright settle crossings extract tester sequencer flow falsedir signoff clean
 
-all: netlist layout
+all: netlist layout $(MODEL_OSDI)
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -137,6 +138,20 @@ crossings: all venv
 	signoff sim benches/crossings/crossings.toml master pixel --at dset=0,3 \
 	    --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs --out build/signoff/crossings_blocks
 	@echo "results in build/signoff/crossings_ref/spec/table.md and build/signoff/crossings_blocks/spec/table.md"
+
+# ------------------------------------------------------------------------------
+# Delay model
+# ------------------------------------------------------------------------------
+# The row configuration loads the compiled model into every ngspice run.
+
+$(MODEL_OSDI): model/sokbias_pixel.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+# false-direction rate of 1000 mismatched model rows at tt, on two cores
+falsedir: all venv
+	$(PYTHON) scripts/falsedir.py --rows 1000 --seed $(SEED) --jobs 2 --out build/falsedir
+	@echo "results in build/falsedir, recorded in doc/datasheet.rst"
 
 # ------------------------------------------------------------------------------
 # Self-test sequencer
