@@ -3,6 +3,7 @@
 # model.py   delay model fitted at the corner, checked on transistors
 # ------------------------------------------------------------------------------
 
+import math
 import os
 import re
 import subprocess
@@ -510,6 +511,18 @@ def light_source(dset):
             % (T_ON, T_ON + EDGE, t_off, t_off + EDGE, t_end)), t_end
 
 
+def fall_errors(pairs):
+    """Per-setting |model - transistors| / transistors in %, and the worst."""
+    errors = []
+    for model, transistors in pairs:
+        if not (math.isfinite(model) and math.isfinite(transistors)) or transistors <= 0 or model <= 0:
+            raise BenchError("no usable fall delay in model %r, transistors %r" % (model, transistors))
+        errors.append(100 * abs(model - transistors) / transistors)
+    if not errors:
+        raise BenchError("no delay setting was compared")
+    return errors, max(errors)
+
+
 def fall_delay(spice, name, f_node, r_node, vdd):
     time_axis, waves = delays.load(os.path.join(spice.folder, name + ".raw"))
     half = vdd / 2
@@ -589,7 +602,7 @@ def main():
 
     law = law_parameters(spice, legs, vdd, temp)
 
-    errors = []
+    pairs = []
     for dset in DSETS:
         parameters = dict(law, vdd=vdd, c_pd=C_PD, i_dark=DARK)
         for key in ("i_ps", "i_pl", "i_n", "v_sg_ps", "v_sg_pl", "v_gs_n"):
@@ -600,8 +613,8 @@ def main():
         if drift_pct > 0.5:
             raise BenchError("slice_dset%d: the PS leg still moves by %.2f%% before the light"
                              % (dset, drift_pct))
-        error = 100 * abs(model - transistors) / transistors
-        errors.append(error)
+        pairs.append((model, transistors))
+        error = fall_errors([(model, transistors)])[1]
 
         print("fall_model_us_dset%d = %.5g" % (dset, model * 1e6))
         print("fall_transistor_us_dset%d = %.5g" % (dset, transistors * 1e6))
@@ -621,7 +634,7 @@ def main():
             print("%s%s_dset%d = %.5g" % (key, unit, dset, value * scale))
         sys.stdout.flush()
 
-    print("fall_err_pct = %.4g" % max(errors))
+    print("fall_err_pct = %.4g" % fall_errors(pairs)[1])
     print("bench_minutes = %.3g" % ((time.time() - started) / 60))
 
 
