@@ -20,7 +20,7 @@ MODEL_OSDI := build/model/sokbias_pixel.osdi
 KLAYOUT_PY := $(or $(PYTHON_EXE),$(shell command -v python3))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlist venv typ corners mc delays test bright settle crossings extract tester sequencer flow falsedir signoff clean
+.PHONY: all netlist venv typ corners mc delays test bright settle crossings extract tester sequencer flow falsedir plots signoff clean
 
 all: netlist layout $(MODEL_OSDI)
 
@@ -72,10 +72,11 @@ mc: all venv
 	@grep -H 'fall_sigma_pct' $(MC_OUT)/spec/mismatch/*/post.log
 	@echo "results in $(MC_OUT)/spec/table.md"
 
-# mean fall and rise delay of each of the four delay settings at tt
+# mean fall and rise delay of each of the four delay settings at every corner
 delays: all venv
-	signoff sim $(CONFIG) mismatch --corner tt --at dset=0,1,2,3 --samples 0 --out build/signoff/delays
-	@grep -H '_mean_us' build/signoff/delays/spec/mismatch/*/post.log
+	@status=0; signoff sim $(CONFIG) mismatch --corner tt,ss_cold,ff_hot --at dset=0,1,2,3 --samples 0 \
+	    --out build/signoff/delays || status=$$?; \
+	grep -H '_mean_us' build/signoff/delays/spec/mismatch/*/post.log; exit $$status
 
 bright: all venv
 	signoff sim $(CONFIG) direction --at dset=0,3 --at lit=1u --out build/signoff/bright
@@ -187,6 +188,36 @@ tester: all venv
 	grep -h '^tdo bits' $(TESTER_OUT)/spec/tester/tt*/run.log; \
 	echo "run folder $$(ls -d $(TESTER_OUT)/spec/tester/tt*)"; \
 	exit $$status
+
+# ------------------------------------------------------------------------------
+# Datasheet curves
+# ------------------------------------------------------------------------------
+# Drawn from the records of earlier runs, which this target does not make:
+# make delays, make mc SEED=7 SAMPLES=30, make tester, make signoff, and these two.
+#   signoff sim signoff/sokbias.toml line --corner tt --at temp=0,27,70 --out build/signoff/line_temps
+#   signoff sim signoff/sokbias.toml startup --corner ss_cold --out build/signoff/startup_ss
+
+PLOTS      ?= doc/plots
+DELAY_RUNS ?= build/signoff/delays
+LINE_RUN   ?= build/signoff/line_temps/spec/line
+
+plots: venv
+	$(PYTHON) scripts/plots.py delays $(PLOTS)/delay_dset.png \
+	    "extracted core, no mismatch, mismatch bench (make delays)" $(DELAY_RUNS)
+	$(PYTHON) scripts/plots.py line $(PLOTS)/iref_vdd.png \
+	    "reference and master extracted, tt, line bench at 0, 27 and 70 C" $(wildcard $(LINE_RUN)/tt_temp_*)
+	$(PYTHON) scripts/plots.py startup $(PLOTS)/startup_ss_cold.png \
+	    "reference and master extracted, ss_cold, start-up bench, 1 us ramp" \
+	    build/signoff/startup_ss/spec/startup/ss_cold
+	$(PYTHON) scripts/plots.py spread $(PLOTS)/fall_spread.png \
+	    "extracted core, tt, mismatch bench, make mc SEED=7 SAMPLES=30" build/signoff/mc
+	$(PYTHON) scripts/plots.py tester $(PLOTS)/tester_sequence.png \
+	    "extracted core, tt, DSET 0, tester bench (sequencer in Icarus)" \
+	    $(TESTER_OUT)/spec/tester/tt_dset_0.0/run.raw
+	$(PYTHON) scripts/plots.py step build/signoff/sokbias/spec/mismatch/tt_dset_0_sample_1/run.raw \
+	    $(PLOTS)/light_step_dset0.png "extracted core, tt, DSET 0, mismatch sample 1 of signoff run"
+	$(PYTHON) scripts/plots.py step build/signoff/sokbias/spec/mismatch/tt_dset_3_sample_1/run.raw \
+	    $(PLOTS)/light_step_dset3.png "extracted core, tt, DSET 3, mismatch sample 1 of signoff run"
 
 # ------------------------------------------------------------------------------
 # Tests

@@ -12,6 +12,7 @@ Vsup vdd 0 {vdd}
 .control
 set num_threads=1
 dc Vsup 1.08 1.32 0.01
+write line.raw i(vmeter)
 let iref = i(Vmeter)
 let inom = iref[12]
 if inom < 1e-7

@@ -9,10 +9,11 @@
 * ------------------------------------------------------------------------------
 * TCLK rises every period from t = period. RST_N is released after three
 * rising edges and TEST_EN half a period later, so edge 1 of the sequence
-* is at t_one and edge n at t_one + (n - 1) * period.
+* is at t_one and edge n at t_one + (n - 1) * period. The run ends at edge
+* 150, one cycle after INJ_EN falls, because nothing later is read.
 
 .param period=1u tedge=2n
-.param t_reset={3.25*period} t_one={4*period} t_end={t_one+152*period}
+.param t_reset={3.25*period} t_one={4*period} t_end={t_one+149*period}
 .csparam period={period} t_one={t_one} t_end={t_end}
 .csparam supply={vdd}
 

@@ -82,11 +82,19 @@ Null-direction pulses                  0               0              5 of 6 run
 Pulses under 100 kHz flicker           0               0              tt, DSET 0 and 3
 Supply current, injector off           12 uA           7.59 uA        tt, DSET 0, sweep
 Injector current                       90 to 110 nA    99.5 to 100.1  tt, DSET 0 and 3
+Wrong tester bits                      0               0              5 of 6 runs (open)
+Model against transistors, fall delay  10 %            6.3 %          ff_hot, DSET 3 (model)
+Sequencer testbench failures           0               0              RTL in Icarus
+Unknown outputs after reset            0               0              RTL in Icarus
+Routing violations of the sequencer    0               0              OpenROAD flow
+Sequencer slack, slow and fast         0 ns            0.407, 0.168   hold, 5 % derate
 ====================================== =============== ============== ==========================
 
-The direction run at ss_cold, DSET 0 and mismatch sample 2 at DSET 3 stop
-with "timestep too small" and give no figure; the design notes give the
-cause found. The supply bench gives 5.17 uA settled dark, 7.59 uA settled
+The direction run at ss_cold, DSET 0, mismatch sample 2 at DSET 3 and
+the tester run at ss_cold, DSET 0 stop with "timestep too small" and give
+no figure. Design note 4.4 gives the cause found, and doc/open_rows.rst
+the same decks run with a 5 ns maximum step. The tester and logic rows
+are described in sections 6 and 8, and the model in section 7. The supply bench gives 5.17 uA settled dark, 7.59 uA settled
 lit and 7.59 uA averaged over a sweep, with the 1 uA of the test pin
 subtracted. The direction bench prints three timing margins (limits of the
 project's own):
@@ -105,23 +113,32 @@ Recovery after all-dark                   20 us       9.21 us      ss_cold, DSET
 The mismatch bench steps the light of every pixel at once. The fall delay
 runs from light-off to F rising through VDD/2, the rise delay from
 light-on to R falling through VDD/2. The table gives the mean over the 16
-matched pixels at tt with no mismatch, from ``make delays`` (reference and
-master extracted, Gear).
+matched pixels with no mismatch at each corner, from ``make delays``
+(reference and master extracted, Gear).
 
-========== ================== ==================
-DSET       Fall delay         Rise delay
-========== ================== ==================
-0          1.028 us           1.902 us
-1          2.074 us           3.581 us
-2          3.075 us           5.239 us
-3          4.064 us           6.878 us
-========== ================== ==================
+====== ========== ========== ============= ============= ============ ============
+DSET   Fall, tt   Rise, tt   Fall, ss_cold Rise, ss_cold Fall, ff_hot Rise, ff_hot
+====== ========== ========== ============= ============= ============ ============
+0      1.028 us   1.902 us   1.145 us      2.177 us      0.862 us (a) 1.583 us (a)
+1      2.074 us   3.581 us   2.305 us      4.228 us      1.723 us (b) 2.763 us (b)
+2      3.075 us   5.239 us   3.429 us      6.242 us      2.508 us (a) 3.813 us (a)
+3      4.064 us   6.878 us   4.553 us      8.237 us      3.289 us     5.244 us
+====== ========== ========== ============= ============= ============ ============
+
+At ff_hot the runs at DSET 0, 1 and 2 stop with "timestep too small" at the
+20 ns maximum step of the row benches (at 5.29 us, 5.24 us and 20.52 us),
+the stop of design note 4.4. Their means come from the same deck with a
+maximum step of 5 ns (a) or 10 ns (b), since the DSET 1 run stops at 5 ns
+as well. At ff_hot, DSET 3 the 5 ns step gives a mean fall delay of
+3.292 us against 3.289 us and the same rise delay. The delay settings are
+named at tt, and the other corners follow the untrimmed reference: ss_cold
+is 11% to 12% slower and ff_hot 16% to 19% faster.
 
 R falls through its load, whose current follows the setting, once F' has
-fallen and turned the R stage's pMOS off, so the rise delay is 1.7 to 1.9
-times the fall delay. With mismatch, the ten samples of the sign-off run give fall
-sigmas of 2.10% to 3.33% at DSET 0 and 2.21% to 3.64% at DSET 3 (nine
-samples; sample 2 stops).
+fallen and turned the R stage's pMOS off, so the rise delay is 1.5 to 1.9
+times the fall delay (1.7 to 1.9 at tt). With mismatch, the ten samples of
+the sign-off run give fall sigmas of 2.10% to 3.33% at DSET 0 and 2.21% to
+3.64% at DSET 3 (nine samples, since sample 2 stops).
 
 The bias settles through the nanoampere legs into the pixbias diodes. The
 settling bench ramps the supply from 0 V in 1 us with every pixel dark,
@@ -141,13 +158,250 @@ ff_hot      45.0 us                   43.2 us          41.4 us
 The row benches hold every pin at its level from t = 0, so their
 operating point is the settled bias and the light comes 5 us later.
 
-6. Curves
+6. Self-test
+============
+
+In test mode the self-test sequencer sokbias_seq lights the row through its
+injectors and reads the direction outputs back. It runs on the tester clock
+TCLK and has the following ports.
+
+=========== ========= ====================================================
+Pin         Direction Function
+=========== ========= ====================================================
+TCLK        input     tester clock, 1 MHz nominal
+RST_N       input     asynchronous reset, active low
+TEST_EN     input     test mode, sampled on TCLK
+DIR0..DIR15 input     direction pulse of pixel N, clocks its capture flop
+INJ_EN      output    enables the injector gate line
+INJ0..INJ16 output    injector of pixel N on
+TDO         output    test data, one bit per cycle, pixel 0 first
+=========== ========= ====================================================
+
+With TEST_EN high the sequencer raises INJ_EN, waits 32 cycles for the
+injector line and the bias to settle, clears the capture flops and lights
+the pixels one per cycle from pixel 0 to pixel 16 as a thermometer code.
+It waits 8 cycles, shifts the 16 capture bits out on TDO, turns every
+injector off, waits 32 cycles for F' to recover, clears the flops and
+repeats the sweep from pixel 16 to pixel 0. A good row reads 16 ones and
+then 16 zeros. Each pixel has a capture flop clocked by its DIR line with
+D high and an asynchronous clear, so a 100 ns pulse is caught at any TCLK
+phase. Dropping TEST_EN returns the sequencer to idle at the next rising
+edge with every injector off, and RST_N clears every register at once.
+
+The sequence is given below in TCLK rising edges, counted from the first
+edge that sees RST_N and TEST_EN high. Each value holds until the next
+edge, and TDO is read on the falling edge.
+
+========= ======== ====== ======================== ===== ====================
+Edge      State    INJ_EN INJ on                   Clear TDO
+========= ======== ====== ======================== ===== ====================
+before 1  idle     0      none                     0     0
+1-32      settle   1      none                     0     0
+33        clear    1      none                     1     0
+34-50     sweep    1      INJ0 to INJ(n-34)        0     0
+51-58     hold     1      all                      0     0
+59-74     shift    1      all                      0     preferred bit n-59
+75-106    settle   1      none                     0     0
+107       clear    1      none                     1     0
+108-124   sweep    1      INJ(124-n) to INJ16      0     0
+125-132   hold     1      all                      0     0
+133-148   shift    1      all                      0     null bit n-133
+149 on    done     0      none                     0     0
+========= ======== ====== ======================== ===== ====================
+
+The sequencer is checked by an Icarus testbench around a behavioural row
+(good rows at 1, 2.5 and 4 us delay with and without a skew across the TCLK
+period, dead pixels, pixels that pulse in the null direction, resets and
+TEST_EN dropped in mid-sequence) and by a reset test that fails on any
+unknown output, both run by the sequencer bench (``make sequencer``).
+
+The tester bench runs the same RTL in Icarus through ngspice's d_cosim on
+the transistor row, with the reference and master extracted. TCLK (1 MHz),
+RST_N and TEST_EN come from the tester through 1 kOhm and the 0.5 pF pad
+with 2 ns edges and are read at VDD/2. INJ_EN, INJ0 to INJ16 and TDO leave
+the logic through sg13g2_buf_1 buffers on the row supply, and every DIR
+line keeps the load of its capture flop. The photodiodes are dark and TRIM
+is 1000. TDO is read half a period after each rising edge, and a level
+between 20% and 80% of VDD counts as a wrong bit. The following table
+gives the tester runs at tt (``make tester`` runs DSET 0).
+
+================================== ================== ==================
+Quantity                           DSET 0             DSET 3
+================================== ================== ==================
+Preferred-sweep bits               1111111111111111   1111111111111111
+Null-sweep bits                    0000000000000000   0000000000000000
+Wrong bits (limit 0)               0                  0
+VBPI within 0.4 mV after INJ_EN    15.5 us            13.9 us
+Leg lines within 0.4 mV            8.7 us             26.0 us
+DIR pulse, preferred sweep         621 to 646 ns      762 to 788 ns
+================================== ================== ==================
+
+At the other corners the bench was run before its end was moved to edge
+150. The ss_cold and ff_hot runs at DSET 3 read 16 ones and 16 zeros, with
+VBPI settled within 15.7 us and 11.9 us of INJ_EN. The ff_hot run at DSET 0
+read the same 32 bits but stopped at 153.3 us, after INJ_EN had fallen.
+The ss_cold run at DSET 0 stopped at 126.3 us in the null sweep, after
+reading 16 ones, with the stop of design note 4.4, so row tester_bits
+stands in the pending list.
+
+Raising INJ_EN disturbs the leg lines through the master, and at DSET 3 the
+NL line is back within 0.4 mV only 26 us after INJ_EN, which the 32-cycle
+wait covers with 7 us to spare at tt. Every pixel gives a short DIR glitch
+about 1.5 us after all injectors switch off at DSET 0 (20 to 40 ns wide,
+150 ns on pixel 15), and pixel 15 alone at DSET 3 (411 ns). These come
+before the capture flops are cleared, so they do not reach TDO.
+
+7. Delay model
+==============
+
+The Verilog-A model (model/sokbias_pixel.va) describes one pixel by its
+nodes. The photodiode node PD carries C_PD (50 fF), the dark current
+(0.5 nA), the gate load of the four devices on it and the law of the
+photodiode load. F, F' and R are each a capacitance charged by the pixel's
+own load current and discharged by its stage, the stages mirroring the
+photodiode load at k_F and 2 k_F. Integrated from light-off, the F node
+gives tau_F = t_off + (C_F dV + Q_PD) / (I_ps - k_F I_dark). The model is
+continuous in time and compiled by OpenVAF.
+
+The model bench takes its parameters at each corner from block runs made
+through the sign-off netlist: the leg currents of the extracted reference
+and master into the pixbias loads at each DSET, a DC sweep of the
+photodiode load, the stage and load currents, the node capacitances from
+current ramps, the gate load on PD from an AC run and the inverter trips.
+No parameter is taken from a delay. The bench then compares the model's
+fall delay with a transistor slice of the row (reference and master
+extracted, wire loads, a pixbias on every leg and pixel 0), whose fall
+delays at tt lie within 0.2% of the row means of section 5. The following
+table gives both, from runs of the model bench at each corner.
+
+========= ========= ========= ========= ========= ===========
+Corner    DSET 0    DSET 1    DSET 2    DSET 3    Worst error
+========= ========= ========= ========= ========= ===========
+tt        0.988     2.009     2.983     3.941     3.7%
+          1.026     2.072     3.072     4.062
+ss_cold   1.109     2.251     3.357     4.460     2.9%
+          1.142     2.300     3.421     4.541
+ff_hot    0.845     1.721     2.516     3.250     6.3%
+          0.875     1.779     2.631     3.468
+========= ========= ========= ========= ========= ===========
+
+The first line of each corner is the model and the second the transistor
+slice, in us. The limit of the specification is 10%. The model is 2% to
+6% short of the transistors everywhere. Just after light-off the falling
+PD pulls F down by about 3 mV through the stage's gate-drain capacitance,
+which the model leaves out.
+
+The false-direction rate was taken from 1000 rows drawn from the model at
+tt (``make falsedir``, seed 7, 12 minutes on two cores). The spreads of
+each pixel's I_ps, I_pl, I_n, k_F and k_F' come from six mismatch runs of
+the schematic master, 17 pixbias loads and 17 pixels with the kit's
+mismatch models: 1.3%, 1.7%, 1.5%, 7.3% and 7.0% at DSET 0, and 1.8%, 2.2%,
+2.0%, 9.0% and 8.6% at DSET 3. Each row ran the direction stimulus at DSET
+0 and 3. There was no null pulse and no missed preferred pulse in 64,000
+pixel events, and the narrowest preferred pulse was 678 ns at DSET 0 and
+805 ns at DSET 3. The model is checked on transistors only for the fall
+delay. Its light-on timing and its pulse decisions (the extracted inverter
+trips, no gate delay) are not, the draws are independent, so the
+photodiode load that k_F and k_F' share is not correlated, and the
+capacitors get no mismatch.
+
+8. Sequencer layout
+===================
+
+The sequencer is synthesised, placed and routed on the kit's standard
+cells by the kit's OpenROAD flow (flow/, ``make flow``). TCLK is
+constrained at 1000 ns. Each DIR line is a clock of its own with a 100 ns
+pulse, asynchronous to TCLK, because the sequence orders the clear and the
+read of the capture flops with whole TCLK cycles. RST_N keeps its recovery
+and removal checks against TCLK. Every path carries a 5% derate, early
+and late, and the flow times its slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) Liberty corners. The following table gives the figures of the flow
+bench.
+
+================================ ===================
+Quantity                         Value
+================================ ===================
+Die                              145.1 um by 145.1 um
+Cells                            269, 48 of them flip-flops
+Cell area                        4,690 um2
+Routing violations               0
+Setup slack, slow and fast       798.0 ns, 799.2 ns
+Hold slack, slow and fast        0.407 ns, 0.168 ns
+================================ ===================
+
+.. figure:: plots/sokbias_seq_layout.png
+
+   Routed sequencer, without the top-metal supply rings.
+
+9. Curves
 =========
+
+The curves are drawn by ``scripts/plots.py`` (``make plots``) from the
+records of the runs below, and nothing is simulated in drawing them.
+Extracted core means the reference and master extracted from their
+layouts, with the pixel, pixbias, injector and test mirror as schematics.
+
+========================= ============================================ ==================================
+Figure                    Run                                          View
+========================= ============================================ ==================================
+Delay against DSET        make delays, no mismatch                     extracted core
+Reference against supply  line bench at tt, 0 C, 27 C and 70 C         reference and master extracted
+Start-up                  start-up bench at ss_cold, 1 us ramp         reference and master extracted
+Fall-delay spread         make mc SEED=7 SAMPLES=30, tt                extracted core
+Tester sequence           make tester, tt, DSET 0                      extracted core, sequencer in Icarus
+Light step                signoff run, mismatch sample 1, tt           extracted core
+========================= ============================================ ==================================
+
+.. figure:: plots/delay_dset.png
+
+   Mean fall and rise delay of the 16 pixels against DSET. The hollow
+   ff_hot points come from a shorter maximum step (section 5).
+
+At trim code 1000 the reference rises with temperature, from 0.899 uA at
+0 C to 0.996 uA at 27 C and 1.158 uA at 70 C (tt, 1.2 V). From 1.08 V to
+1.32 V it changes by 1.11%, 1.05% and 0.99%.
+
+.. figure:: plots/iref_vdd.png
+
+   Reference current against supply at tt.
+
+After the 1 us ramp at ss_cold the reference stays below 10% of its final
+0.803 uA until 4.07 us, passes half of it at 4.34 us and enters the 1%
+band at 5.01 us, 4.01 us after t0 (the supply reaching 1.08 V). The bench
+records only the current, so the supply trace is the ramp of its source.
+
+.. figure:: plots/startup_ss_cold.png
+
+   Reference current after the 1 us supply ramp at ss_cold.
+
+Over the 27 samples at DSET 0 that went through, the fall delays of the
+432 pixels have a sigma of 3.09% about their row means (2.55% to 4.16%
+per sample). Over the 23 samples at DSET 3 it is 3.42% (2.69% to 4.60%).
+The furthest pixel lies 9.7% from its row mean. The runs that stopped are
+left out (doc/mismatch.rst).
+
+.. figure:: plots/fall_spread.png
+
+   Fall delay of each pixel against its row mean, 30 mismatch samples.
+
+In the tester sequence TEST_EN rises at 3.75 us and INJ_EN at 4 us. The
+preferred sweep turns on INJ0 to INJ16 one per microsecond from 37 us,
+and each DIRn pulses 0.65 us after INJn for about 0.62 us. TDO carries
+the 16 preferred bits (ones) from 62 us to 78 us and the 16 null bits
+(zeros) from 136 us to 152 us. The null sweep, from INJ16 at 111 us to
+INJ0 at 127 us, gives no DIR pulse. When every injector turns off at once
+(78 us and 152 us), every DIR line pulses for 20 ns to 150 ns about
+1.5 us later. The first of these falls before the capture flops are
+cleared for the null sweep. The record runs to 156 us, three cycles
+longer than the bench now runs.
+
+.. figure:: plots/tester_sequence.png
+
+   Tester pins over the self-test sequence at tt, DSET 0.
 
 The two figures below show the light, F and R of pixels 0 to 15 for one
 light step on every pixel at once, from mismatch sample 1 of the sign-off
-run at tt, with the reference and master extracted. The bias is settled
-before the light comes at 5 us.
+run at tt. The bias is settled before the light comes at 5 us.
 
 .. figure:: plots/light_step_dset0.png
 
@@ -157,11 +411,8 @@ before the light comes at 5 us.
 
    Light step at DSET 3.
 
-The plots are written by ``scripts/plots.py`` from the run.raw of that
-bench.
-
-7. Layout
-=========
+10. Layout
+==========
 
 The reference (13,083 um2) and the master with its 51 legs (62,001 um2)
 are drawn in Magic by layout/sokbias_ref.tcl and layout/sokbias_master.tcl.
@@ -180,10 +431,12 @@ The figures are written from the GDS by ``scripts/layout_png.py``.
    switches at the left, the interleaved nMOS array of input units,
    injector units and legs, and the pMOS array at the right end.
 
-8. Open items
-=============
+11. Open items
+==============
 
-Every row and part not met or not built stands in ``signoff/pending``
-with its reason: the two row runs that stop, the self-test sequencer with
-its testbench, flow and tester run, the Verilog-A model, and the planted
-faults that go with them.
+Every row not met stands in ``signoff/pending`` with its reason. These are
+fall_mismatch, direction_preferred, direction_null, t_window, null_lead
+and tester_bits, whose figures are missing only because three whole-row
+runs stop with "timestep too small" (design note 4.4). Every run that
+completes meets its row. The run time of the row transient keeps ``make
+typ`` well above 3 minutes and CI above 30 minutes (design note 4.2).

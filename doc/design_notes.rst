@@ -287,6 +287,94 @@ needs either a pixel whose kit-gate inputs and internal nodes are firmly
 held at every moment, with an operating point that still converges, or
 voltage limiting in the MOS model.
 
+4.4 The stop traced into the simulator
+--------------------------------------
+
+The two runs that stop with Gear were taken apart further. Both stop when
+many pixels switch together: mismatch sample 2 at DSET 3 stops at 26.92 us,
+6.9 us after every light goes off, which is the rise delay at DSET 3, so
+all 17 R nodes cross their inverter trips within a few tens of
+nanoseconds, and the ss_cold direction run at DSET 0 stops 2.1 us after
+every pixel goes dark at once. Gear at reltol 1e-3 stops mismatch sample
+2 already at 5.44 us, 0.44 us after every light comes on, while all 17 F
+nodes pass 0.6 V within 60 ns at the 20 ns maximum step. The stop is not
+chaotic. At reltol 1e-3, moving the light-on edge by 1.7, 3.4 and 5.1 ns
+moved the stop by exactly as much, and a longer run limit (itl4 = 40 in place of 10)
+stopped both runs at the same instants, so the step that fails is lost
+in its first Newton attempt and not after an iteration limit.
+
+The simulator's source explains why one failed attempt ends the run. After
+a failed Newton attempt ngspice cuts the step by 8 and starts again from
+the last iterate. Its built-in MOS models predict their terminal voltages
+for the new attempt from the accepted history, but the OSDI interface
+that loads the kit's PSP model reads the last iterate itself, and PSP
+has no voltage limiting. The retry therefore starts from the diverged
+iterate and every shorter step fails in the same way. This is a property
+of ngspice 45 with OSDI models and not of the circuit, but the circuit
+decides how often a step is attempted across a flip of many kit gates.
+
+The following runs were made on the stopped cases, each with the
+reference and master extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Change
+     - Mismatch, tt, DSET 3, sample 2
+     - Direction, ss_cold, DSET 0
+   * - none (Gear, reltol 1e-4, 20 ns maximum step)
+     - stops at 26.92 us
+     - stops at 25.1 us
+   * - itl4 = 40
+     - stops at 26.92 us
+     - stops at 25.1 us
+   * - reltol 1e-3
+     - stops at 5.44 us
+     - not run
+   * - reference and master from their schematics
+     - operating point fails
+     - not run
+   * - 5 ns maximum step
+     - completes, fall sigma 3.84%, mean 4.252 us
+     - completes, 16 preferred and 0 null pulses, null lead 349 ns,
+       T window 1,544 ns
+
+With the 5 ns maximum step the nominal run at DSET 3 gives a mean fall
+delay of 4.0673 us against 4.0636 us with 20 ns. A whole row run with a
+5 ns maximum step takes about 1.5 times as long (the ss_cold direction run
+took 22 minutes on one core, beyond the bench's time limit, so it was
+finished by hand from its run folder), and the row runs already fill the
+CI time, so the sign-off keeps 20 ns and the stopped rows stand in the
+pending list with these runs beside them. The 5 ns runs used ``signoff
+sim`` with a scratch copy of the configuration whose bench decks differ
+from the project's only in the maximum step; their folders were not kept.
+
+The nominal mismatch runs at ff_hot, which the sign-off does not make
+(its delay rows are at tt), stop as well at DSET 0, 1 and 2, at 5.29 us,
+5.24 us and 20.52 us. With a 5 ns maximum step DSET 0 and 2 complete and
+DSET 1 stops at 16.46 us, and DSET 1 completes with 10 ns (``make
+delays``, recorded in the datasheet).
+
+The tester bench meets the same stop. Run to three cycles past the end of
+the sequence, it read the 32 bits correctly at tt (DSET 0 and 3), ss_cold
+(DSET 3) and ff_hot (DSET 0), but the ss_cold run at DSET 0 stopped at
+126.3 us, in the null sweep, after reading 16 ones, and the ff_hot run at
+DSET 0 stopped at 153.3 us, 1.3 us after every injector went off and
+after INJ_EN's fall had been read. The bench now ends at edge 150, one
+cycle after INJ_EN falls, since nothing later is read.
+
+Gear at reltol 1e-3 was also tried for speed. It halves the Newton
+iterations of the direction run at tt, but moves the null lead by 8.0 ns
+at DSET 0 and by 9.5 ns at DSET 3 and the T window by 16.5 ns at DSET 3,
+against 1.5 ns and 2 ns (1% of their limits), so it was not taken. A
+profile of the first 12 us of the direction run at tt spends 87% of its
+time in the model evaluation of about 1,650 PSP devices (490 of them in
+the extracted master, which is drawn as unit fingers), 8% in the matrix
+factor and 2% in the solve. The quiet 4 us before the first light take 2
+Newton iterations per 20 ns step, and each pixel event about 1,000
+iterations, so the events and not the maximum step set the run time.
+
 5. Layout
 =========
 

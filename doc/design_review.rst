@@ -59,15 +59,19 @@ the run or test that covers it.
      - The delay equation of the architecture carries t_off, Q_PD and the
        dark current, and the photodiode load and F stage are sized for
        matching.
-     - Row fall_mismatch; row model_fall_agreement once the model exists
-       (pending).
+     - Row fall_mismatch; row model_fall_agreement (the model bench
+       carries the photodiode node with its gate load and dark current).
+       The planted fault tests/faults/pixel_f_ratio.patch (F stage drawn
+       twice as wide) is caught by delay_1us and moves k_F of the model
+       from 1.0 to 1.55.
    * - R5
      - Test mode never ran on transistors, and waits sized for DSET 0 let
        spurious S pulses set capture bits.
      - serious
      - A tester bench with the sequencer in Icarus through d_cosim on the
        transistor row, with 32-cycle waits.
-     - Row tester_bits (pending: sequencer and tester bench not built).
+     - Row tester_bits, at every corner at DSET 0 and 3 (tester bench,
+       benches/tester.sp).
    * - R6
      - Supply during a sweep at DSET 3. Kit gates driven by microsecond
        edges draw 2.5 to 3.4 uA each while they cross.
@@ -92,14 +96,20 @@ the run or test that covers it.
        legs shifted every R delay.
      - minor
      - The injectors have their own gate line VBPI, enabled only by INJ_EN.
-     - Rows direction_* run with INJ_EN low; tester_bits (pending).
+     - Rows ``direction_*`` run with INJ_EN low; tester_bits. The tester run
+       at tt shows VBPI moving by at most 0.34 mV during a sweep.
    * - R10
      - Pixel 16 with FPN floating, and a capture bit both clocked by DIR
        and cleared on TCLK.
      - minor
      - FPN of pixel 16 is tied to its own FP. The capture flops are
-       clocked by DIR with an asynchronous clear.
-     - Every whole-row bench; the sequencer rows (pending).
+       clocked by DIR with an asynchronous clear from a TCLK register,
+       held for the edge before the first injector and released at the
+       edge that lights pixel 0. The first DIR pulse can come only after
+       pixel 1 lights one edge later and the pixel delay has passed.
+     - Every whole-row bench; rows sequencer_bench and sequencer_reset
+       (the testbench checks the clear at every edge); tester_bits; the
+       planted fault tests/faults/seq_early_shift.patch.
    * - R11
      - Start-up bench, 1 us ramp, a reference that overshoots, enters the
        1% band, leaves it and returns at t0 + 35 us. A figure built on the
@@ -196,9 +206,13 @@ schematic, in the run named in the README's results table.
        voltage limiting, so the Newton iterates run away to NaN and the
        step collapses. Restoring inverters before the kit gates cured the
        stops at tt but broke the operating point elsewhere and were taken
-       out; Gear integration moved the stops to other runs. Two of the 21
-       row runs of the sign-off still stop, and their rows stand in
-       signoff/pending. Design note 4.3.
+       out; Gear integration moved the stops to other runs. Both runs
+       that still stop do so when many pixels switch at once, and the
+       stop is lost in the first Newton attempt, because ngspice retries
+       the kit's OSDI devices from the diverged iterate (design note
+       4.4). With a 5 ns maximum step the stopped mismatch run completes.
+       Two of the 21 row runs of the sign-off still stop, and their rows
+       stand in signoff/pending. Design notes 4.3 and 4.4.
      - The whole sign-off run; ``make bright`` (bright-light note).
    * - R18
      - ``make test`` on a fresh clone stopped with "No module named
@@ -208,7 +222,7 @@ schematic, in the run named in the README's results table.
        build/venv with the package and its test extras when it is absent.
      - .ci/run calls ``make test`` with an empty HOME.
    * - R19
-     - cells/*.sch were written by a script and the master's 17 leg sets
+     - ``cells/*.sch`` were written by a script and the master's 17 leg sets
        filled 1,200 lines.
      - minor
      - The writer, its three scripts and ``make schematics`` are gone; the
@@ -256,5 +270,8 @@ schematic, in the run named in the README's results table.
        about 11 ms each (about 1,300 PSP devices), about 27,000 of them at
        DSET 0, and looser step limits let the step pass over logic edges:
        the null lead moved by about 9 ns and the mismatch rise delay by
-       17 ns. Design note 4.2.
+       17 ns. Gear at reltol 1e-3 halves the iterations but moves the null
+       lead by up to 9.5 ns and the T window by 16.5 ns. The model
+       evaluation takes 87% of the time and each pixel event about 1,000
+       iterations. Design notes 4.2 and 4.4.
      - Not covered; the run time of ``make typ`` is in the README.

@@ -60,3 +60,31 @@ took none of these: it removed the cmim from F' and gave the F' stage's
 pMOS load the full PS current, so the same current charges less
 capacitance. The 24 us wait is the bench of the architecture and was not
 lengthened.
+
+2. Rows whose runs stop
+=======================
+
+Two row runs of the sign-off stop with "timestep too small" and give no
+figure, so the rows they feed stand in the pending list although every
+run that completes meets them. Design notes 4.3 and 4.4 trace the stop to
+a Newton attempt that diverges when many kit gates flip in one step, and
+to ngspice retrying the kit's OSDI devices from that diverged iterate. The
+following table gives each stopped run and the same deck run with a 5 ns
+maximum step in place of 20 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 26 22 22
+
+   * - Run
+     - Rows
+     - Sign-off (20 ns)
+     - 5 ns maximum step
+   * - mismatch, tt, DSET 3, sample 2
+     - fall_mismatch
+     - stops at 26.92 us
+     - fall sigma 3.84%
+   * - direction, ss_cold, DSET 0
+     - direction_preferred, direction_null, t_window, null_lead
+     - stops at 25.1 us
+     - 16 preferred, 0 null, null lead 349 ns, T window 1,544 ns

@@ -22,12 +22,17 @@ fall delay, 6% one-sigma untrimmed.
     | VBP, VBPC             | VBPI (100 nA, INJ_EN)                            |    |
  +--v---------+           +-v----------+   17 legs                     PD0..16 |    | F' of the
  | testmirror |--> IPIN   | injector   |---------------------------------------+    | right neighbour
- +------------+           |  x17       |<-- INJ0..16, INJ_EN (self-test sequencer, not built yet)
-                          +------------+
+ +------------+           |  x17       |<-- INJ0..16, INJ_EN <-- sokbias_seq <-- TCLK, RST_N, TEST_EN
+                          +------------+                           |     ^
+                                                                   |     +-- DIR0..15
+                                                                   +--> TDO
 ```
 
 The reference and the master are drawn in Magic (layout/); the pixel,
-pixbias, injector and test mirror are schematics.
+pixbias, injector and test mirror are schematics. The self-test sequencer
+sokbias_seq is SystemVerilog (rtl/), placed and routed by the kit's
+OpenROAD flow (flow/), and a Verilog-A model of the pixel (model/) gives
+the delays from the bias.
 
 ## 1 Results
 
@@ -58,10 +63,13 @@ figure over the corners, delay settings and mismatch samples that it names.
 | null_lead (project) | at least 150 ns | 215 ns in 5 of 6 runs | ff_hot, DSET 3 | extracted core | direction | **open**: ss_cold, DSET 0 stops |
 | recovery (project) | at most 20 us | 9.21 us | ss_cold, DSET 3 | extracted core | direction | met |
 | injector_current (project) | 90 to 110 nA | 99.5 to 100.1 nA | tt, DSET 0 and 3 | extracted core | master | met |
-| tester_bits | 0 | | | | | not built |
-| model_fall_agreement | at most 10 % | | | | | not built |
-| sequencer_bench, sequencer_reset | 0 | | | | | not built |
-| flow_route, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | | | | | not built |
+| tester_bits | 0 | 0 in the runs that complete | tt, ss_cold and ff_hot, DSET 0 and 3 | extracted core, logic in Icarus | tester | **open**: ss_cold, DSET 0 stops at 126.3 us |
+| model_fall_agreement | at most 10 % | 6.3 % | ff_hot, DSET 3 | model against a transistor slice with the core extracted | model | met |
+| sequencer_bench | 0 failures | 0 | | RTL in Icarus | sequencer | met |
+| sequencer_reset | 0 unknown bits | 0 | | RTL in Icarus | sequencer | met |
+| flow_route | 0 | 0 | | routed sequencer | flow | met |
+| flow_slack_slow | at least 0 ns | 0.407 ns (hold) | slow Liberty corner, 5 % derate | routed sequencer | flow | met |
+| flow_slack_fast | at least 0 ns | 0.168 ns (hold) | fast Liberty corner, 5 % derate | routed sequencer | flow | met |
 
 "Extracted core" means the reference and master extracted with the pixel,
 pixbias, injector and test mirror on the schematic; the sign-off prints
@@ -82,20 +90,27 @@ The planted start-up fault (tests/faults/no_startup.patch, the kick device
 of the reference disabled in the schematic and the layout alike) is caught
 by startup_ramp_1us at ss_cold (21.4 us against 20 us).
 
-Two of the 21 row runs stop with "timestep too small"; the cause found and
-the attempts on it are in the design notes, and their rows stand in
-`signoff/pending` with the open items of the sequencer, model, tester and
-flow. On a clean clone `.ci/run` took 34 minutes on 8 cores, of which the
-row configuration took 32 (28 for its rows, 4 for the planted start-up
-fault), over the 30 minutes that CI aims at. `make typ` runs the
-direction deck at tt, DSET 0, which took 18 minutes on one core inside that
-run, with the other cores busy; that is far over the 3 minutes that were
-aimed at, and the design notes tell where its time goes.
+Three of the 27 whole-row runs stop with "timestep too small" when many
+pixels switch at once: the mismatch run at tt, DSET 3, sample 2, the
+direction run at ss_cold, DSET 0 and the tester run at ss_cold, DSET 0.
+Design notes 4.3 and 4.4 trace the stop to a Newton attempt that diverges
+while many kit gates flip in one step, from which ngspice restarts the
+kit's OSDI devices without the prediction its built-in models have. Their
+rows stand in `signoff/pending` with reasons that start with "tool:", and
+the first two runs complete with a 5 ns maximum step (doc/open_rows.rst).
+
+Four planted faults are caught: the start-up fault above, the layout
+fault of the master, a slip in the sequencer (tests/faults/seq_early_shift.patch,
+the shift one cycle early, caught by sequencer_bench) and a slip in the
+pixel that moves the model (tests/faults/pixel_f_ratio.patch, the F stage
+drawn twice as wide, caught by delay_1us at 1.31 us; the model's k_F moves
+from 1.0 to 1.55).
 
 ## 2 Set-up and runs
 
 The project needs the sign-off command `signoff`, ngspice 45, xschem,
-Magic, KLayout with its Python module and the IHP SG13G2 kit under
+Magic, KLayout with its Python module, Icarus Verilog, OpenVAF, Yosys, the
+OpenROAD flow scripts under `$FLOW_HOME` and the IHP SG13G2 kit under
 `$PDK_ROOT`, all present on the project's machines. Only a run whose last
 line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
 item stands in `signoff/pending`, which lists every row and part of the
@@ -122,7 +137,10 @@ The other targets are these.
 | `make crossings` | each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.rst |
 | `make extract` | both analog configurations and the row benches with the extracted core |
 | `make signoff` | `signoff run signoff/sokbias.toml` |
-| `make tester` | fails with its reason: the sequencer is not built yet |
+| `make tester` | the production sequence on the transistor row at tt, DSET 0, printing the 32 bits read on TDO and the run folder (about 40 minutes) |
+| `make sequencer` | the sequencer's Icarus testbench and reset test |
+| `make flow` | the kit's OpenROAD flow on the sequencer, with a picture of the routed block |
+| `make falsedir` | the false-direction rate of 1000 mismatched model rows at tt (`SEED=7`), recorded in the datasheet |
 
 `python -m sokbias.delays run.raw` prints the rise and fall delay of every
 pixel from an ngspice raw file that holds the light nodes `lightN` (or
@@ -136,10 +154,14 @@ The raw file is read with spicelib. Python 3.10 or newer with the packages of
 |---|---|
 | cells/ | leaf schematics (xschem), the sources of every netlist |
 | layout/ | Magic Tcl scripts that draw the reference and the master |
+| rtl/ | the self-test sequencer sokbias_seq (SystemVerilog) |
+| tb/ | its testbench, behavioural row and reset test (Icarus) |
+| flow/ | the OpenROAD flow configuration, constraints and result reader of the sequencer |
+| model/ | the Verilog-A delay model of the pixel |
 | row/ | the 17-pixel row and its estimated wire loads (SPICE) |
-| benches/ | the row and reference benches, benches/blocks/ with each block's shortest bench, benches/crossings/ with the crossing corners |
+| benches/ | the row, reference, tester, model and sequencer benches, benches/blocks/ with each block's shortest bench, benches/crossings/ with the crossing corners |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | sokbias/ | the delay extractor |
-| scripts/ | the EXTBlock step of the layouts, the layout and datasheet plots |
+| scripts/ | the EXTBlock step of the layouts, the layout and datasheet plots, the false-direction run of the model |
 | tests/ | the tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | datasheet, design review table, design notes, open rows, crossings, bright-light and mismatch notes |
