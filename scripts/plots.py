@@ -13,7 +13,6 @@ import argparse
 import glob
 import os
 import re
-import struct
 import sys
 
 import matplotlib
@@ -21,11 +20,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy  # noqa: E402
-from spicelib import RawRead  # noqa: E402
-from spicelib.raw.raw_classes import SpiceReadException  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from sokbias.delays import DelayError, load  # noqa: E402
+from sokbias.delays import DelayError, load, read_raw  # noqa: E402
 
 SIZE = (6.4, 4.8)
 DPI = 100
@@ -72,21 +69,10 @@ def deck_value(folder, pattern, what):
 
 def read_sweep(path):
     """Scale and vectors of any ngspice raw file, the scale first."""
-    if not os.path.isfile(path):
-        raise PlotError(f"{path}: no such raw file")
     try:
-        raw = RawRead(path, dialect="ngspice", verbose=False)
-        names = raw.get_trace_names()
-        points = int(raw.get_raw_property()["No. Points"])
-        waves = {name.strip().lower(): numpy.asarray(raw.get_trace(name).get_wave(), dtype=float)
-                 for name in names}
-    except (SpiceReadException, KeyError, ValueError, IndexError, TypeError,
-            AttributeError, EOFError, UnicodeDecodeError, struct.error) as error:
-        raise PlotError(f"{path}: unreadable raw file ({error})") from error
-    scale = names[0].strip().lower()
-    if points < 2 or any(len(wave) != points for wave in waves.values()):
-        raise PlotError(f"{path}: truncated raw file")
-    return scale, waves
+        return read_raw(path)
+    except DelayError as error:
+        raise PlotError(str(error)) from error
 
 
 def transient(path):

@@ -33,8 +33,8 @@ def _plain(name):
     return match.group(1) if match else name
 
 
-def load(path):
-    """Time axis and node voltages, checked against the header."""
+def read_raw(path):
+    """Scale name and every vector of an ngspice raw file, checked against the header."""
     if not os.path.isfile(path):
         raise DelayError(f"{path}: no such raw file")
     try:
@@ -47,12 +47,17 @@ def load(path):
     except (SpiceReadException, KeyError, ValueError, IndexError, TypeError,
             AttributeError, EOFError, UnicodeDecodeError, struct.error) as error:
         raise DelayError(f"{path}: unreadable raw file ({error})") from error
+    if points < 2 or any(len(wave) != points for wave in waves.values()):
+        raise DelayError(f"{path}: truncated raw file ({points} points in the header)")
+    return _plain(names[0]), waves
 
-    if "time" not in waves:
+
+def load(path):
+    """Time axis and node voltages, checked against the header."""
+    scale, waves = read_raw(path)
+    if scale != "time" or "time" not in waves:
         raise DelayError(f"{path}: not a transient record (no time axis)")
     time = numpy.abs(waves.pop("time"))
-    if points < 2 or any(len(wave) != points for wave in waves.values()) or len(time) != points:
-        raise DelayError(f"{path}: truncated raw file ({len(time)} of {points} points)")
     if not numpy.all(numpy.isfinite(time)) or numpy.any(numpy.diff(time) < 0):
         raise DelayError(f"{path}: time axis is not monotonic")
     return time, waves
