@@ -37,7 +37,8 @@ the delays from the bias.
 ## 1 Results
 
 Every figure below comes from one whole run of `signoff run
-signoff/sokbias.toml` with Gear integration, in which every row bench and
+signoff/sokbias.toml` with Gear integration (the CI run of commit 356e0d9
+on a clean clone), in which every row bench and
 the trim search simulate the reference and the master extracted from their
 layouts (build/layout) and the pixel, pixbias, injector and test mirror from
 their schematics. The view column says which. Each row gives its worst
@@ -63,7 +64,7 @@ figure over the corners, delay settings and mismatch samples that it names.
 | null_lead (project) | at least 150 ns | 215 ns in 5 of 6 runs | ff_hot, DSET 3 | extracted core | direction | **open**: ss_cold, DSET 0 stops |
 | recovery (project) | at most 20 us | 9.21 us | ss_cold, DSET 3 | extracted core | direction | met |
 | injector_current (project) | 90 to 110 nA | 99.5 to 100.1 nA | tt, DSET 0 and 3 | extracted core | master | met |
-| tester_bits | 0 | 0 in the runs that complete | tt, ss_cold and ff_hot, DSET 0 and 3 | extracted core, logic in Icarus | tester | **open**: ss_cold, DSET 0 stops at 126.3 us |
+| tester_bits | 0 | 0 in 5 of 6 runs | tt, ss_cold and ff_hot, DSET 0 and 3 | extracted core, logic in Icarus | tester | **open**: ss_cold, DSET 0 stops at 126.3 us |
 | model_fall_agreement | at most 10 % | 6.3 % | ff_hot, DSET 3 | model against a transistor slice with the core extracted | model | met |
 | sequencer_bench | 0 failures | 0 | | RTL in Icarus | sequencer | met |
 | sequencer_reset | 0 unknown bits | 0 | | RTL in Icarus | sequencer | met |
@@ -98,6 +99,18 @@ while many kit gates flip in one step, from which ngspice restarts the
 kit's OSDI devices without the prediction its built-in models have. Their
 rows stand in `signoff/pending` with reasons that start with "tool:", and
 the first two runs complete with a 5 ns maximum step (doc/open_rows.rst).
+
+On a clean clone beside nothing but the tools, `.ci/run` passed with an
+empty HOME in 71.5 minutes on 8 cores (commit 356e0d9): the row
+configuration ends SIGNOFF OPEN with only the six pending rows open, both
+drawn blocks end SIGNOFF PASS, and `make test` passes 32 tests. That is
+far over the 30 minutes that CI aims at. The row configuration took 62
+minutes for its rows, of which the six tester runs took 26 to 37 minutes
+each, and 7 minutes for its three planted faults. `make typ` runs the
+direction deck at tt, DSET 0, which took 16 minutes on a fresh clone with
+the other cores busy, against the 3 minutes aimed at; design notes 4.2 and
+4.4 tell where the time goes. `make falsedir` took 9 minutes on two cores
+on the same fresh clone and repeated the datasheet's figures.
 
 Four planted faults are caught: the start-up fault above, the layout
 fault of the master, a slip in the sequencer (tests/faults/seq_early_shift.patch,
