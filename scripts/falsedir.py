@@ -292,6 +292,9 @@ def count_row(time_axis, waves, row, trips, dset, min_width):
 
 # spicelib reads the whole data block again for every trace, which takes
 # gigabytes on a raw file of 20 rows, so the binary file is read in one go.
+# The batches hold thousands of points of hundreds of vectors, and spicelib
+# reads them far slower than the simulation makes them, so the binary table
+# is read directly here (sokbias.delays.load serves the bench records).
 def read_raw(path):
     with open(path, "rb") as f:
         data = f.read()
