@@ -20,7 +20,7 @@ MODEL_OSDI := build/model/sokbias_pixel.osdi
 KLAYOUT_PY := $(or $(PYTHON_EXE),$(shell command -v python3))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlist venv typ corners mc delays test bright settle crossings extract tester sequencer flow falsedir plots signoff clean
+.PHONY: all netlist venv typ corners mc delays test bright standin settle crossings extract tester sequencer flow falsedir plots signoff clean
 
 all: netlist layout $(MODEL_OSDI)
 
@@ -82,6 +82,20 @@ bright: all venv
 	signoff sim $(CONFIG) direction --at dset=0,3 --at lit=1u --out build/signoff/bright
 	@grep -h '_pixels =\|null_lead_ns =' build/signoff/bright/spec/direction/*/run.log
 	@echo "results in build/signoff/bright/spec/table.md, recorded in doc/bright_light.rst"
+
+# The rows whose sign-off run stops, run again with a 5 ns maximum step in
+# place of 20 ns, through the row configuration with tripled time-outs; the
+# results are recorded in the open-rows note, section 2.
+STANDIN     := benches/standin/standin.toml
+STANDIN_OUT := build/signoff/standin
+
+standin: all venv
+	@status=0; \
+	signoff sim $(STANDIN) direction tester --corner ss_cold --at dset=0 --at tmax=5n \
+	    --out $(STANDIN_OUT)/ss_cold || status=$$?; \
+	signoff sim $(STANDIN) mismatch --corner tt --at dset=3 --samples 5 --at tmax=5n \
+	    --out $(STANDIN_OUT)/mismatch || status=$$?; \
+	echo "results in $(STANDIN_OUT)/*/spec/table.md, recorded in doc/open_rows.rst"; exit $$status
 
 settle: all venv
 	signoff sim $(CONFIG) settle --corner tt,ss_cold,ff_hot --out build/signoff/settle

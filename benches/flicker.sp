@@ -48,7 +48,7 @@ Xlight16  light16  flicker
 * the operating point does not converge, ngspice finds it with a transient,
 * which must then run long enough for the bias to settle before t = 0.
 optran 1 1 1 1u 300u 0
-tran 5n $&t_end 0 20n
+tran 5n $&t_end 0 $&tmax
 
 let half  = supply/2
 let count = 0

@@ -15,6 +15,12 @@
 .param dset1_to={floor(dset_to/2)} dset0_to={dset_to-2*floor(dset_to/2)}
 .param lit=100n dark=0.5n cpd=50f vpin=0.5 cpad=0.5p vlow=1m
 
+* Maximum time step of the row transient. The stand-in runs of the rows whose
+* sign-off run stops ("sokbias open rows", section 2; make standin) set it
+* to 5n.
+.param tmax=20n
+.csparam tmax={tmax}
+
 * ------------------------------------------------------------------------------
 * Supply and pins
 * ------------------------------------------------------------------------------

@@ -128,7 +128,7 @@ while k < 17
 end
 
 optran 1 1 1 1u 300u 0
-tran 5n $&t_end 0 20n
+tran 5n $&t_end 0 $&tmax
 write run.raw
 
 * ------------------------------------------------------------------------------

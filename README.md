@@ -144,7 +144,8 @@ The other targets are these.
 | `make` | every netlist and both layouts into build/ |
 | `make corners` | every row and reference bench at tt, ss_cold and ff_hot, without mismatch |
 | `make mc SEED=7 SAMPLES=30` | the mismatch and test pin benches with another draw of samples; `SCHEMATIC=1` runs the drawn blocks from their schematics |
-| `make delays` | the mean fall and rise delays of the four delay settings at tt |
+| `make delays` | the mean fall and rise delays of the four delay settings at tt, ss_cold and ff_hot |
+| `make standin` | the three row runs that stop in the sign-off, again with a 5 ns maximum step and tripled time-outs, recorded in doc/open_rows.rst |
 | `make bright` | the direction bench at 1 uA of light, recorded in doc/bright_light.rst |
 | `make settle` | bias settling after power-up and after a DSET change, recorded in the datasheet |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.rst |
@@ -154,6 +155,7 @@ The other targets are these.
 | `make sequencer` | the sequencer's Icarus testbench and reset test |
 | `make flow` | the kit's OpenROAD flow on the sequencer, with a picture of the routed block |
 | `make falsedir` | the false-direction rate of 1000 mismatched model rows at tt (`SEED=7`), recorded in the datasheet |
+| `make plots` | the datasheet curves in doc/plots from the records of earlier runs (listed in the Makefile) |
 
 `python -m sokbias.delays run.raw` prints the rise and fall delay of every
 pixel from an ngspice raw file that holds the light nodes `lightN` (or
@@ -172,7 +174,7 @@ The raw file is read with spicelib. Python 3.10 or newer with the packages of
 | flow/ | the OpenROAD flow configuration, constraints and result reader of the sequencer |
 | model/ | the Verilog-A delay model of the pixel |
 | row/ | the 17-pixel row and its estimated wire loads (SPICE) |
-| benches/ | the row, reference, tester, model and sequencer benches, benches/blocks/ with each block's shortest bench, benches/crossings/ with the crossing corners |
+| benches/ | the row, reference, tester, model and sequencer benches, benches/blocks/ with each block's shortest bench, benches/crossings/ with the crossing corners, benches/standin/ with the configuration of the stand-in runs |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | sokbias/ | the delay extractor |
 | scripts/ | the EXTBlock step of the layouts, the layout and datasheet plots, the false-direction run of the model |
