@@ -341,7 +341,10 @@ reference and master extracted.
        T window 1,544 ns
 
 With the 5 ns maximum step the nominal run at DSET 3 gives a mean fall
-delay of 4.0673 us against 4.0636 us with 20 ns. A whole row run with a
+delay of 4.0673 us against 4.0636 us with 20 ns. Run later over all five
+samples at DSET 3 (``make standin``), the 5 ns step stopped samples 3 and
+5, which complete at 20 ns, at 5.24 us and 26.9 us: it moves the stop to
+other runs and does not remove it. A whole row run with a
 5 ns maximum step takes about 1.5 times as long (the ss_cold direction run
 took 22 minutes on one core, beyond the bench's time limit, so it was
 finished by hand from its run folder), and the row runs already fill the
@@ -374,6 +377,70 @@ the extracted master, which is drawn as unit fingers), 8% in the matrix
 factor and 2% in the solve. The quiet 4 us before the first light take 2
 Newton iterations per 20 ns step, and each pixel event about 1,000
 iterations, so the events and not the maximum step set the run time.
+
+4.5 Where a pixel event spends its steps
+---------------------------------------
+
+The first 8 us of the direction run at tt, DSET 0, with the reference and
+master extracted, were run alone with ngspice's run statistics (rusage).
+They hold the first three pixel events of the null sweep. The run took 616
+accepted and 100 rejected steps and 3,600 Newton iterations in 98 s, 84 s
+of it in loading the devices (about 21 ms an iteration). The quiet 20 ns
+steps take two iterations each. Each pixel event takes about 80 accepted
+steps, down to 26 ps while a kit XOR output switches, and about 900
+iterations.
+
+The same window with up to 20 Newton iterations a step (itl4, 10 by
+default) and with Gear held to second order (maxord 2) gave exactly the
+same counts, so no step of it was lost in Newton: the rejected steps fail
+the truncation-error test, and each attempted step takes about five
+iterations. A looser truncation-error test (trtol 20 in place of ngspice's
+7) took 487 accepted and 35 rejected steps and 1,940 iterations in 58 s.
+Whole runs were then made with trtol 20 through a scratch copy of the row
+configuration that differed only in this option:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Run
+     - Sign-off setting (trtol 7)
+     - trtol 20
+   * - direction, tt, DSET 0
+     - null lead 365.31 ns, T window 966.62 ns
+     - null lead 364.75 ns, T window 964.48 ns
+   * - direction, tt, DSET 3
+     - null lead 228 ns, T window 4,242 ns (note 4.3)
+     - null lead 226.76 ns, T window 4,241.5 ns
+   * - direction, ss_cold, DSET 0
+     - stops at 25.1 us
+     - 16 preferred, 0 null, null lead 344.01 ns, T window 1,542.5 ns
+   * - mismatch, tt, DSET 3, nominal
+     - mean fall delay 4.0636 us
+     - 4.0636 us
+   * - mismatch, tt, DSET 3, samples 1 and 5
+     - fall sigma 2.21% and 3.64%
+     - 2.206% and 3.637%
+   * - mismatch, tt, DSET 3, sample 2
+     - stops at 26.92 us
+     - fall sigma 3.836%
+   * - mismatch, tt, DSET 0, samples 1 to 5
+     - fall sigma 2.1035% to 3.3293%
+     - the same to six digits
+   * - mismatch, tt, DSET 0, nominal
+     - mean fall delay 1.028 us
+     - stops at 5.254 us, 0.25 us after every light comes on
+
+A direction run then took about 10 minutes of CPU against about 17. But
+the T window at tt, DSET 0 moved by 2.14 ns, over the 2 ns that is 1% of
+its limit, and the stop moved onto the nominal run that feeds delay_1us,
+as the change to Gear moved it (note 4.3). The option was not taken. At
+the tolerances that keep the figures within 1% of their limits, the run
+time of the row is set by its pixel events, each of about 80 steps of
+about five iterations of some 1,650 PSP devices, and ``make typ`` stays
+at about 16 minutes. A run with a 5 ns maximum step at tt, DSET 0, meant
+as a reference for the accuracy of the 20 ns step, did not finish within
+the bench's 30 minutes while seven other runs shared the cores.
 
 5. Layout
 =========

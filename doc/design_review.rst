@@ -243,11 +243,14 @@ schematic, in the run named in the README's results table.
      - The worst of 5 fall sigmas was 3.69% at DSET 3 against the 4%
        stretch, before layout.
      - minor
-     - ``make mc SEED=7 SAMPLES=30`` at DSET 0 and 3 after drawing: mean
-       3.16% and worst 4.16% at DSET 0 (27 samples), mean 3.49% and
-       worst 4.60% at DSET 3 (23 samples); ten runs stopped. The run
-       before drawing was not made.
-     - The mismatch note (doc/mismatch.rst); partly met.
+     - ``make mc SEED=7 SAMPLES=30`` at DSET 0 and 3 with the blocks
+       extracted: mean 3.16% and worst 4.16% at DSET 0 (27 samples),
+       mean 3.49% and worst 4.60% at DSET 3 (23 samples); ten runs
+       stopped. The same run with the blocks on their schematics
+       (``SCHEMATIC=1``), made after the drawing: mean 3.18% and worst
+       3.93% at DSET 0 (29 samples), mean 3.60% and worst 4.52% at DSET 3
+       (24 samples); seven runs stopped.
+     - The mismatch note (doc/mismatch.rst).
    * - R22
      - Thirty 3.6 um rppd units read about 8% above one 107 um piece.
      - minor
@@ -273,5 +276,11 @@ schematic, in the run named in the README's results table.
        17 ns. Gear at reltol 1e-3 halves the iterations but moves the null
        lead by up to 9.5 ns and the T window by 16.5 ns. The model
        evaluation takes 87% of the time and each pixel event about 1,000
-       iterations. Design notes 4.2 and 4.4.
+       iterations. Counted step by step, a pixel event takes about 80
+       steps of about five iterations, and its rejected steps fail the
+       truncation-error test, not Newton. A looser truncation-error test
+       (trtol 20) cut a direction run from about 17 to about 10 minutes
+       but moved the T window by 2.14 ns at tt, DSET 0 and stopped the
+       nominal mismatch run at DSET 0, so it was not taken. Design notes
+       4.2, 4.4 and 4.5.
      - Not covered; the run time of ``make typ`` is in the README.

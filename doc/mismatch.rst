@@ -17,28 +17,39 @@ master extracted and the pixel, pixbias, injector and test mirror on the
 schematic (Gear integration). The run was made once, while other runs
 shared the machine.
 
-The matching run before drawing, ``make mc SEED=7 SAMPLES=30
-SCHEMATIC=1``, was not made: the run above took about an hour and a half of the
-machine, and the time went to the runs of the sign-off. The only
-schematic figure before drawing is therefore the 5-sample one of the first
-cut.
+The matching run with the reference and master on their schematics was
+made later, after the drawing, with::
+
+    make mc SEED=7 SAMPLES=30 SCHEMATIC=1
+
+on the same row, tools and settings; every other part of the netlist is
+the same. It took 43 minutes on six of the machine's eight cores, while
+two other runs shared it.
 
 2. Results
 ==========
 
-========= ================ ========= ========= ========= ==================
-DSET      Samples with a   Mean      Worst     Least     Over the 4%
-          figure           sigma     sigma     sigma     stretch limit
-========= ================ ========= ========= ========= ==================
-0         27 of 30         3.16 %    4.16 %    2.55 %    1 of 27
-3         23 of 30         3.49 %    4.60 %    2.69 %    2 of 23
-========= ================ ========= ========= ========= ==================
+========= ============ ================ ========= ========= ========= ==================
+DSET      Reference    Samples with a   Mean      Worst     Least     Over the 4%
+          and master   figure           sigma     sigma     sigma     stretch limit
+========= ============ ================ ========= ========= ========= ==================
+0         extracted    27 of 30         3.16 %    4.16 %    2.55 %    1 of 27
+3         extracted    23 of 30         3.49 %    4.60 %    2.69 %    2 of 23
+0         schematic    29 of 30         3.18 %    3.93 %    2.08 %    0 of 29
+3         schematic    24 of 30         3.60 %    4.52 %    2.49 %    8 of 24
+========= ============ ================ ========= ========= ========= ==================
 
-Every sample with a figure meets the 6% limit of the specification; three
-of the 50 miss the 4% stretch limit. The test pin copy error over its 30
-samples is at most 1.24%, against 2%.
+Every sample with a figure meets the 6% limit of the specification, in
+both views. With the blocks extracted three of the 50 miss the 4% stretch
+limit, and with them on their schematics eight of the 53, all at DSET 3.
+The mean sigma differs between the two views by 0.02 percent points at
+DSET 0 and by 0.11 at DSET 3, over samples that are not the same set in
+both (the runs that stop differ), so the spread of the delays comes mostly
+from the pixels, which are schematics in both runs, and drawing the bias
+lines added little to it. The test pin copy error over its 30 samples is at most
+1.24% extracted and 1.47% on the schematics, against 2%.
 
-Ten of the 60 mismatch runs gave no figure:
+Ten of the 60 mismatch runs with the blocks extracted gave no figure:
 
 - six stopped in the operating point, which failed in gmin and source
   stepping and then in the transient operating point (DSET 0: samples
@@ -53,3 +64,11 @@ Ten of the 60 mismatch runs gave no figure:
 The stops are of the kind of design note 4.3. The mean and worst above are
 of the samples that went through only; a sample that stopped has no figure
 and may lie above them.
+
+Seven of the 60 runs with the blocks on their schematics gave no figure:
+four stopped in the operating point in the same way (DSET 3: samples
+70008, 70012, 70025 and 70027), and three stopped in the transient with
+"timestep too small" (DSET 0: sample 70026 at 12.58 us; DSET 3: samples
+70003 and 70023 at 5.21 us, 0.21 us after every light comes on). The
+nominal run at DSET 0 of that draw stopped as well, at 12.55 us; the
+nominal run at DSET 3 gave a mean fall delay of 4.0634 us.
