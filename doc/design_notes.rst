@@ -379,13 +379,14 @@ Newton iterations per 20 ns step, and each pixel event about 1,000
 iterations, so the events and not the maximum step set the run time.
 
 4.5 Where a pixel event spends its steps
----------------------------------------
+----------------------------------------
 
 The first 8 us of the direction run at tt, DSET 0, with the reference and
-master extracted, were run alone with ngspice's run statistics (rusage).
-They hold the first three pixel events of the null sweep. The run took 616
-accepted and 100 rejected steps and 3,600 Newton iterations in 98 s, 84 s
-of it in loading the devices (about 21 ms an iteration). The quiet 20 ns
+master extracted, were run as a deck of their own with ngspice's run
+statistics (rusage). They hold the first three pixel events of the null
+sweep. The run took 616 accepted and 100 rejected steps and 3,600 Newton
+iterations in 98 s, 84 s of it in loading the devices (about 21 ms an
+iteration). The quiet 20 ns
 steps take two iterations each. Each pixel event takes about 80 accepted
 steps, down to 26 ps while a kit XOR output switches, and about 900
 iterations.
@@ -431,7 +432,8 @@ configuration that differed only in this option:
      - mean fall delay 1.028 us
      - stops at 5.254 us, 0.25 us after every light comes on
 
-A direction run then took about 10 minutes of CPU against about 17. But
+The four direction runs then took 41.5 minutes of CPU, about 10 each,
+where the run at tt, DSET 0 took 17 minutes with the sign-off setting. But
 the T window at tt, DSET 0 moved by 2.14 ns, over the 2 ns that is 1% of
 its limit, and the stop moved onto the nominal run that feeds delay_1us,
 as the change to Gear moved it (note 4.3). The option was not taken. At

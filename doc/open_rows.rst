@@ -64,27 +64,72 @@ lengthened.
 2. Rows whose runs stop
 =======================
 
-Two row runs of the sign-off stop with "timestep too small" and give no
+Three row runs of the sign-off stop with "timestep too small" and give no
 figure, so the rows they feed stand in the pending list although every
 run that completes meets them. Design notes 4.3 and 4.4 trace the stop to
 a Newton attempt that diverges when many kit gates flip in one step, and
-to ngspice retrying the kit's OSDI devices from that diverged iterate. The
-following table gives each stopped run and the same deck run with a 5 ns
-maximum step in place of 20 ns.
+to ngspice retrying the kit's OSDI devices from that diverged iterate.
+
+The stand-in for these rows is the same deck with a 5 ns maximum step in
+place of 20 ns, which the benches take from the parameter tmax::
+
+    make standin
+
+It runs the direction and tester benches at ss_cold, DSET 0 and the
+mismatch bench at tt, DSET 3 with its five samples, through
+benches/standin/standin.toml, which is the row configuration with every
+time-out tripled, since a 5 ns run takes about twice as long. Its figures
+below come from one such run on the current row (reference and master
+extracted, Gear):
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 26 22 22
+   :widths: 28 24 22 26
 
    * - Run
      - Rows
      - Sign-off (20 ns)
      - 5 ns maximum step
-   * - mismatch, tt, DSET 3, sample 2
-     - fall_mismatch
-     - stops at 26.92 us
-     - fall sigma 3.84%
    * - direction, ss_cold, DSET 0
      - direction_preferred, direction_null, t_window, null_lead
      - stops at 25.1 us
-     - 16 preferred, 0 null, null lead 349 ns, T window 1,544 ns
+     - 16 preferred, 0 null, null lead 348.77 ns, T window 1,543.74 ns,
+       recovery 2.14 us
+   * - tester, ss_cold, DSET 0
+     - tester_bits
+     - stops at 126.3 us, in the null sweep
+     - TESTER_RESULT
+   * - mismatch, tt, DSET 3, nominal
+     - (delay_4us)
+     - mean fall delay 4.0636 us
+     - 4.0673 us
+   * - mismatch, tt, DSET 3, sample 1
+     - fall_mismatch
+     - fall sigma 2.21%
+     - 2.2066%
+   * - mismatch, tt, DSET 3, sample 2
+     - fall_mismatch
+     - stops at 26.92 us
+     - 3.8355%
+   * - mismatch, tt, DSET 3, sample 3
+     - fall_mismatch
+     - completes
+     - stops at 5.24 us, 0.24 us after every light comes on
+   * - mismatch, tt, DSET 3, sample 4
+     - fall_mismatch
+     - completes
+     - 3.3183%
+   * - mismatch, tt, DSET 3, sample 5
+     - fall_mismatch
+     - fall sigma 3.64%
+     - stops at 26.9 us, when the R nodes recover after light-off
+
+At 20 ns the four samples at DSET 3 that complete lie between 2.21% and
+3.64%, and the five at DSET 0 between 2.10% and 3.33%. The shorter step
+does not remove the stop: it completes the runs that
+stop at 20 ns and stops two mismatch samples that complete at 20 ns, as
+the change of integration method moved the stop from run to run (design
+note 4.3). Every one of the ten mismatch samples of the sign-off has a
+figure at one of the two steps, and each meets the 6% limit and the 4%
+stretch, the worst being sample 2 with 3.84% at 5 ns. The rows stay in
+the pending list, because the sign-off's own runs still stop.
