@@ -95,8 +95,10 @@ Sequencer slack, slow and fast         0 ns            0.407, 0.168   hold, 5 % 
 The direction run at ss_cold, DSET 0, mismatch sample 2 at DSET 3 and
 the tester run at ss_cold, DSET 0 stop with "timestep too small" and give
 no figure. Design note 4.4 gives the cause found, and doc/open_rows.rst
-the same decks run with a 5 ns maximum step. The tester and logic rows
-are described in sections 6 and 8, and the model in section 7. The supply bench gives 5.17 uA settled dark, 7.59 uA settled
+the same decks run with a 5 ns maximum step (``make standin``), with which
+all three complete and meet their rows while two other mismatch samples
+stop. The tester and logic rows are described in sections 6 and 8, and
+the model in section 7. The supply bench gives 5.17 uA settled dark, 7.59 uA settled
 lit and 7.59 uA averaged over a sweep, with the 1 uA of the test pin
 subtracted. The direction bench prints three timing margins (limits of the
 project's own):

@@ -440,9 +440,12 @@ as the change to Gear moved it (note 4.3). The option was not taken. At
 the tolerances that keep the figures within 1% of their limits, the run
 time of the row is set by its pixel events, each of about 80 steps of
 about five iterations of some 1,650 PSP devices, and ``make typ`` stays
-at about 16 minutes. A run with a 5 ns maximum step at tt, DSET 0, meant
-as a reference for the accuracy of the 20 ns step, did not finish within
-the bench's 30 minutes while seven other runs shared the cores.
+at about 16 minutes. The same direction run with a 5 ns maximum step, as
+a reference for the accuracy of the 20 ns step, gave a null lead of
+365.83 ns and a T window of 965.91 ns (run through the stand-in
+configuration of ``make standin``, whose tripled time-out it needed while
+other runs shared the cores): the sign-off setting lies within 0.8 ns of
+it, and trtol 20 within 1.5 ns.
 
 5. Layout
 =========

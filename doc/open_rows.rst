@@ -98,7 +98,8 @@ extracted, Gear):
    * - tester, ss_cold, DSET 0
      - tester_bits
      - stops at 126.3 us, in the null sweep
-     - TESTER_RESULT
+     - reads 1111111111111111 0000000000000000, 0 bit errors; VBPI
+       settled 17.76 us after INJ_EN
    * - mismatch, tt, DSET 3, nominal
      - (delay_4us)
      - mean fall delay 4.0636 us
@@ -131,5 +132,8 @@ stop at 20 ns and stops two mismatch samples that complete at 20 ns, as
 the change of integration method moved the stop from run to run (design
 note 4.3). Every one of the ten mismatch samples of the sign-off has a
 figure at one of the two steps, and each meets the 6% limit and the 4%
-stretch, the worst being sample 2 with 3.84% at 5 ns. The rows stay in
-the pending list, because the sign-off's own runs still stop.
+stretch, the worst being sample 2 with 3.84% at 5 ns. The direction and
+tester runs at ss_cold, DSET 0 complete at 5 ns and meet their rows. The
+tester run took about 55 minutes while other runs shared the machine. The
+rows stay in the pending list, because the sign-off's own runs still
+stop.

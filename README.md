@@ -97,8 +97,10 @@ direction run at ss_cold, DSET 0 and the tester run at ss_cold, DSET 0.
 Design notes 4.3 and 4.4 trace the stop to a Newton attempt that diverges
 while many kit gates flip in one step, from which ngspice restarts the
 kit's OSDI devices without the prediction its built-in models have. Their
-rows stand in `signoff/pending` with reasons that start with "tool:", and
-the first two runs complete with a 5 ns maximum step (doc/open_rows.rst).
+rows stand in `signoff/pending` with reasons that start with "tool:". Their
+stand-in, `make standin`, runs the same decks with a 5 ns maximum step:
+all three then complete and meet their rows, but two other mismatch
+samples, which complete at 20 ns, stop at 5 ns (doc/open_rows.rst).
 
 On a clean clone beside nothing but the tools, `.ci/run` passed with an
 empty HOME in 71.5 minutes on 8 cores (commit 356e0d9): the row
