@@ -210,9 +210,12 @@ schematic, in the run named in the README's results table.
        that still stop do so when many pixels switch at once, and the
        stop is lost in the first Newton attempt, because ngspice retries
        the kit's OSDI devices from the diverged iterate (design note
-       4.4). With a 5 ns maximum step the stopped mismatch run completes.
-       Two of the 21 row runs of the sign-off still stop, and their rows
-       stand in signoff/pending. Design notes 4.3 and 4.4.
+       4.4). With a 5 ns maximum step (``make standin``) the three row
+       runs of the sign-off that stop complete and meet their rows, but
+       two other mismatch samples stop, so the step moves the stop and
+       does not remove it. Three of the 27 row runs of the sign-off still
+       stop, and their rows stand in signoff/pending. Design notes 4.3,
+       4.4 and 4.5 and the open-rows note, section 2.
      - The whole sign-off run; ``make bright`` (bright-light note).
    * - R18
      - ``make test`` on a fresh clone stopped with "No module named
