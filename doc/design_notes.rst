@@ -343,7 +343,7 @@ reference and master extracted.
 With the 5 ns maximum step the nominal run at DSET 3 gives a mean fall
 delay of 4.0673 us against 4.0636 us with 20 ns. Run later over all five
 samples at DSET 3 (``make standin``), the 5 ns step stopped samples 3 and
-5, which complete at 20 ns, at 5.24 us and 26.9 us: it moves the stop to
+5, which complete at 20 ns, at 5.24 us and 26.92 us: it moves the stop to
 other runs and does not remove it. A whole row run with a
 5 ns maximum step takes about 1.5 times as long (the ss_cold direction run
 took 22 minutes on one core, beyond the bench's time limit, so it was

@@ -123,14 +123,13 @@ extracted, Gear):
    * - mismatch, tt, DSET 3, sample 5
      - fall_mismatch
      - fall sigma 3.64%
-     - stops at 26.9 us, when the R nodes recover after light-off
+     - stops at 26.92 us, when the R nodes recover after light-off
 
 At 20 ns the four samples at DSET 3 that complete lie between 2.21% and
 3.64%, and the five at DSET 0 between 2.10% and 3.33%. The shorter step
-does not remove the stop: it completes the runs that
-stop at 20 ns and stops two mismatch samples that complete at 20 ns, as
-the change of integration method moved the stop from run to run (design
-note 4.3). Every one of the ten mismatch samples of the sign-off has a
+does not remove the stop: it completes the runs that stop at 20 ns and
+stops two mismatch samples that complete at 20 ns, as the change of
+integration method moved the stop from run to run (design note 4.3). Every one of the ten mismatch samples of the sign-off has a
 figure at one of the two steps, and each meets the 6% limit and the 4%
 stretch, the worst being sample 2 with 3.84% at 5 ns. The direction and
 tester runs at ss_cold, DSET 0 complete at 5 ns and meet their rows. The
