@@ -352,6 +352,9 @@ CI time, so the sign-off keeps 20 ns and the stopped rows stand in the
 pending list with these runs beside them. The 5 ns runs used ``signoff
 sim`` with a scratch copy of the configuration whose bench decks differ
 from the project's only in the maximum step; their folders were not kept.
+The benches now take the maximum step from the parameter tmax, and ``make
+standin`` repeats these runs from the project's own decks with tripled
+time-outs.
 
 The nominal mismatch runs at ff_hot, which the sign-off does not make
 (its delay rows are at tt), stop as well at DSET 0, 1 and 2, at 5.29 us,
