@@ -447,5 +447,8 @@ Every row not met stands in ``signoff/pending`` with its reason. These are
 fall_mismatch, direction_preferred, direction_null, t_window, null_lead
 and tester_bits, whose figures are missing only because three whole-row
 runs stop with "timestep too small" (design note 4.4). Every run that
-completes meets its row. The run time of the row transient keeps ``make
-typ`` well above 3 minutes and CI above 30 minutes (design note 4.2).
+completes meets its row, and the three stopped runs complete and meet
+their rows with a 5 ns maximum step (``make standin``), which stops two
+other mismatch samples instead. The run time of the row transient keeps
+``make typ`` well above 3 minutes and CI above 30 minutes (design notes
+4.2 and 4.5).
