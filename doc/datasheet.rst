@@ -63,8 +63,8 @@ Tester pin hold                    0.2 V to 0.8 V through 100 Ohm
 The following table gives the figures of the specification rows, worst
 over the corners, delay settings and mismatch samples that each row names,
 from one whole ``signoff run signoff/sokbias.toml`` with Gear integration
-(the CI run of commit 356e0d9, which gave the same figures as the run
-before it for every row that both made).
+(the CI run of commit ee00ce5, which gave the same figures as the CI
+run of 356e0d9 and, for every row that both made, the run before it).
 The reference and the master are extracted from their layouts in every
 bench; the pixel, pixbias, injector and test mirror are schematics.
 Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V,
@@ -240,12 +240,15 @@ Leg lines within 0.4 mV            8.7 us             26.0 us
 DIR pulse, preferred sweep         621 to 646 ns      762 to 788 ns
 ================================== ================== ==================
 
-In the whole sign-off run of the CI (commit 356e0d9) the tester bench
-read 16 ones and 16 zeros at tt, at ss_cold, DSET 3 and at ff_hot, DSET 0
-and 3, with VBPI settled within 15.5, 15.7, 13.2 and 11.9 us of INJ_EN.
-Each run took 31 to 37 minutes on one core. The ss_cold run at DSET 0
-stopped at 126.3 us in the null sweep, after reading 16 ones, with the
-stop of design note 4.4, so row tester_bits stands in the pending list.
+In the whole sign-off runs of the CI (commits 356e0d9 and ee00ce5, with
+the same results) the tester bench read 16 ones and 16 zeros at tt, at
+ss_cold, DSET 3 and at ff_hot, DSET 0 and 3, with VBPI settled within
+15.5, 15.7, 13.2 and 11.9 us of INJ_EN. Each run took 26 to 37 minutes on
+one core. The ss_cold run at DSET 0 stopped at 126.3 us in the null sweep,
+after reading 16 ones, with the stop of design note 4.4, so row
+tester_bits stands in the pending list. The same run with a 5 ns maximum
+step (``make standin``) completes and reads 16 ones and 16 zeros, with
+VBPI settled 17.76 us after INJ_EN.
 At ff_hot, DSET 3 the operating point converged only through ngspice's
 transient fallback (300 us of settling). Its PS, PL and NL lines read the
 same at t = 0 and at 3.5 us, and within 0.2 mV at edge 33.

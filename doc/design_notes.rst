@@ -414,7 +414,7 @@ configuration that differed only in this option:
      - null lead 365.31 ns, T window 966.62 ns
      - null lead 364.75 ns, T window 964.48 ns
    * - direction, tt, DSET 3
-     - null lead 228 ns, T window 4,242 ns (note 4.3)
+     - null lead 228.00 ns, T window 4,241.74 ns
      - null lead 226.76 ns, T window 4,241.5 ns
    * - direction, ss_cold, DSET 0
      - stops at 25.1 us

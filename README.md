@@ -37,8 +37,8 @@ the delays from the bias.
 ## 1 Results
 
 Every figure below comes from one whole run of `signoff run
-signoff/sokbias.toml` with Gear integration (the CI run of commit 356e0d9
-on a clean clone), in which every row bench and
+signoff/sokbias.toml` with Gear integration (the CI run of commit ee00ce5
+on a clean clone, which repeated every figure of the CI run of 356e0d9), in which every row bench and
 the trim search simulate the reference and the master extracted from their
 layouts (build/layout) and the pixel, pixbias, injector and test mirror from
 their schematics. The view column says which. Each row gives its worst
@@ -103,15 +103,16 @@ all three then complete and meet their rows, but two other mismatch
 samples, which complete at 20 ns, stop at 5 ns (doc/open_rows.rst).
 
 On a clean clone beside nothing but the tools, `.ci/run` passed with an
-empty HOME in 71.5 minutes on 8 cores (commit 356e0d9): the row
-configuration ends SIGNOFF OPEN with only the six pending rows open, both
-drawn blocks end SIGNOFF PASS, and `make test` passes 32 tests. That is
-far over the 30 minutes that CI aims at. The row configuration took 62
-minutes for its rows, of which the six tester runs took 26 to 37 minutes
-each, and 7 minutes for its three planted faults. `make typ` runs the
-direction deck at tt, DSET 0, which took 16 minutes on a fresh clone with
-the other cores busy, against the 3 minutes aimed at; design notes 4.2 and
-4.4 tell where the time goes. `make falsedir` took 9 minutes on two cores
+empty HOME in 63 minutes on 8 cores (commit ee00ce5; 71.5 minutes for
+356e0d9): the row configuration ends SIGNOFF OPEN with only the six
+pending rows open, both drawn blocks end SIGNOFF PASS, and `make test`
+passes 32 tests. That is far over the 30 minutes that CI aims at. The row
+configuration took 56 minutes for its rows, of which the six tester runs
+took 26 to 33 minutes each (22 minutes to the stop of the one that
+stops), and 6 minutes for its three planted faults.
+`make typ` runs the direction deck at tt, DSET 0, which took 16 minutes on
+a fresh clone with the other cores busy, against the 3 minutes aimed at;
+design notes 4.2, 4.4 and 4.5 tell where the time goes. `make falsedir` took 9 minutes on two cores
 on the same fresh clone and repeated the datasheet's figures.
 
 Four planted faults are caught: the start-up fault above, the layout
