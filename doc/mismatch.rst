@@ -41,13 +41,14 @@ DSET      Reference    Samples with a   Mean      Worst     Least     Over the 4
 
 Every sample with a figure meets the 6% limit of the specification, in
 both views. With the blocks extracted three of the 50 miss the 4% stretch
-limit, and with them on their schematics eight of the 53, all at DSET 3.
-The mean sigma differs between the two views by 0.02 percent points at
-DSET 0 and by 0.11 at DSET 3, over samples that are not the same set in
-both (the runs that stop differ), so the spread of the delays comes mostly
-from the pixels, which are schematics in both runs, and drawing the bias
-lines added little to it. The test pin copy error over its 30 samples is at most
-1.24% extracted and 1.47% on the schematics, against 2%.
+limit (one at DSET 0, two at DSET 3), and with them on their schematics
+eight of the 53, all at DSET 3. The mean sigma differs between the two
+views by 0.02 percent points at DSET 0 and by 0.11 at DSET 3, over samples
+that are not the same set in both (the runs that stop differ), so the
+spread of the delays comes mostly from the pixels, which are schematics in
+both runs, and drawing the bias lines added little to it. The test pin
+copy error over its 30 samples is at most 1.24% extracted and 1.47% on the
+schematics, against 2%.
 
 Ten of the 60 mismatch runs with the blocks extracted gave no figure:
 
