@@ -133,6 +133,10 @@ integration method moved the stop from run to run (design note 4.3). Every one o
 figure at one of the two steps, and each meets the 6% limit and the 4%
 stretch, the worst being sample 2 with 3.84% at 5 ns. The direction and
 tester runs at ss_cold, DSET 0 complete at 5 ns and meet their rows. The
-tester run took about 55 minutes while other runs shared the machine. The
-rows stay in the pending list, because the sign-off's own runs still
+figures above come from the commands of ``make standin`` run in a working
+copy while other runs shared the machine (the tester run took about 55
+minutes). ``make standin`` itself, on a fresh clone with an empty HOME,
+took 58.5 minutes, 46 of them for the tester run, and repeated every
+figure of the table; it ends with an error, because samples 3 and 5 stop.
+The rows stay in the pending list, because the sign-off's own runs still
 stop.

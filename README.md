@@ -148,7 +148,7 @@ The other targets are these.
 | `make corners` | every row and reference bench at tt, ss_cold and ff_hot, without mismatch |
 | `make mc SEED=7 SAMPLES=30` | the mismatch and test pin benches with another draw of samples; `SCHEMATIC=1` runs the drawn blocks from their schematics |
 | `make delays` | the mean fall and rise delays of the four delay settings at tt, ss_cold and ff_hot |
-| `make standin` | the three row runs that stop in the sign-off, again with a 5 ns maximum step and tripled time-outs, recorded in doc/open_rows.rst |
+| `make standin` | the three row runs that stop in the sign-off, again with a 5 ns maximum step and tripled time-outs, recorded in doc/open_rows.rst (about an hour; it ends with an error while two mismatch samples stop at 5 ns) |
 | `make bright` | the direction bench at 1 uA of light, recorded in doc/bright_light.rst |
 | `make settle` | bias settling after power-up and after a DSET change, recorded in the datasheet |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.rst |
