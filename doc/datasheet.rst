@@ -387,8 +387,8 @@ Over the 27 samples at DSET 0 that went through, the fall delays of the
 432 pixels have a sigma of 3.09% about their row means (2.55% to 4.16%
 per sample). Over the 23 samples at DSET 3 it is 3.42% (2.69% to 4.60%).
 The furthest pixel lies 9.7% from its row mean. The runs that stopped are
-left out (doc/mismatch.rst). The same draw with the reference and master
-on their schematics (``make mc SEED=7 SAMPLES=30 SCHEMATIC=1``) gives a
+left out (doc/mismatch.rst). The same command with the reference and
+master on their schematics (``make mc SEED=7 SAMPLES=30 SCHEMATIC=1``) gives a
 mean per-sample sigma of 3.18% at DSET 0 (29 samples) and 3.60% at DSET 3
 (24 samples), against 3.16% and 3.49% extracted.
 
