@@ -78,7 +78,7 @@ place of 20 ns, which the benches take from the parameter tmax::
 It runs the direction and tester benches at ss_cold, DSET 0 and the
 mismatch bench at tt, DSET 3 with its five samples, through
 benches/standin/standin.toml, which is the row configuration with every
-time-out tripled, since a 5 ns run takes about twice as long. Its figures
+time-out tripled, since a 5 ns run takes 1.5 to 2 times as long. Its figures
 below come from one such run on the current row (reference and master
 extracted, Gear):
 
