@@ -389,10 +389,9 @@ master extracted, were run as a deck of their own with ngspice's run
 statistics (rusage). They hold the first three pixel events of the null
 sweep. The run took 616 accepted and 100 rejected steps and 3,600 Newton
 iterations in 98 s, 84 s of it in loading the devices (about 21 ms an
-iteration). The quiet 20 ns
-steps take two iterations each. Each pixel event takes about 80 accepted
-steps, down to 26 ps while a kit XOR output switches, and about 900
-iterations.
+iteration). The quiet 20 ns steps take two iterations each. Each pixel
+event takes about 80 accepted steps, down to 26 ps while a kit XOR output
+switches, and about 900 iterations.
 
 The same window with up to 20 Newton iterations a step (itl4, 10 by
 default) and with Gear held to second order (maxord 2) gave exactly the
