@@ -83,19 +83,17 @@ bright: all venv
 	@grep -h '_pixels =\|null_lead_ns =' build/signoff/bright/spec/direction/*/run.log
 	@echo "results in build/signoff/bright/spec/table.md, recorded in doc/bright_light.rst"
 
-# The rows whose sign-off run stops, run again with a 5 ns maximum step in
-# place of 20 ns, through the row configuration with tripled time-outs; the
-# results are recorded in the open-rows note, section 2.
+# The stand-in: every row bench of the row configuration, at every corner,
+# delay setting and sample of its rows, again with a 5 ns maximum step in
+# place of 20 ns and with tripled time-outs. It gives a figure to each run
+# that stops in the sign-off, and the 5 ns runs are the reference against
+# which the sign-off's 20 ns step is judged (design note 4.6).
 STANDIN     := benches/standin/standin.toml
 STANDIN_OUT := build/signoff/standin
 
 standin: all venv
-	@status=0; \
-	signoff sim $(STANDIN) direction tester --corner ss_cold --at dset=0 --at tmax=5n \
-	    --out $(STANDIN_OUT)/ss_cold || status=$$?; \
-	signoff sim $(STANDIN) mismatch --corner tt --at dset=3 --samples 5 --at tmax=5n \
-	    --out $(STANDIN_OUT)/mismatch || status=$$?; \
-	echo "results in $(STANDIN_OUT)/*/spec/table.md, recorded in doc/open_rows.rst"; exit $$status
+	signoff sim $(STANDIN) tester direction mismatch flicker supply --at tmax=5n --out $(STANDIN_OUT)
+	@echo "results in $(STANDIN_OUT)/spec/table.md, recorded in doc/open_rows.rst"
 
 settle: all venv
 	signoff sim $(CONFIG) settle --corner tt,ss_cold,ff_hot --out build/signoff/settle

@@ -49,22 +49,22 @@ Xlight16  light16  sweep index=16
 .save v(vdd) v(dir0) v(dir1) v(dir2) v(dir3) v(dir4) v(dir5) v(dir6) v(dir7)
 + v(dir8) v(dir9) v(dir10) v(dir11) v(dir12) v(dir13) v(dir14) v(dir15)
 + v(light0) v(light16)
-.save v(xrow.xpix0.t) v(xrow.xpix0.s) v(xrow.xpix0.fb) v(xrow.xpix0.rb) v(xrow.xpix0.r)
-.save v(xrow.xpix1.t) v(xrow.xpix1.s) v(xrow.xpix1.fb) v(xrow.xpix1.rb) v(xrow.xpix1.r)
-.save v(xrow.xpix2.t) v(xrow.xpix2.s) v(xrow.xpix2.fb) v(xrow.xpix2.rb) v(xrow.xpix2.r)
-.save v(xrow.xpix3.t) v(xrow.xpix3.s) v(xrow.xpix3.fb) v(xrow.xpix3.rb) v(xrow.xpix3.r)
-.save v(xrow.xpix4.t) v(xrow.xpix4.s) v(xrow.xpix4.fb) v(xrow.xpix4.rb) v(xrow.xpix4.r)
-.save v(xrow.xpix5.t) v(xrow.xpix5.s) v(xrow.xpix5.fb) v(xrow.xpix5.rb) v(xrow.xpix5.r)
-.save v(xrow.xpix6.t) v(xrow.xpix6.s) v(xrow.xpix6.fb) v(xrow.xpix6.rb) v(xrow.xpix6.r)
-.save v(xrow.xpix7.t) v(xrow.xpix7.s) v(xrow.xpix7.fb) v(xrow.xpix7.rb) v(xrow.xpix7.r)
-.save v(xrow.xpix8.t) v(xrow.xpix8.s) v(xrow.xpix8.fb) v(xrow.xpix8.rb) v(xrow.xpix8.r)
-.save v(xrow.xpix9.t) v(xrow.xpix9.s) v(xrow.xpix9.fb) v(xrow.xpix9.rb) v(xrow.xpix9.r)
-.save v(xrow.xpix10.t) v(xrow.xpix10.s) v(xrow.xpix10.fb) v(xrow.xpix10.rb) v(xrow.xpix10.r)
-.save v(xrow.xpix11.t) v(xrow.xpix11.s) v(xrow.xpix11.fb) v(xrow.xpix11.rb) v(xrow.xpix11.r)
-.save v(xrow.xpix12.t) v(xrow.xpix12.s) v(xrow.xpix12.fb) v(xrow.xpix12.rb) v(xrow.xpix12.r)
-.save v(xrow.xpix13.t) v(xrow.xpix13.s) v(xrow.xpix13.fb) v(xrow.xpix13.rb) v(xrow.xpix13.r)
-.save v(xrow.xpix14.t) v(xrow.xpix14.s) v(xrow.xpix14.fb) v(xrow.xpix14.rb) v(xrow.xpix14.r)
-.save v(xrow.xpix15.t) v(xrow.xpix15.s) v(xrow.xpix15.fb) v(xrow.xpix15.rb) v(xrow.xpix15.r)
+.save v(xrow.xpix0.t) v(xrow.xpix0.s) v(xrow.xpix0.fbr) v(xrow.xpix0.rbr) v(xrow.xpix0.r)
+.save v(xrow.xpix1.t) v(xrow.xpix1.s) v(xrow.xpix1.fbr) v(xrow.xpix1.rbr) v(xrow.xpix1.r)
+.save v(xrow.xpix2.t) v(xrow.xpix2.s) v(xrow.xpix2.fbr) v(xrow.xpix2.rbr) v(xrow.xpix2.r)
+.save v(xrow.xpix3.t) v(xrow.xpix3.s) v(xrow.xpix3.fbr) v(xrow.xpix3.rbr) v(xrow.xpix3.r)
+.save v(xrow.xpix4.t) v(xrow.xpix4.s) v(xrow.xpix4.fbr) v(xrow.xpix4.rbr) v(xrow.xpix4.r)
+.save v(xrow.xpix5.t) v(xrow.xpix5.s) v(xrow.xpix5.fbr) v(xrow.xpix5.rbr) v(xrow.xpix5.r)
+.save v(xrow.xpix6.t) v(xrow.xpix6.s) v(xrow.xpix6.fbr) v(xrow.xpix6.rbr) v(xrow.xpix6.r)
+.save v(xrow.xpix7.t) v(xrow.xpix7.s) v(xrow.xpix7.fbr) v(xrow.xpix7.rbr) v(xrow.xpix7.r)
+.save v(xrow.xpix8.t) v(xrow.xpix8.s) v(xrow.xpix8.fbr) v(xrow.xpix8.rbr) v(xrow.xpix8.r)
+.save v(xrow.xpix9.t) v(xrow.xpix9.s) v(xrow.xpix9.fbr) v(xrow.xpix9.rbr) v(xrow.xpix9.r)
+.save v(xrow.xpix10.t) v(xrow.xpix10.s) v(xrow.xpix10.fbr) v(xrow.xpix10.rbr) v(xrow.xpix10.r)
+.save v(xrow.xpix11.t) v(xrow.xpix11.s) v(xrow.xpix11.fbr) v(xrow.xpix11.rbr) v(xrow.xpix11.r)
+.save v(xrow.xpix12.t) v(xrow.xpix12.s) v(xrow.xpix12.fbr) v(xrow.xpix12.rbr) v(xrow.xpix12.r)
+.save v(xrow.xpix13.t) v(xrow.xpix13.s) v(xrow.xpix13.fbr) v(xrow.xpix13.rbr) v(xrow.xpix13.r)
+.save v(xrow.xpix14.t) v(xrow.xpix14.s) v(xrow.xpix14.fbr) v(xrow.xpix14.rbr) v(xrow.xpix14.r)
+.save v(xrow.xpix15.t) v(xrow.xpix15.s) v(xrow.xpix15.fbr) v(xrow.xpix15.rbr) v(xrow.xpix15.r)
 .save v(xrow.xpix16.r)
 
 .control
@@ -86,6 +86,8 @@ let preferred = 0
 let null      = 0
 let lead_min  = 1
 let window_min = 1
+let pulse_min = 1
+let rb_last = 0
 let i = 0
 while i < 16
   set idx = "$&i"
@@ -96,6 +98,9 @@ while i < 16
   let pref_ns = area/supply*1e9
   if dmax gt half
     let preferred = preferred + 1
+  end
+  if area/supply lt pulse_min
+    let pulse_min = area/supply
   end
   let dmax = 0
   let area = 0
@@ -118,13 +123,17 @@ while i < 16
     let lead_min = lead
   end
 
-* window of FB rising before RB as pixel i lights in the preferred sweep
+* window of the restored FB edge rising before RB's as pixel i lights in the
+* preferred sweep
   let t_lit = t_pref + i*step
   let fb_on = 1
   let rb_on = -1
-  meas tran fb_on when v(xrow.xpix{$idx}.fb)=$&half rise=1 from=$&t_lit to=$&t_end
-  meas tran rb_on when v(xrow.xpix{$idx}.rb)=$&half rise=1 from=$&t_lit to=$&t_end
+  meas tran fb_on when v(xrow.xpix{$idx}.fbr)=$&half rise=1 from=$&t_lit to=$&t_end
+  meas tran rb_on when v(xrow.xpix{$idx}.rbr)=$&half rise=1 from=$&t_lit to=$&t_end
   let window = rb_on - fb_on
+  if rb_on gt rb_last
+    let rb_last = rb_on
+  end
   if window lt window_min
     let window_min = window
   end
@@ -155,11 +164,15 @@ let dir_errors   = 16 - preferred + null
 let null_lead_ns = lead_min*1e9
 let t_window_ns  = window_min*1e9
 let recovery_us  = (back_last - t_dark)*1e6
+let pulse_min_ns = pulse_min*1e9
+let end_margin_us = (t_end - rb_last)*1e6
 echo "preferred_pixels = $&preferred"
 echo "null_pixels = $&null"
 echo "dir_errors = $&dir_errors"
 echo "null_lead_ns = $&null_lead_ns"
 echo "t_window_ns = $&t_window_ns"
 echo "recovery_us = $&recovery_us"
+echo "pulse_min_ns = $&pulse_min_ns"
+echo "end_margin_us = $&end_margin_us"
 .endc
 .end

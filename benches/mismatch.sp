@@ -9,7 +9,8 @@
 * ------------------------------------------------------------------------------
 * The light stays on long enough for every R stage to fall at the 4 us
 * setting, then goes off on every pixel at once. The post step reads the
-* delays from run.raw.
+* delays at F and at the restored edge of F, and the DIR pulses of both
+* global steps, from run.raw.
 
 .param edge=10n
 .param t_on={5u}
@@ -44,23 +45,25 @@ Xlight16  light16  step
 
 .control
 save v(vdd) v(light0) v(light1) v(light2) v(light3) v(light4) v(light5) v(light6) v(light7) v(light8) v(light9) v(light10) v(light11) v(light12) v(light13) v(light14) v(light15) v(light16)
-save v(xrow.xpix0.f) v(xrow.xpix0.r)
-save v(xrow.xpix1.f) v(xrow.xpix1.r)
-save v(xrow.xpix2.f) v(xrow.xpix2.r)
-save v(xrow.xpix3.f) v(xrow.xpix3.r)
-save v(xrow.xpix4.f) v(xrow.xpix4.r)
-save v(xrow.xpix5.f) v(xrow.xpix5.r)
-save v(xrow.xpix6.f) v(xrow.xpix6.r)
-save v(xrow.xpix7.f) v(xrow.xpix7.r)
-save v(xrow.xpix8.f) v(xrow.xpix8.r)
-save v(xrow.xpix9.f) v(xrow.xpix9.r)
-save v(xrow.xpix10.f) v(xrow.xpix10.r)
-save v(xrow.xpix11.f) v(xrow.xpix11.r)
-save v(xrow.xpix12.f) v(xrow.xpix12.r)
-save v(xrow.xpix13.f) v(xrow.xpix13.r)
-save v(xrow.xpix14.f) v(xrow.xpix14.r)
-save v(xrow.xpix15.f) v(xrow.xpix15.r)
-save v(xrow.xpix16.f) v(xrow.xpix16.r)
+save v(xrow.xpix0.f) v(xrow.xpix0.r) v(xrow.xpix0.fbr)
+save v(xrow.xpix1.f) v(xrow.xpix1.r) v(xrow.xpix1.fbr)
+save v(xrow.xpix2.f) v(xrow.xpix2.r) v(xrow.xpix2.fbr)
+save v(xrow.xpix3.f) v(xrow.xpix3.r) v(xrow.xpix3.fbr)
+save v(xrow.xpix4.f) v(xrow.xpix4.r) v(xrow.xpix4.fbr)
+save v(xrow.xpix5.f) v(xrow.xpix5.r) v(xrow.xpix5.fbr)
+save v(xrow.xpix6.f) v(xrow.xpix6.r) v(xrow.xpix6.fbr)
+save v(xrow.xpix7.f) v(xrow.xpix7.r) v(xrow.xpix7.fbr)
+save v(xrow.xpix8.f) v(xrow.xpix8.r) v(xrow.xpix8.fbr)
+save v(xrow.xpix9.f) v(xrow.xpix9.r) v(xrow.xpix9.fbr)
+save v(xrow.xpix10.f) v(xrow.xpix10.r) v(xrow.xpix10.fbr)
+save v(xrow.xpix11.f) v(xrow.xpix11.r) v(xrow.xpix11.fbr)
+save v(xrow.xpix12.f) v(xrow.xpix12.r) v(xrow.xpix12.fbr)
+save v(xrow.xpix13.f) v(xrow.xpix13.r) v(xrow.xpix13.fbr)
+save v(xrow.xpix14.f) v(xrow.xpix14.r) v(xrow.xpix14.fbr)
+save v(xrow.xpix15.f) v(xrow.xpix15.r) v(xrow.xpix15.fbr)
+save v(xrow.xpix16.f) v(xrow.xpix16.r) v(xrow.xpix16.fbr)
+save v(dir0) v(dir1) v(dir2) v(dir3) v(dir4) v(dir5) v(dir6) v(dir7)
+save v(dir8) v(dir9) v(dir10) v(dir11) v(dir12) v(dir13) v(dir14) v(dir15)
 * The bias lines settle through nanoamperes in tens of microseconds. Where
 * the operating point does not converge, ngspice finds it with a transient,
 * which must then run long enough for the bias to settle before t = 0.

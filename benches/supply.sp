@@ -1,24 +1,31 @@
 * supply bench of the sokbias row
 * ------------------------------------------------------------------------------
-* supply.sp   row current dark, lit and during a sweep
+* supply.sp   row current dark, under a bright bar and lit
 * ------------------------------------------------------------------------------
 .include benches/row_bench.spice
 
 * ------------------------------------------------------------------------------
 * Timing
 * ------------------------------------------------------------------------------
-* Dark until the bias has settled, then a bright edge sweeps right one pixel
-* per microsecond and the row stays lit. The tester pin current flows from
-* VDD through the test mirror, so it is subtracted.
+* Dark until the bias has settled, then a bright bar four pixels wide crosses
+* the row one pixel per microsecond, and then every pixel stays lit. Each
+* window starts on a settled state. The bar window runs from the first
+* light-on until F' and R of the last pixel have recovered, so it holds both
+* light edges of every pixel. The row is lit only after that, and the lit
+* window opens once every R has fallen at the 4 us setting. The tester pin
+* current flows from VDD through the test mirror, so it is subtracted.
 
-.param step=1u edge=10n
-.param t_sweep={20u}
-.param t_lit={t_sweep+17*step+3u*(dset+1)}
-.param t_end={t_lit+5u}
-.csparam t_sweep={t_sweep} t_lit={t_lit} t_end={t_end} step={step}
+.param step=1u edge=10n width=4
+.param t_bar={20u}
+.param t_on={t_bar+(16+width)*step+3u*(dset+1)}
+.param t_lit={t_on+3u+3u*(dset+1)}
+.param t_end={t_lit+3u}
+.csparam t_bar={t_bar} t_on={t_on} t_lit={t_lit} t_end={t_end}
 
 .subckt sweep light index=0
-Vlight light 0 pwl(0 0  {t_sweep+index*step} 0  {t_sweep+index*step+edge} 1  {t_end} 1)
+Vlight light 0 pwl(0 0  {t_bar+index*step} 0  {t_bar+index*step+edge} 1
++                  {t_bar+(index+width)*step} 1  {t_bar+(index+width)*step+edge} 0
++                  {t_on} 0  {t_on+edge} 1  {t_end} 1)
 .ends
 
 * ------------------------------------------------------------------------------
@@ -54,27 +61,26 @@ tran 5n $&t_end 0 $&tmax
 * currents out of VDD and into the pin source, averaged
 let idd = -i(vdd)
 let ipin = i(vpin)
-let t_dark0 = t_sweep - 5u
-let t_sweep1 = t_sweep + 17*step
-meas tran dark_dd  avg idd  from=$&t_dark0  to=$&t_sweep
-meas tran dark_pin avg ipin from=$&t_dark0  to=$&t_sweep
-meas tran sweep_dd  avg idd  from=$&t_sweep to=$&t_sweep1
-meas tran sweep_pin avg ipin from=$&t_sweep to=$&t_sweep1
-meas tran lit_dd  avg idd  from=$&t_lit to=$&t_end
-meas tran lit_pin avg ipin from=$&t_lit to=$&t_end
+let t_dark = t_bar - 5u
+meas tran dark_dd  avg idd  from=$&t_dark to=$&t_bar
+meas tran dark_pin avg ipin from=$&t_dark to=$&t_bar
+meas tran bar_dd   avg idd  from=$&t_bar  to=$&t_on
+meas tran bar_pin  avg ipin from=$&t_bar  to=$&t_on
+meas tran lit_dd   avg idd  from=$&t_lit  to=$&t_end
+meas tran lit_pin  avg ipin from=$&t_lit  to=$&t_end
 
 let dark  = (dark_dd - dark_pin)*1e6
-let sweep = (sweep_dd - sweep_pin)*1e6
+let bar   = (bar_dd - bar_pin)*1e6
 let lit   = (lit_dd - lit_pin)*1e6
 let worst = dark
-if sweep > worst
-  let worst = sweep
+if bar > worst
+  let worst = bar
 end
 if lit > worst
   let worst = lit
 end
 echo "idd_dark_ua = $&dark"
-echo "idd_sweep_ua = $&sweep"
+echo "idd_bar_ua = $&bar"
 echo "idd_lit_ua = $&lit"
 echo "idd_ua = $&worst"
 .endc

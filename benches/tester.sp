@@ -194,7 +194,11 @@ while k < 32
   let bit_errors = bit_errors + (bits[k] ne (k lt 16))
   let k = k + 1
 end
+* a sequence that does not finish, or a wrong injector level, fails every bit
 if not seq_done
+  let bit_errors = 32
+end
+if inj_errors gt 0
   let bit_errors = 32
 end
 

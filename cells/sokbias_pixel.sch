@@ -54,7 +54,7 @@ C {lab_pin.sym} 820 -200 0 1 {name=l24 lab=VDD}
 T {F' load, matched to the PL diode, I_pl = I_ps} 890 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -200 0 0 {name=M7 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -170 0 1 {name=l25 lab=R}
-C {lab_pin.sym} 1580 -200 0 0 {name=l26 lab=FPB}
+C {lab_pin.sym} 1580 -200 0 0 {name=l26 lab=SWG}
 C {lab_pin.sym} 1620 -230 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} 1620 -200 0 1 {name=l28 lab=VDD}
 T {R switch, on in the dark} 1690 -210 0 0 0.2 0.2 {}
@@ -64,12 +64,6 @@ C {lab_pin.sym} 1580 0 0 0 {name=l30 lab=VN}
 C {lab_pin.sym} 1620 30 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 1620 0 0 1 {name=l32 lab=VSS}
 T {R load, 80 um2 matched to the NL diode} 1690 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -200 0 0 {name=M9 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 -170 0 1 {name=l33 lab=VDD}
-C {lab_pin.sym} 1980 -200 0 0 {name=l34 lab=FB}
-C {lab_pin.sym} 2020 -230 0 1 {name=l35 lab=VDD}
-C {lab_pin.sym} 2020 -200 0 1 {name=l36 lab=VDD}
-T {dummy, equals the M7 gate load on FB} 2090 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 200 0 0 {name=C1 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 170 0 1 {name=l37 lab=F}
 C {lab_pin.sym} 400 230 0 1 {name=l38 lab=VSS}
@@ -90,12 +84,12 @@ C {lab_pin.sym} -20 620 0 0 {name=l48 lab=F}
 C {lab_pin.sym} 20 650 0 1 {name=l49 lab=FB_S}
 C {lab_pin.sym} 20 620 0 1 {name=l50 lab=VSS}
 T {switch} 90 610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 740 0 0 {name=MI1S l=15u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 740 0 0 {name=MI1S l=15u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 710 0 1 {name=l51 lab=FB_S}
 C {lab_pin.sym} -20 740 0 0 {name=l52 lab=VN}
 C {lab_pin.sym} 20 770 0 1 {name=l53 lab=VSS}
 C {lab_pin.sym} 20 740 0 1 {name=l54 lab=VSS}
-T {starve from VN caps the crowbar near 1.3 I_n} 90 730 0 0 0.2 0.2 {}
+T {4x foot on VN, fast starved fall, crowbar under 0.1 uA} 90 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 500 0 0 {name=MI2P l=1u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 530 0 1 {name=l55 lab=FPB}
 C {lab_pin.sym} 380 500 0 0 {name=l56 lab=FP}
@@ -108,12 +102,12 @@ C {lab_pin.sym} 380 620 0 0 {name=l60 lab=FP}
 C {lab_pin.sym} 420 650 0 1 {name=l61 lab=FPB_S}
 C {lab_pin.sym} 420 620 0 1 {name=l62 lab=VSS}
 T {switch} 490 610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 740 0 0 {name=MI2S l=15u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 740 0 0 {name=MI2S l=15u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 710 0 1 {name=l63 lab=FPB_S}
 C {lab_pin.sym} 380 740 0 0 {name=l64 lab=VN}
 C {lab_pin.sym} 420 770 0 1 {name=l65 lab=VSS}
 C {lab_pin.sym} 420 740 0 1 {name=l66 lab=VSS}
-T {starve from VN caps the crowbar near 1.3 I_n} 490 730 0 0 0.2 0.2 {}
+T {4x foot on VN, fast starved fall, crowbar under 0.1 uA} 490 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 500 0 0 {name=MI3P l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 530 0 1 {name=l67 lab=RB}
 C {lab_pin.sym} 780 500 0 0 {name=l68 lab=R}
@@ -126,12 +120,12 @@ C {lab_pin.sym} 780 620 0 0 {name=l72 lab=R}
 C {lab_pin.sym} 820 650 0 1 {name=l73 lab=RB_S}
 C {lab_pin.sym} 820 620 0 1 {name=l74 lab=VSS}
 T {switch} 890 610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 740 0 0 {name=MI3S l=15u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 740 0 0 {name=MI3S l=15u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 710 0 1 {name=l75 lab=RB_S}
 C {lab_pin.sym} 780 740 0 0 {name=l76 lab=VN}
 C {lab_pin.sym} 820 770 0 1 {name=l77 lab=VSS}
 C {lab_pin.sym} 820 740 0 1 {name=l78 lab=VSS}
-T {starve from VN caps the crowbar near 1.3 I_n} 890 730 0 0 0.2 0.2 {}
+T {4x foot on VN, fast starved fall, crowbar under 0.1 uA} 890 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 500 0 0 {name=MI4P l=1u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 530 0 1 {name=l79 lab=FPNB}
 C {lab_pin.sym} 1180 500 0 0 {name=l80 lab=FPN}
@@ -144,12 +138,12 @@ C {lab_pin.sym} 1180 620 0 0 {name=l84 lab=FPN}
 C {lab_pin.sym} 1220 650 0 1 {name=l85 lab=FPNB_S}
 C {lab_pin.sym} 1220 620 0 1 {name=l86 lab=VSS}
 T {switch} 1290 610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 740 0 0 {name=MI4S l=15u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 740 0 0 {name=MI4S l=15u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 710 0 1 {name=l87 lab=FPNB_S}
 C {lab_pin.sym} 1180 740 0 0 {name=l88 lab=VN}
 C {lab_pin.sym} 1220 770 0 1 {name=l89 lab=VSS}
 C {lab_pin.sym} 1220 740 0 1 {name=l90 lab=VSS}
-T {starve from VN caps the crowbar near 1.3 I_n} 1290 730 0 0 0.2 0.2 {}
+T {4x foot on VN, fast starved fall, crowbar under 0.1 uA} 1290 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 500 0 0 {name=MD1 l=1u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 530 0 1 {name=l91 lab=VDD}
 C {lab_pin.sym} 1580 500 0 0 {name=l92 lab=F}
@@ -162,18 +156,124 @@ C {lab_pin.sym} 1580 620 0 0 {name=l96 lab=F}
 C {lab_pin.sym} 1620 650 0 1 {name=l97 lab=VSS}
 C {lab_pin.sym} 1620 620 0 1 {name=l98 lab=VSS}
 T {dummy gate, passes no current} 1690 610 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_xor2_1.sym} 400 1000 0 0 {name=x1 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 340 980 0 0 {name=l99 lab=FB}
-C {lab_pin.sym} 340 1020 0 0 {name=l100 lab=RB}
-C {lab_pin.sym} 460 1000 0 1 {name=l101 lab=T}
-T {T = F xor R} 490 990 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_xor2_1.sym} 800 1000 0 0 {name=x2 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 740 980 0 0 {name=l102 lab=FPB}
-C {lab_pin.sym} 740 1020 0 0 {name=l103 lab=FPNB}
-C {lab_pin.sym} 860 1000 0 1 {name=l104 lab=S}
-T {S = F' xor FPN} 890 990 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 1200 1000 0 0 {name=x3 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1140 980 0 0 {name=l105 lab=T}
-C {lab_pin.sym} 1140 1020 0 0 {name=l106 lab=S}
-C {lab_pin.sym} 1260 1000 0 1 {name=l107 lab=DIR}
-T {direction output} 1290 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MA1P l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 870 0 1 {name=l201 lab=VDD}
+C {lab_pin.sym} -20 900 0 0 {name=l202 lab=FB}
+C {lab_pin.sym} 20 930 0 1 {name=l203 lab=FBI}
+C {lab_pin.sym} 20 900 0 1 {name=l204 lab=VDD}
+T {restoring stage, trip near mid-rail} 90 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1020 0 0 {name=MA1N l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 990 0 1 {name=l205 lab=FBI}
+C {lab_pin.sym} -20 1020 0 0 {name=l206 lab=FB}
+C {lab_pin.sym} 20 1050 0 1 {name=l207 lab=VSS}
+C {lab_pin.sym} 20 1020 0 1 {name=l208 lab=VSS}
+T {small gate keeps the starved node fast} 90 1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1150 0 0 {name=MB1P l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1120 0 1 {name=l209 lab=VDD}
+C {lab_pin.sym} -20 1150 0 0 {name=l210 lab=FBI}
+C {lab_pin.sym} 20 1180 0 1 {name=l211 lab=FBR}
+C {lab_pin.sym} 20 1150 0 1 {name=l212 lab=VDD}
+T {restored edge into the kit gate, L=2u slows it to about 10 ns} 90 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1270 0 0 {name=MB1N l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1240 0 1 {name=l213 lab=FBR}
+C {lab_pin.sym} -20 1270 0 0 {name=l214 lab=FBI}
+C {lab_pin.sym} 20 1300 0 1 {name=l215 lab=VSS}
+C {lab_pin.sym} 20 1270 0 1 {name=l216 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=MA2P l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 870 0 1 {name=l217 lab=VDD}
+C {lab_pin.sym} 380 900 0 0 {name=l218 lab=FPB}
+C {lab_pin.sym} 420 930 0 1 {name=l219 lab=FPBI}
+C {lab_pin.sym} 420 900 0 1 {name=l220 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1020 0 0 {name=MA2N l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 990 0 1 {name=l221 lab=FPBI}
+C {lab_pin.sym} 380 1020 0 0 {name=l222 lab=FPB}
+C {lab_pin.sym} 420 1050 0 1 {name=l223 lab=VSS}
+C {lab_pin.sym} 420 1020 0 1 {name=l224 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1150 0 0 {name=MB2P l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1120 0 1 {name=l225 lab=VDD}
+C {lab_pin.sym} 380 1150 0 0 {name=l226 lab=FPBI}
+C {lab_pin.sym} 420 1180 0 1 {name=l227 lab=FPBR}
+C {lab_pin.sym} 420 1150 0 1 {name=l228 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1270 0 0 {name=MB2N l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1240 0 1 {name=l229 lab=FPBR}
+C {lab_pin.sym} 380 1270 0 0 {name=l230 lab=FPBI}
+C {lab_pin.sym} 420 1300 0 1 {name=l231 lab=VSS}
+C {lab_pin.sym} 420 1270 0 1 {name=l232 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 900 0 0 {name=MA3P l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 870 0 1 {name=l233 lab=VDD}
+C {lab_pin.sym} 780 900 0 0 {name=l234 lab=RB}
+C {lab_pin.sym} 820 930 0 1 {name=l235 lab=RBI}
+C {lab_pin.sym} 820 900 0 1 {name=l236 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1020 0 0 {name=MA3N l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 990 0 1 {name=l237 lab=RBI}
+C {lab_pin.sym} 780 1020 0 0 {name=l238 lab=RB}
+C {lab_pin.sym} 820 1050 0 1 {name=l239 lab=VSS}
+C {lab_pin.sym} 820 1020 0 1 {name=l240 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1150 0 0 {name=MB3P l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1120 0 1 {name=l241 lab=VDD}
+C {lab_pin.sym} 780 1150 0 0 {name=l242 lab=RBI}
+C {lab_pin.sym} 820 1180 0 1 {name=l243 lab=RBR}
+C {lab_pin.sym} 820 1150 0 1 {name=l244 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1270 0 0 {name=MB3N l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1240 0 1 {name=l245 lab=RBR}
+C {lab_pin.sym} 780 1270 0 0 {name=l246 lab=RBI}
+C {lab_pin.sym} 820 1300 0 1 {name=l247 lab=VSS}
+C {lab_pin.sym} 820 1270 0 1 {name=l248 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 900 0 0 {name=MA4P l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 870 0 1 {name=l249 lab=VDD}
+C {lab_pin.sym} 1180 900 0 0 {name=l250 lab=FPNB}
+C {lab_pin.sym} 1220 930 0 1 {name=l251 lab=FPNBI}
+C {lab_pin.sym} 1220 900 0 1 {name=l252 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1020 0 0 {name=MA4N l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 990 0 1 {name=l253 lab=FPNBI}
+C {lab_pin.sym} 1180 1020 0 0 {name=l254 lab=FPNB}
+C {lab_pin.sym} 1220 1050 0 1 {name=l255 lab=VSS}
+C {lab_pin.sym} 1220 1020 0 1 {name=l256 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1150 0 0 {name=MB4P l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1120 0 1 {name=l257 lab=VDD}
+C {lab_pin.sym} 1180 1150 0 0 {name=l258 lab=FPNBI}
+C {lab_pin.sym} 1220 1180 0 1 {name=l259 lab=FPNBR}
+C {lab_pin.sym} 1220 1150 0 1 {name=l260 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1270 0 0 {name=MB4N l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1240 0 1 {name=l261 lab=FPNBR}
+C {lab_pin.sym} 1180 1270 0 0 {name=l262 lab=FPNBI}
+C {lab_pin.sym} 1220 1300 0 1 {name=l263 lab=VSS}
+C {lab_pin.sym} 1220 1270 0 1 {name=l264 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 900 0 0 {name=MSWP l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 870 0 1 {name=l265 lab=VDD}
+C {lab_pin.sym} 1580 900 0 0 {name=l266 lab=FPBI}
+C {lab_pin.sym} 1620 930 0 1 {name=l267 lab=SWG}
+C {lab_pin.sym} 1620 900 0 1 {name=l268 lab=VDD}
+T {R switch drive, its own stage so that FPBR and FPNBR load alike} 1690 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1020 0 0 {name=MSWN l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 990 0 1 {name=l269 lab=SWG}
+C {lab_pin.sym} 1580 1020 0 0 {name=l270 lab=FPBI}
+C {lab_pin.sym} 1620 1050 0 1 {name=l271 lab=VSS}
+C {lab_pin.sym} 1620 1020 0 1 {name=l272 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 900 0 0 {name=MD3P l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 870 0 1 {name=l273 lab=VDD}
+C {lab_pin.sym} 1980 900 0 0 {name=l274 lab=FPNBI}
+C {lab_pin.sym} 2020 930 0 1 {name=l275 lab=VDD}
+C {lab_pin.sym} 2020 900 0 1 {name=l276 lab=VDD}
+T {dummy gate, equals the switch drive on FPBI} 2090 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1020 0 0 {name=MD3N l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 990 0 1 {name=l277 lab=VSS}
+C {lab_pin.sym} 1980 1020 0 0 {name=l278 lab=FPNBI}
+C {lab_pin.sym} 2020 1050 0 1 {name=l279 lab=VSS}
+C {lab_pin.sym} 2020 1020 0 1 {name=l280 lab=VSS}
+T {dummy gate, passes no current} 2090 1010 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_xor2_1.sym} 400 1500 0 0 {name=x1 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 340 1480 0 0 {name=l99 lab=FBR}
+C {lab_pin.sym} 340 1520 0 0 {name=l100 lab=RBR}
+C {lab_pin.sym} 460 1500 0 1 {name=l101 lab=T}
+T {T = F xor R} 490 1490 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_xor2_1.sym} 800 1500 0 0 {name=x2 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 740 1480 0 0 {name=l102 lab=FPBR}
+C {lab_pin.sym} 740 1520 0 0 {name=l103 lab=FPNBR}
+C {lab_pin.sym} 860 1500 0 1 {name=l104 lab=S}
+T {S = F' xor FPN} 890 1490 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 1200 1500 0 0 {name=x3 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 1140 1480 0 0 {name=l105 lab=T}
+C {lab_pin.sym} 1140 1520 0 0 {name=l106 lab=S}
+C {lab_pin.sym} 1260 1500 0 1 {name=l107 lab=DIR}
+T {direction output} 1290 1490 0 0 0.2 0.2 {}

@@ -328,6 +328,7 @@ proc columns {side order x0 yb yc kinds supply rail gates porty} {
             tieoff $b $rail
             tieoff $c [ty $b D]
             hook $side:gap:$supply $x
+            dict lappend xs dummy $x
             continue
         }
         lassign [dict get $fingers $name] group low high cascode out
@@ -379,12 +380,31 @@ proc gaptaps {side x0 n kind supply} {
 
 proc mean {values} { return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}] }
 
-# array centre over the active columns, and the centroid of each group
+# dummies placed before the first and after the last active position
+proc ends {dummies active} {
+    set first [tcl::mathfunc::min {*}$active]
+    set last [tcl::mathfunc::max {*}$active]
+    set low 0
+    set high 0
+    foreach x $dummies {
+        if {$x < $first} { incr low } elseif {$x > $last} { incr high }
+    }
+    return [list $low $high]
+}
+
+# Array centre over the active columns, the dummy columns placed at its
+# ends, and the centroid of each group. A stack finger under a dummy
+# cascode is an active column.
 proc centroids {name xs first n y groups} {
     global P DUMMY centroids
     set x1 [expr {$first + $DUMMY * $P}]
     set x2 [expr {$first + ($n - $DUMMY - 1) * $P}]
-    lappend centroids [list array $name [expr {($x1 + $x2) / 2.0}] $y $P $DUMMY $DUMMY]
+    set active {}
+    set dummies {}
+    dict for {key values} $xs {
+        if {$key eq "dummy"} { set dummies $values } else { lappend active {*}$values }
+    }
+    lappend centroids [list array $name [expr {($x1 + $x2) / 2.0}] $y $P {*}[ends $dummies $active]]
     foreach {group key} $groups {
         lappend centroids [list group $name $group [mean [dict get $xs $key]] $y]
     }

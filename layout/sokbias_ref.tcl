@@ -144,6 +144,18 @@ proc centroid {args} {
     lappend centroids $args
 }
 
+# dummies placed before the first and after the last active position
+proc ends {dummies active} {
+    set first [tcl::mathfunc::min {*}$active]
+    set last [tcl::mathfunc::max {*}$active]
+    set low 0
+    set high 0
+    foreach x $dummies {
+        if {$x < $first} { incr low } elseif {$x > $last} { incr high }
+    }
+    return [list $low $high]
+}
+
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
@@ -250,7 +262,9 @@ dict for {net xs} $nodex {
 }
 
 set rcx [expr {([rx $RDUMMY] + [rx [expr {$RDUMMY + [llength $order] - 1}]]) / 2.0}]
-centroid array RES $rcx $RYC $RPITCH $RDUMMY $RDUMMY
+set ractive {}
+foreach group {F R8 R4 R2 R1} { lappend ractive {*}$members($group) }
+centroid array RES $rcx $RYC $RPITCH {*}[ends $rdummies $ractive]
 foreach group {F R8 R4 R2 R1} {
     set sum 0.0
     foreach col $members($group) { set sum [expr {$sum + [rx $col]}] }
@@ -328,6 +342,7 @@ for {set row 0} {$row < 5} {incr row} {
     set yb [expr {$rail + 1.1}]
     set yt [expr {$yb + 20.0}]
     set active [expr {$row > 0 && $row < 4}]
+    set coredummies($row) {}
 
     # end fingers
     set dl [mos CDL$row sg13_lv_nmos 20 2 1 $cx0 $yb 1]
@@ -335,6 +350,7 @@ for {set row 0} {$row < 5} {incr row} {
     set xr [expr {$ux0 + 3 * $UPITCH}]
     set dr [mos CDR$row sg13_lv_nmos 10 4 1 $xr [expr {$yt - 10.0}] 1]
     tieoff $dr [expr {$rail + 0.25}]
+    lappend coredummies($row) [dict get $dl cx] [dict get $dr cx]
 
     set lanes {}
     for {set col 0} {$col < 3} {incr col} {
@@ -345,6 +361,7 @@ for {set row 0} {$row < 5} {incr row} {
             set b [mos CB$row$col sg13_lv_nmos 10 4 1 [expr {$x + 5.66}] [expr {$yt - 10.0}] 1]
             tieoff $t [expr {$rail + 0.25}]
             tieoff $b [expr {$rail + 0.25}]
+            lappend coredummies($row) [expr {([dict get $t x1] + [dict get $b x2]) / 2.0}]
             continue
         }
         if {$kind eq "M1"} {
@@ -371,6 +388,7 @@ for {set row 0} {$row < 5} {incr row} {
         set ucx [expr {([dict get $t x1] + [dict get $b x2]) / 2.0}]
         set ucy [expr {$yb + 10.0}]
         lappend unitc($kind) [list $ucx $ucy]
+        lappend coreactive($row) $ucx
         set cx1 [expr {min($cx1, [dict get $t x1])}]
         set cx2 [expr {max($cx2, [dict get $b x2])}]
         if {$row == 2} { set ccy $ucy }
@@ -382,7 +400,18 @@ for {set row 0} {$row < 5} {incr row} {
     }
     ptap VSS [expr {$rail + $CPITCH}] $XE
 }
-centroid array CORE [expr {($cx1 + $cx2) / 2.0}] $ccy $UPITCH 1 1
+
+# The smallest count over the active rows is written, because a row that
+# lost its end finger leaves its outer unit with different neighbours.
+set lows {}
+set highs {}
+foreach row [array names coreactive] {
+    lassign [ends $coredummies($row) $coreactive($row)] low high
+    lappend lows $low
+    lappend highs $high
+}
+centroid array CORE [expr {($cx1 + $cx2) / 2.0}] $ccy $UPITCH \
+    [tcl::mathfunc::min {*}$lows] [tcl::mathfunc::min {*}$highs] units
 foreach kind {M1 M2} {
     set sx 0.0; set sy 0.0
     foreach p $unitc($kind) { set sx [expr {$sx + [lindex $p 0]}]; set sy [expr {$sy + [lindex $p 1]}] }
@@ -407,11 +436,13 @@ set prow {PD1 MP1A MP2A MPOA MPOB MP2B MP1B PD2}
 set drains {MP1A NG MP2A VBP MPOA OUTSRC MPOB OUTSRC MP2B VBP MP1B NG}
 set plane {NG 2.5 OUTSRC 1.0}
 set reach {}
+set pdummies {}
 foreach name $prow k {0 1 2 3 4 5 6 7} {
     set x [expr {$px0 + $k * $PPITCH}]
     if {[string match PD* $name]} {
         set d [mos $name sg13_lv_pmos 5 5 1 $x $yb 1]
         tieoff $d [expr {$p0 + 0.4}]
+        lappend pdummies [dict get $d cx]
         continue
     }
     set d [mos $name sg13_lv_pmos 5 5 1 $x $yb]
@@ -432,7 +463,8 @@ bar VBP [expr {$yt + 0.14}] [expr {$yt + 0.44}] [expr {$px0 + 7 * $PPITCH - 0.6}
 dict for {net xs} $reach {
     lane $net [expr {$yb + [dict get $plane $net]}] $XB [tcl::mathfunc::max {*}$xs]
 }
-centroid array PMOS [expr {([lindex $pactive 0] + [lindex $pactive end]) / 2.0}] [expr {$yb + 2.5}] $PPITCH 1 1
+centroid array PMOS [expr {([lindex $pactive 0] + [lindex $pactive end]) / 2.0}] [expr {$yb + 2.5}] $PPITCH \
+    {*}[ends $pdummies $pactive]
 foreach g {MP1 MP2 MPO} {
     centroid group PMOS $g [expr {([lindex $pc($g) 0] + [lindex $pc($g) 1]) / 2.0}] [expr {$yb + 2.5}]
 }
@@ -552,11 +584,14 @@ select top cell
 save $cell
 gds write $cell.gds
 
+# An array of whole units (the core) ends its line with the word units, so
+# that its groups are held within half a pitch instead of one.
 set out [open $cell.centroids w]
 foreach c $centroids {
     if {[lindex $c 0] eq "array"} {
-        lassign $c kind name cx cy pitch low high
-        puts $out [format "array %s %.3f %.3f %.3f %d %d" $name $cx $cy $pitch $low $high]
+        lassign $c kind name cx cy pitch low high units
+        puts $out [string trimright [format "array %s %.3f %.3f %.3f %d %d %s" \
+            $name $cx $cy $pitch $low $high $units]]
     } else {
         lassign $c kind array name cx cy
         puts $out [format "group %s %s %.3f %.3f" $array $name $cx $cy]

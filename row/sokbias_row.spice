@@ -1,8 +1,9 @@
 * ------------------------------------------------------------------------------
 * sokbias_row.spice   the 17-pixel row with its bias
 * ------------------------------------------------------------------------------
-* Pixel 16 is the edge pixel: its FPN is tied to its own FP and its DIR is
-* left on an unloaded node. The photodiodes are not part of the row.
+* Pixel 16 is the edge pixel: its FPN is tied to VDD, so that FP16 carries the
+* same two inverter inputs as every other F', and its DIR is left on an
+* unloaded node. The photodiodes are not part of the row.
 
 .include row/sokbias_wires.spice
 
@@ -74,7 +75,7 @@ Xpix12   VDD VSS PD12 PS12 PL12 NL12 FP13 FP12 DIR12  sokbias_pixel
 Xpix13   VDD VSS PD13 PS13 PL13 NL13 FP14 FP13 DIR13  sokbias_pixel
 Xpix14   VDD VSS PD14 PS14 PL14 NL14 FP15 FP14 DIR14  sokbias_pixel
 Xpix15   VDD VSS PD15 PS15 PL15 NL15 FP16 FP15 DIR15  sokbias_pixel
-Xpix16   VDD VSS PD16 PS16 PL16 NL16 FP16 FP16 DIR16  sokbias_pixel
+Xpix16   VDD VSS PD16 PS16 PL16 NL16 VDD  FP16 DIR16  sokbias_pixel
 
 * dummy gate on FP0 in place of a left neighbour's FPN input
 XdumN    VSS FP0 VSS VSS  sg13_lv_nmos w=0.15u l=1u ng=1 m=1

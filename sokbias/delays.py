@@ -5,6 +5,9 @@
 
 The rise delay runs from a light rising edge to R falling through VDD/2,
 and the fall delay from a light falling edge to F rising through VDD/2.
+The restored fall delay runs from the same light falling edge to FBR, the
+restored edge of F, falling through VDD/2. The pulses of a direction output
+are its excursions above VDD/2.
 """
 
 import argparse
@@ -109,14 +112,11 @@ def _first_after(times, start, stop):
     return None
 
 
-def pixel_delays(time, waves, pixel, threshold, prefix="xrow.xpix"):
-    """(rise, fall) delay of one pixel in seconds, for its first light pulse."""
-    node = f"{prefix}{pixel}"
+def _light_window(time, waves, pixel):
+    """Light-on, light-off and next light-on of the first light pulse."""
     light = waves.get(f"light{pixel}", waves.get("light"))
     if light is None:
         raise DelayError(f"pixel {pixel}: neither light{pixel} nor light is in the record")
-    f_node = _trace(waves, f"{node}.f", f"pixel {pixel}")
-    r_node = _trace(waves, f"{node}.r", f"pixel {pixel}")
 
     rises, falls = light_edges(time, light)
     if not rises:
@@ -126,6 +126,15 @@ def pixel_delays(time, waves, pixel, threshold, prefix="xrow.xpix"):
     if light_off is None:
         raise DelayError(f"pixel {pixel}: the light never falls after {light_on * 1e6:.3f} us")
     next_on = _first_after(rises, light_off, math.inf) or time[-1]
+    return light_on, light_off, next_on
+
+
+def pixel_delays(time, waves, pixel, threshold, prefix="xrow.xpix"):
+    """(rise, fall) delay of one pixel in seconds, for its first light pulse."""
+    node = f"{prefix}{pixel}"
+    light_on, light_off, next_on = _light_window(time, waves, pixel)
+    f_node = _trace(waves, f"{node}.f", f"pixel {pixel}")
+    r_node = _trace(waves, f"{node}.r", f"pixel {pixel}")
 
     # R must stand high at light-on and F low at light-off, so a swapped edge
     # is refused rather than timed
@@ -142,6 +151,50 @@ def pixel_delays(time, waves, pixel, threshold, prefix="xrow.xpix"):
         raise DelayError(f"pixel {pixel}: F never rises through {threshold:.3g} V after the light falls")
 
     return r_fall - light_on, f_rise - light_off
+
+
+def restored_fall(time, waves, pixel, threshold, prefix="xrow.xpix"):
+    """Fall delay of one pixel in seconds at FBR, the restored edge of F."""
+    light_on, light_off, next_on = _light_window(time, waves, pixel)
+    fbr_node = _trace(waves, f"{prefix}{pixel}.fbr", f"pixel {pixel}")
+
+    # FBR has the polarity of FB, so it must stand high at light-off
+    if value_at(time, fbr_node, light_off) <= threshold:
+        raise DelayError(f"pixel {pixel}: FBR is not high when the light falls")
+    fbr_fall = _first_after(crossings(time, fbr_node, threshold, False), light_off, next_on + 1e-15)
+    if fbr_fall is None:
+        raise DelayError(f"pixel {pixel}: FBR never falls through {threshold:.3g} V after the light falls")
+
+    return fbr_fall - light_off
+
+
+# ------------------------------------------------------------------------------
+# Direction pulses
+# ------------------------------------------------------------------------------
+
+def pulses(time, wave, level):
+    """(count, widest) of the excursions of wave above level, widest in seconds.
+
+    An excursion that is still above level at either end of the record is
+    counted and timed up to that end.
+    """
+    starts = list(crossings(time, wave, level, True))
+    ends = list(crossings(time, wave, level, False))
+    if wave[0] > level:
+        starts.insert(0, float(time[0]))
+    if wave[-1] > level:
+        ends.append(float(time[-1]))
+    widths = [end - start for start, end in zip(starts, ends)]
+    return len(starts), max(widths, default=0.0)
+
+
+def direction_pulses(time, waves, outputs, threshold):
+    """(count, widest) of the pulses of dir0 to dir{outputs-1}."""
+    found = []
+    for output in range(outputs):
+        wave = _trace(waves, f"dir{output}", f"direction output {output}")
+        found.append(pulses(time, wave, threshold))
+    return found
 
 
 def supply_threshold(waves, vdd):
@@ -176,6 +229,10 @@ def main(argv=None):
     parser.add_argument("--prefix", default="xrow.xpix", help="instance path of pixel N without N")
     parser.add_argument("--vdd", type=float, help="supply, when the record has no vdd node")
     parser.add_argument("--figures", action="store_true", help="print the figures of the mismatch bench")
+    parser.add_argument("--restored", action="store_true",
+                        help="also time the fall delay at the restored edge FBR")
+    parser.add_argument("--pulses", action="store_true",
+                        help="count the pulses of dir0 to dir{matched-1} above VDD/2")
     args = parser.parse_args(argv)
 
     path = args.raw
@@ -185,24 +242,53 @@ def main(argv=None):
         path = os.path.join(os.environ["SIGNOFF_DIR"], "run.raw")
 
     try:
-        delays = row_delays(path, args.pixels, args.prefix, args.vdd)
+        time, waves = load(path)
+        threshold = supply_threshold(waves, args.vdd)
+        delays = [pixel_delays(time, waves, pixel, threshold, args.prefix)
+                  for pixel in range(args.pixels)]
+        matched = min(args.matched, len(delays))
+        if args.restored:
+            logic = [restored_fall(time, waves, pixel, threshold, args.prefix)
+                     for pixel in range(args.pixels)]
+        if args.pulses:
+            found = direction_pulses(time, waves, matched, threshold)
     except DelayError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    print(f"{'pixel':>5}  {'rise_us':>9}  {'fall_us':>9}")
-    for pixel, (rise, fall) in enumerate(delays):
-        print(f"{pixel:>5}  {rise * 1e6:9.4f}  {fall * 1e6:9.4f}")
+    # table
+    if args.restored:
+        print(f"{'pixel':>5}  {'rise_us':>9}  {'fall_us':>9}  {'fall_logic_us':>13}")
+        for pixel, ((rise, fall), restored) in enumerate(zip(delays, logic)):
+            print(f"{pixel:>5}  {rise * 1e6:9.4f}  {fall * 1e6:9.4f}  {restored * 1e6:13.4f}")
+    else:
+        print(f"{'pixel':>5}  {'rise_us':>9}  {'fall_us':>9}")
+        for pixel, (rise, fall) in enumerate(delays):
+            print(f"{pixel:>5}  {rise * 1e6:9.4f}  {fall * 1e6:9.4f}")
 
-    matched = min(args.matched, len(delays))
+    if not args.figures:
+        return 0
+
+    # figures
     falls = [fall for _, fall in delays[:matched]]
     rises = [rise for rise, _ in delays[:matched]]
-    if args.figures:
-        print(f"fall_mean_us = {numpy.mean(falls) * 1e6:.6g}")
-        print(f"rise_mean_us = {numpy.mean(rises) * 1e6:.6g}")
+    print(f"fall_mean_us = {numpy.mean(falls) * 1e6:.6g}")
+    print(f"rise_mean_us = {numpy.mean(rises) * 1e6:.6g}")
+    if matched >= 2:
+        print(f"fall_sigma_pct = {spread_pct(falls):.6g}")
+        print(f"rise_sigma_pct = {spread_pct(rises):.6g}")
+
+    if args.restored:
+        print(f"fall_logic_mean_us = {numpy.mean(logic[:matched]) * 1e6:.6g}")
         if matched >= 2:
-            print(f"fall_sigma_pct = {spread_pct(falls):.6g}")
-            print(f"rise_sigma_pct = {spread_pct(rises):.6g}")
+            print(f"fall_logic_sigma_pct = {spread_pct(logic[:matched]):.6g}")
+
+    if args.pulses:
+        counts = [count for count, _ in found]
+        widest = max((width for _, width in found), default=0.0)
+        print(f"dir_pulses = {sum(counts):.6g}")
+        print(f"dir_pulse_pixels = {sum(1 for count in counts if count > 0):.6g}")
+        print(f"dir_width_max_ns = {widest * 1e9:.6g}")
     return 0
 
 

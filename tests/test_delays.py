@@ -6,6 +6,22 @@ import pytest
 from sokbias import delays
 
 KNOWN = [(1.5e-6, 0.8e-6), (0.7e-6, 1.2e-6), (2.0e-6, 3.0e-6)]
+RESTORED = [0.95e-6, 1.26e-6, 3.4e-6]
+
+
+def figures(out):
+    found = {}
+    for line in out.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            found[name] = float(value)
+    return found
+
+
+def spread(values):
+    mean = sum(values) / len(values)
+    sigma = (sum((value - mean) ** 2 for value in values) / (len(values) - 1)) ** 0.5
+    return 100 * sigma / mean
 
 
 # known delays
@@ -81,3 +97,137 @@ def test_garbled_raw_fails(tmp_path):
     garbled.write_bytes(b"Title: nothing\nPlotname: Transient Analysis\nNo. Points: 12\nBinary:\n\x00\x01")
     with pytest.raises(delays.DelayError):
         delays.row_delays(str(garbled), pixels=1)
+
+
+def test_plain_run_keeps_its_output(simulate, capsys):
+    raw = simulate("known_delays")
+    assert delays.main([str(raw), "--pixels", "3", "--figures"]) == 0
+    out = capsys.readouterr().out
+    assert out.splitlines()[0] == "pixel    rise_us    fall_us"
+    assert list(figures(out)) == ["fall_mean_us", "rise_mean_us", "fall_sigma_pct", "rise_sigma_pct"]
+
+
+# restored edge
+
+def test_recovers_programmed_restored_delays(simulate):
+    time, waves = delays.load(str(simulate("restored_known")))
+    for pixel, want in enumerate(RESTORED):
+        measured = delays.restored_fall(time, waves, pixel, 0.6)
+        assert measured == pytest.approx(want, abs=2e-9)
+
+
+def test_restored_table_and_figures(simulate, capsys):
+    raw = simulate("restored_known")
+    assert delays.main([str(raw), "--pixels", "3", "--matched", "3", "--figures", "--restored"]) == 0
+    out = capsys.readouterr().out
+    assert out.splitlines()[0] == "pixel    rise_us    fall_us  fall_logic_us"
+    assert "    1     0.7000     1.2000         1.2600" in out
+    found = figures(out)
+    assert found["fall_mean_us"] == pytest.approx(5.0 / 3, rel=0.001)
+    assert found["fall_logic_mean_us"] == pytest.approx(sum(RESTORED) * 1e6 / 3, rel=0.001)
+    assert found["fall_logic_sigma_pct"] == pytest.approx(spread(RESTORED), rel=0.001)
+
+
+def test_restored_spread_follows_the_matched_pixels(simulate, capsys):
+    raw = simulate("restored_known")
+    assert delays.main([str(raw), "--pixels", "3", "--matched", "2", "--figures", "--restored"]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["fall_logic_mean_us"] == pytest.approx(1.105, rel=0.001)
+    assert found["fall_logic_sigma_pct"] == pytest.approx(spread(RESTORED[:2]), rel=0.001)
+
+
+def test_fbr_low_at_light_off_is_refused(simulate):
+    time, waves = delays.load(str(simulate("restored_fbr_low")))
+    assert delays.restored_fall(time, waves, 0, 0.6, prefix="xpix") == pytest.approx(0.95e-6, abs=2e-9)
+    with pytest.raises(delays.DelayError, match="pixel 1: FBR is not high"):
+        delays.restored_fall(time, waves, 1, 0.6, prefix="xpix")
+
+
+def test_fbr_that_never_falls_fails(simulate):
+    time, waves = delays.load(str(simulate("restored_known")))
+    waves["xrow.xpix0.fbr"] = waves["xrow.xpix0.fbr"].clip(min=0.7)
+    with pytest.raises(delays.DelayError, match="pixel 0: FBR never falls"):
+        delays.restored_fall(time, waves, 0, 0.6)
+
+
+def test_fbr_falling_after_the_next_light_fails(simulate):
+    time, waves = delays.load(str(simulate("restored_late_fbr")))
+    assert delays.restored_fall(time, waves, 0, 0.6, prefix="xpix") == pytest.approx(0.95e-6, abs=2e-9)
+    with pytest.raises(delays.DelayError, match="pixel 1: FBR never falls"):
+        delays.restored_fall(time, waves, 1, 0.6, prefix="xpix")
+
+
+def test_restored_without_fbr_fails(simulate, capsys):
+    raw = simulate("known_delays")
+    assert delays.main([str(raw), "--pixels", "3", "--figures"]) == 0
+    capsys.readouterr()
+    assert delays.main([str(raw), "--pixels", "3", "--figures", "--restored"]) == 1
+    captured = capsys.readouterr()
+    assert "node xrow.xpix0.fbr is not in the record" in captured.err
+    assert "fall_logic" not in captured.out
+
+
+# direction pulses
+
+@pytest.mark.parametrize("deck, pixels", [("dir_known", 4), ("dir_widest_first", 3)])
+def test_direction_pulses_of_known_decks(simulate, capsys, deck, pixels):
+    # the widest pulse is last in dir3 of one deck and first in dir0 of the other
+    raw = simulate(deck)
+    command = [str(raw), "--pixels", str(pixels), "--matched", str(pixels), "--prefix", "xpix"]
+    assert delays.main(command + ["--figures", "--pulses"]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["dir_pulses"] == 3
+    assert found["dir_pulse_pixels"] == 2
+    assert found["dir_width_max_ns"] == pytest.approx(411, abs=1)
+
+
+def test_pulses_of_each_output(simulate):
+    time, waves = delays.load(str(simulate("dir_known")))
+    found = delays.direction_pulses(time, waves, 4, 0.6)
+    assert [count for count, _ in found] == [1, 0, 0, 2]
+    assert found[0][1] == pytest.approx(150e-9, abs=1e-9)
+    assert found[1][1] == 0.0
+    assert found[3][1] == pytest.approx(411e-9, abs=1e-9)
+
+
+def test_pulses_at_the_ends_of_the_record(simulate, capsys):
+    raw = simulate("dir_high_at_end")
+    time, waves = delays.load(str(raw))
+    found = delays.direction_pulses(time, waves, 2, 0.6)
+    assert found[0] == (1, pytest.approx(100e-9, abs=1e-9))
+    assert found[1] == (1, pytest.approx(500e-9, abs=1e-9))
+    assert delays.main([str(raw), "--pixels", "2", "--prefix", "xpix", "--figures", "--pulses"]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["dir_pulses"] == 2
+    assert found["dir_pulse_pixels"] == 2
+    assert found["dir_width_max_ns"] == pytest.approx(500, abs=1)
+
+
+def test_pulses_follow_the_matched_pixels(simulate, capsys):
+    raw = simulate("dir_known")
+    assert delays.main([str(raw), "--pixels", "4", "--matched", "3", "--prefix", "xpix",
+                        "--figures", "--pulses"]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["dir_pulses"] == 1
+    assert found["dir_width_max_ns"] == pytest.approx(150, abs=1)
+
+
+def test_quiet_outputs_give_zero_width(simulate, capsys, monkeypatch):
+    raw = simulate("dir_known")
+    time, waves = delays.load(str(raw))
+    for output in range(4):
+        waves[f"dir{output}"] = waves[f"dir{output}"] * 0
+    monkeypatch.setattr(delays, "load", lambda path: (time, waves))
+    assert delays.main([str(raw), "--pixels", "4", "--prefix", "xpix", "--figures", "--pulses"]) == 0
+    found = figures(capsys.readouterr().out)
+    assert (found["dir_pulses"], found["dir_pulse_pixels"], found["dir_width_max_ns"]) == (0, 0, 0)
+
+
+def test_missing_direction_output_fails(simulate, capsys):
+    raw = simulate("dir_missing")
+    assert delays.main([str(raw), "--pixels", "3", "--figures"]) == 0
+    capsys.readouterr()
+    assert delays.main([str(raw), "--pixels", "3", "--figures", "--pulses"]) == 1
+    assert "node dir1 is not in the record" in capsys.readouterr().err
+    assert delays.main([str(simulate("known_delays")), "--pixels", "3", "--pulses"]) == 1
+    assert "node dir0 is not in the record" in capsys.readouterr().err

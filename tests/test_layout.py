@@ -9,7 +9,11 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = pathlib.Path(__file__).parent / "cases"
 
-DRAWN = ["sokbias_ref", "sokbias_master"]
+# arrays of whole units in each drawn block, held within half a pitch
+UNIT_ARRAYS = {
+    "sokbias_ref":    {"CORE"},
+    "sokbias_master": set(),
+}
 
 
 def read_centroids(path):
@@ -21,7 +25,7 @@ def read_centroids(path):
         if not words:
             continue
         try:
-            if words[0] == "array" and len(words) == 7:
+            if words[0] == "array" and len(words) in (7, 8):
                 name = words[1]
                 if name in arrays:
                     raise ValueError("array %s twice" % name)
@@ -29,7 +33,10 @@ def read_centroids(path):
                 low, high = (int(w) for w in words[5:7])
                 if pitch <= 0:
                     raise ValueError("pitch %g" % pitch)
-                arrays[name] = {"cx": cx, "cy": cy, "pitch": pitch, "low": low, "high": high}
+                if len(words) == 8 and words[7] != "units":
+                    raise ValueError("unknown array kind %s" % words[7])
+                arrays[name] = {"cx": cx, "cy": cy, "pitch": pitch, "low": low, "high": high,
+                                "units": len(words) == 8}
             elif words[0] == "group" and len(words) == 5:
                 groups.append((words[1], words[2], float(words[3]), float(words[4])))
             else:
@@ -57,30 +64,47 @@ def problems(path):
     for array, name, cx, cy in groups:
         centre = arrays[array]
         offset = math.hypot(cx - centre["cx"], cy - centre["cy"])
-        if offset > centre["pitch"]:
-            found.append("group %s of %s lies %.3f um from the centre, more than one pitch (%.3f um)"
-                         % (name, array, offset, centre["pitch"]))
+        if centre["units"]:
+            limit, rule = centre["pitch"] / 2, "half a pitch"
+        else:
+            limit, rule = centre["pitch"], "one pitch"
+        if offset > limit:
+            found.append("group %s of %s lies %.3f um from the centre, more than %s (%.3f um)"
+                         % (name, array, offset, rule, limit))
     return found
 
 
-@pytest.mark.parametrize("block", DRAWN)
+@pytest.mark.parametrize("block", sorted(UNIT_ARRAYS))
 def test_drawn_block_is_centred_with_end_dummies(block):
     path = ROOT / "build" / "layout" / (block + ".centroids")
     if not path.is_file():
         pytest.fail("%s is missing; run make layout" % path.relative_to(ROOT))
+    arrays, _ = read_centroids(path)
+    assert {name for name, array in arrays.items() if array["units"]} == UNIT_ARRAYS[block]
     assert problems(path) == []
 
 
-def test_off_centre_group_and_missing_dummy_are_caught():
+def test_off_centre_groups_and_missing_dummy_are_caught():
     found = problems(CASES / "layout_faults.centroids")
-    assert len(found) == 2
+    assert len(found) == 3
     assert any("group R1 of RES" in text for text in found)
     assert any("array PMOS has no dummy at its high end" in text for text in found)
+    assert any("group M1 of CORE" in text and "half a pitch" in text for text in found)
 
 
 def test_group_within_one_pitch_passes(tmp_path):
     path = tmp_path / "near.centroids"
     path.write_text("array RES 40.0 6.4 1.2 2 2\ngroup RES R1 40.6 6.4\n")
+    assert problems(path) == []
+
+
+def test_unit_array_holds_groups_to_half_a_pitch(tmp_path):
+    path = tmp_path / "core.centroids"
+    path.write_text("array CORE 35.75 93.4 11.0 1 1 units\ngroup CORE M2 40.75 93.4\n")
+    assert problems(path) == []
+    path.write_text("array CORE 35.75 93.4 11.0 1 1 units\ngroup CORE M2 42.75 93.4\n")
+    assert len(problems(path)) == 1
+    path.write_text("array CORE 35.75 93.4 11.0 1 1\ngroup CORE M2 42.75 93.4\n")
     assert problems(path) == []
 
 
@@ -91,4 +115,7 @@ def test_garbled_file_fails(tmp_path):
         problems(path)
     path.write_text("")
     with pytest.raises(ValueError):
+        problems(path)
+    path.write_text("group CORE M1 35.75 93.4\narray CORE 35.75 93.4 11.0 1 1 unit\n")
+    with pytest.raises(ValueError, match=r"garbled\.centroids:2: unknown array kind unit"):
         problems(path)

@@ -44,10 +44,10 @@ Cps2    ps2     0       100f
 Cpl2    pl2     0       100f
 Cnl2    nl2     0       100f
 
-* pixels, pixel 2 is the edge of the row
+* pixels, pixel 2 is the edge of the row with its FPN on VDD
 Xpix0   vddpix 0 pd0 ps0 pl0 nl0 fp1 fp0 dir0  sokbias_pixel
 Xpix1   vddpix 0 pd1 ps1 pl1 nl1 fp2 fp1 dir1  sokbias_pixel
-Xpix2   vddpix 0 pd2 ps2 pl2 nl2 fp2 fp2 dir2  sokbias_pixel
+Xpix2   vddpix 0 pd2 ps2 pl2 nl2 vddpix fp2 dir2  sokbias_pixel
 
 * dummy gate on FP of pixel 0, stands for a missing left neighbour
 Xdum0p  vddpix fp0 vddpix vddpix  sg13_lv_pmos w=0.15u l=4u ng=1 m=1
@@ -71,6 +71,8 @@ Vlight2 light2  0  pwl(0 0 4u 0 4.01u 1 {t_dark} 1 {t_dark+10n} 0 {t_left}    0 
 
 .option method=gear reltol=1e-4
 .save v(light1) v(xpix1.f) v(fp1) v(xpix1.r) v(dir1) v(xpix1.t) v(xpix1.s) i(vpix)
+.save v(xpix1.fb) v(xpix1.fpb) v(xpix1.rb) v(xpix1.fpnb)
+.save v(xpix1.fbr) v(xpix1.fpbr) v(xpix1.rbr) v(xpix1.fpnbr) v(xpix1.swg)
 .save @n.xpix1.xmi1s.nsg13_lv_nmos[ids] @n.xpix1.xmi2s.nsg13_lv_nmos[ids]
 .save @n.xpix1.xmi3s.nsg13_lv_nmos[ids] @n.xpix1.xmi4s.nsg13_lv_nmos[ids]
 
@@ -110,4 +112,33 @@ Vlight2 light2  0  pwl(0 0 4u 0 4.01u 1 {t_dark} 1 {t_dark+10n} 0 {t_left}    0 
 .meas tran idd_lit_na     param='-idd_lit/3*1e9'
 .meas tran idd_sweep_na   param='-idd_sweep/3*1e9'
 .meas tran crowbar_na     param='max(max(inv1_peak,inv2_peak),max(inv3_peak,inv4_peak))*1e9'
+* restored edges, 20% to 80% of VDD
+.param low20 = {0.2*vdd}
+.param high80 = {0.8*vdd}
+.meas tran fbr_up    trig v(xpix1.fbr)   val={low20}  rise=1 targ v(xpix1.fbr)   val={high80} rise=1
+.meas tran fbr_dn    trig v(xpix1.fbr)   val={high80} fall=1 targ v(xpix1.fbr)   val={low20}  fall=1
+.meas tran rbr_up    trig v(xpix1.rbr)   val={low20}  rise=1 targ v(xpix1.rbr)   val={high80} rise=1
+.meas tran rbr_dn    trig v(xpix1.rbr)   val={high80} fall=1 targ v(xpix1.rbr)   val={low20}  fall=1
+.meas tran fpbr_up   trig v(xpix1.fpbr)  val={low20}  rise=1 targ v(xpix1.fpbr)  val={high80} rise=1
+.meas tran fpbr_dn   trig v(xpix1.fpbr)  val={high80} fall=1 targ v(xpix1.fpbr)  val={low20}  fall=1
+.meas tran fpnbr_up  trig v(xpix1.fpnbr) val={low20}  rise=1 targ v(xpix1.fpnbr) val={high80} rise=1
+.meas tran fpnbr_dn  trig v(xpix1.fpnbr) val={high80} fall=1 targ v(xpix1.fpnbr) val={low20}  fall=1
+.meas tran swg_up    trig v(xpix1.swg)   val={low20}  rise=1 targ v(xpix1.swg)   val={high80} rise=1
+.meas tran swg_dn    trig v(xpix1.swg)   val={high80} fall=1 targ v(xpix1.swg)   val={low20}  fall=1
+
+* trips referred to the slow node, starved stage against its restored edge
+.meas tran f_fb_up   find v(xpix1.f) when v(xpix1.fb)={half} rise=1
+.meas tran f_fbr_up  find v(xpix1.f) when v(xpix1.fbr)={half} rise=1
+.meas tran f_fb_dn   find v(xpix1.f) when v(xpix1.fb)={half} fall=1
+.meas tran f_fbr_dn  find v(xpix1.f) when v(xpix1.fbr)={half} fall=1
+.meas tran r_rb_up   find v(xpix1.r) when v(xpix1.rb)={half} rise=1
+.meas tran r_rbr_up  find v(xpix1.r) when v(xpix1.rbr)={half} rise=1
+.meas tran r_rb_dn   find v(xpix1.r) when v(xpix1.rb)={half} fall=1
+.meas tran r_rbr_dn  find v(xpix1.r) when v(xpix1.rbr)={half} fall=1
+.meas tran p_fpb_up  find v(fp1) when v(xpix1.fpb)={half} rise=1
+.meas tran p_fpbr_up find v(fp1) when v(xpix1.fpbr)={half} rise=1
+.meas tran p_fpb_dn  find v(fp1) when v(xpix1.fpb)={half} fall=1
+.meas tran p_fpbr_dn find v(fp1) when v(xpix1.fpbr)={half} fall=1
+.meas tran edge_ns   param='max(max(max(fbr_up,fbr_dn),max(rbr_up,rbr_dn)),max(max(fpbr_up,fpbr_dn),max(max(fpnbr_up,fpnbr_dn),max(swg_up,swg_dn))))*1e9'
+.meas tran trip_mv   param='max(max(max(abs(f_fbr_up-f_fb_up),abs(f_fbr_dn-f_fb_dn)),max(abs(r_rbr_up-r_rb_up),abs(r_rbr_dn-r_rb_dn))),max(abs(p_fpbr_up-p_fpb_up),abs(p_fpbr_dn-p_fpb_dn)))*1e3'
 .end

@@ -1,0 +1,24 @@
+* direction pulses with the widest one first
+* ------------------------------------------------------------------------------
+* dir_widest_first.sp   411 and 40 ns on dir0, 150 ns on dir2
+* ------------------------------------------------------------------------------
+.include fake_pixel.spice
+
+Vdd    vdd    0  1.2
+Vlight light  0  pwl(0 0  1u 0  1.01u 1  6u 1  6.01u 0  14u 0)
+Xpix0  vdd    fake_pixel  rise=1.5u  fall=0.8u
+Xpix1  vdd    fake_pixel  rise=0.7u  fall=1.2u
+Xpix2  vdd    fake_pixel  rise=2.0u  fall=3.0u
+
+Vdir0  dir0   0  pwl(0 0  3u 0  3.01u 1.2  3.411u 1.2  3.421u 0
++                       7u 0  7.01u 1.2  7.04u 1.2  7.05u 0  14u 0)
+Vdir1  dir1   0  0
+Vdir2  dir2   0  pwl(0 0  9u 0  9.01u 1.2  9.15u 1.2  9.16u 0  14u 0)
+
+.control
+tran 5n 14u
+write dir_widest_first.raw v(vdd) v(light)
++ v(xpix0.f) v(xpix0.r) v(xpix1.f) v(xpix1.r) v(xpix2.f) v(xpix2.r)
++ v(dir0) v(dir1) v(dir2)
+.endc
+.end
