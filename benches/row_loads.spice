@@ -17,6 +17,11 @@ Xrow vdd 0 trim3 trim2 trim1 trim0 dset1 dset0 inj_en
 + dir0 dir1 dir2 dir3 dir4 dir5 dir6 dir7 dir8 dir9 dir10 dir11 dir12 dir13 dir14 dir15
 + sokbias_row
 
+* Newton from zero misses the operating point of the row, and at DSET 3 with
+* mismatch gmin and source stepping can miss it too, so the dark state is
+* given as a guess.
+.include benches/row_nodeset.spice
+
 * ------------------------------------------------------------------------------
 * Photodiodes
 * ------------------------------------------------------------------------------
