@@ -20,7 +20,7 @@ MODEL_OSDI := build/model/sokbias_pixel.osdi
 KLAYOUT_PY := $(or $(PYTHON_EXE),$(shell command -v python3))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlist venv typ corners mc delays test bright standin settle crossings extract tester sequencer flow falsedir plots signoff clean
+.PHONY: all netlist venv typ corners mc robust delays test bright standin settle crossings extract tester sequencer flow falsedir plots signoff clean
 
 all: netlist layout $(MODEL_OSDI)
 
@@ -63,14 +63,39 @@ corners: all venv
 	@echo "results in build/signoff/corners/spec/table.md"
 
 # SCHEMATIC=1 runs the drawn blocks from their schematics instead of their
-# extracted layouts.
+# extracted layouts. Every sample runs at the sign-off's 20 ns maximum step
+# and again at the 5 ns step of the stand-in, so that a sample that stops at
+# one setting has a figure from the other.
 MC_OUT := build/signoff/mc$(if $(SCHEMATIC),_schematic)
 
 mc: all venv
+	@status=0; \
 	signoff sim $(CONFIG) mismatch testpin --samples $(SAMPLES) --seed $(SEED) --corner tt \
-	    $(if $(SCHEMATIC),--schematic) --out $(MC_OUT)
-	@grep -H 'fall_sigma_pct' $(MC_OUT)/spec/mismatch/*/post.log
-	@echo "results in $(MC_OUT)/spec/table.md"
+	    $(if $(SCHEMATIC),--schematic) --out $(MC_OUT) || status=$$?; \
+	signoff sim $(STANDIN) mismatch --samples $(SAMPLES) --seed $(SEED) --corner tt --at tmax=5n \
+	    $(if $(SCHEMATIC),--schematic) --out $(MC_OUT)_5ns || status=$$?; \
+	grep -H 'fall_sigma_pct\|fall_logic_sigma_pct' $(MC_OUT)/spec/mismatch/*/post.log $(MC_OUT)_5ns/spec/mismatch/*/post.log; \
+	echo "results in $(MC_OUT)/spec/table.md and $(MC_OUT)_5ns/spec/table.md, recorded in doc/mismatch.rst"; exit $$status
+
+# Stimuli of the row that no sign-off row uses, at tt: other light levels,
+# light edges and sweep speeds on the direction bench, other light levels on
+# the mismatch bench. Each runs at 20 ns and again at 5 ns maximum step.
+ROBUST_OUT := build/signoff/robust
+
+robust: all venv
+	@status=0; \
+	for setting in "$(CONFIG) 20n" "$(STANDIN) 5n"; do \
+	    set -- $$setting; \
+	    signoff sim $$1 direction --corner tt --at dset=0,3 --at lit=30n,50n,300n,1u --at tmax=$$2 \
+	        --out $(ROBUST_OUT)/light_$$2 || status=$$?; \
+	    signoff sim $$1 direction --corner tt --at dset=0,3 --at edge=3n,30n --at tmax=$$2 \
+	        --out $(ROBUST_OUT)/edge_$$2 || status=$$?; \
+	    signoff sim $$1 direction --corner tt --at dset=0,3 --at step=0.5u,2u --at tmax=$$2 \
+	        --out $(ROBUST_OUT)/step_$$2 || status=$$?; \
+	    signoff sim $$1 mismatch --corner tt --samples 0 --at dset=0,3 --at lit=50n,300n --at tmax=$$2 \
+	        --out $(ROBUST_OUT)/mismatch_$$2 || status=$$?; \
+	done; \
+	echo "results in $(ROBUST_OUT)/*/spec/table.md"; exit $$status
 
 # mean fall and rise delay of each of the four delay settings at every corner
 delays: all venv
@@ -79,9 +104,11 @@ delays: all venv
 	grep -H '_mean_us' build/signoff/delays/spec/mismatch/*/post.log; exit $$status
 
 bright: all venv
-	signoff sim $(CONFIG) direction --at dset=0,3 --at lit=1u --out build/signoff/bright
-	@grep -h '_pixels =\|null_lead_ns =' build/signoff/bright/spec/direction/*/run.log
-	@echo "results in build/signoff/bright/spec/table.md, recorded in doc/bright_light.rst"
+	@status=0; \
+	signoff sim $(CONFIG) direction --at dset=0,3 --at lit=1u --out build/signoff/bright || status=$$?; \
+	signoff sim $(STANDIN) direction --at dset=0,3 --at lit=1u --at tmax=5n --out build/signoff/bright_5ns || status=$$?; \
+	grep -H '_pixels =\|null_lead_ns =' build/signoff/bright*/spec/direction/*/run.log; \
+	echo "results in build/signoff/bright*/spec/table.md, recorded in doc/bright_light.rst"; exit $$status
 
 # The stand-in: every row bench of the row configuration, at every corner,
 # delay setting and sample of its rows, again with a 5 ns maximum step in

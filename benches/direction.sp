@@ -9,13 +9,14 @@
 * ------------------------------------------------------------------------------
 * The edge moves one pixel per microsecond. After the left sweep every pixel
 * goes dark at once and the row gets 24 us before the right sweep, so the
-* spurious S pulses of that step fall outside both windows.
+* spurious S pulses of that step fall outside both windows. The run ends at
+* least 1 us after the restored R edge of the last pixel at ss_cold, DSET 3.
 
 .param step=1u edge=10n
 .param t_null={5u}
 .param t_dark={t_null+16*step+2u+dset*step}
 .param t_pref={t_dark+24u}
-.param t_end={t_pref+16*step+2u+(dset+1)*1.2u}
+.param t_end={t_pref+16*step+2u+(dset+1)*1.5u}
 .csparam step={step} t_null={t_null} t_dark={t_dark} t_pref={t_pref} t_end={t_end}
 .csparam supply={vdd}
 

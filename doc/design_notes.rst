@@ -179,6 +179,50 @@ While the F' cmim (C2) was taken out, the R node cap C3 went with it, and
 the rise delay read 0.43 us instead of about 1.9 us at DSET 0. It showed in
 the rise column of the delay extractor and C3 was put back.
 
+3.9 Kit gates on nanoampere edges
+---------------------------------
+
+The starved inverters on F, F', R and FPN pulled down only through their
+foot on VN, a few nanoamperes at DSET 3, into the input of a kit XOR or
+the R switch. Each XOR input then spent about a microsecond between the
+thresholds of its two halves, the kit gates drew 1.19 uA per pixel over a
+sweep at ff, 1.32 V, 70 C, worst-case passives and DSET 3, and the logic
+saw F's delay plus the slow fall of the foot. Each starved inverter now
+drives only a restoring stage of two plain inverters (0.3/1 and 0.15/1 um,
+then 0.3/2 and 0.15/2 um), whose output is the logic edge (FBR, FPBR, RBR,
+FPNBR). The R switch has its own second inverter (SWG) on FPBI, and FPNBI
+carries an equal dummy gate, so FPBR and FPNBR drive one XOR input each.
+The foot went from 0.15/15 to 0.6/15 um, which is four times the current
+and four times the area. The pixel bench (``make crossings``, three
+pixels, master legs as current sources) gives at the four crossing corners
+and DSET 0 and 3 every restored edge from 20% to 80% of VDD within 9.7 ns,
+every restored trip within 63 mV of its starved stage's own trip
+(referred to the slow node), a peak foot current of 85 nA at ff, 1.32 V,
+70 C and DSET 0, and a sweep current of 35 to 240 nA per pixel.
+
+The second inverter was first drawn at L = 0.5 um, which gave edges of
+1 to 8 ns. In the row, 17 pixels then flipped their FP chains within one
+20 ns step on a global light step, and the nominal mismatch run at ff_hot,
+DSET 0 stopped 0.29 us after every light came on. At L = 2 um the same run
+(taken to 8 us) went through. Note 4.6 tells what the row runs gave.
+
+3.10 DIR pulses on a global light-off
+-------------------------------------
+
+On a global light-off F recovers first and T goes high until R recovers.
+R recovers only once F' has recovered and the R switch has turned on, so
+the two S inputs of every pixel flip while T is high. At nominal they
+flip together, and any skew between them makes a glitch on S. In the
+pixel bench at ss_cold, DSET 0, with all three lights switched off at
+once, T of pixel 1 was high from 11.072 us to 11.175 us, FPBR and FPNBR
+fell 0.4 ns apart at 11.106 us, and S and DIR crossed VDD/2 for about
+0.5 ns. Equal loads on the two S inputs shrink the skew but cannot remove
+it. With FPN16 tied to VDD the long pulse of pixel 15 is gone. The row
+global_step_pulses (note 4.6) stays open with that cause, because a cure
+needs R to recover before the S inputs flip, which the present logic
+interface does not give.
+
+
 4. Row runs
 ===========
 

@@ -287,3 +287,124 @@ schematic, in the run named in the README's results table.
        nominal mismatch run at DSET 0, so it was not taken. Design notes
        4.2, 4.4 and 4.5.
      - Not covered; the run time of ``make typ`` is in the README.
+
+3. Review of the drawn row
+==========================
+
+A review of the drawn row, with a whole ``signoff run`` on a clean clone
+and the waveforms of its mismatch runs, found the cases R25 to R38. R32
+and R35 concern the run time and are not yet taken up. Unless the last
+column names another run, the figures are from the row benches in the
+sign-off run named in the README's results table, with the reference and
+master extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R25
+     - FB, FPB, RB and FPNB fell only through the 0.15/15 um foot on VN,
+       about 3 nA at ss_cold, DSET 3, into kit-gate and switch inputs. The
+       kit gates drew 1.19 uA per pixel over a sweep at ff, 1.32 V, 70 C,
+       worst-case passives, DSET 3.
+     - serious
+     - Each starved inverter drives a restoring stage of two plain
+       inverters, and the logic and the R switch see only restored
+       edges. The pixel bench at the four crossing corners gives every
+       restored edge from 20% to 80% of VDD within 9.7 ns and a sweep
+       current of 35 to 240 nA per pixel (design note 3.9).
+     - ``make crossings`` (pixel bench, edge_ns and idd_sweep_na); rows
+       t_window, null_lead and recovery.
+   * - R26
+     - The fall delay was measured only at F, while the logic uses the
+       restored edge of F.
+     - serious
+     - The mismatch bench also takes the fall delay at FBR, the restored
+       edge of F (sokbias.delays --restored).
+     - Row fall_mismatch_logic; tests of the delay extractor
+       (tests/test_delays.py).
+   * - R27
+     - The tester at ff_hot, DSET 3 reached its operating point only
+       through ngspice's transient fallback, and with restoring stages
+       four of five mismatch samples at tt, DSET 3 lost it.
+     - serious
+     - Every row bench includes benches/row_nodeset.spice, the dark state
+       written by scripts/nodeset.py: logic nodes at their rails, bias
+       lines and the labelled nodes of the master near their values at
+       tt for the delay setting. Each row bench reads its own log
+       (sokbias.oplog) and prints op_fallback (design note 4.6).
+     - Rows op_direction, op_mismatch, op_mismatch_samples, op_flicker,
+       op_supply and op_tester; tests/test_oplog.py.
+   * - R28
+     - Pixel 16's FPN on its own FP16 loaded FP16 with three inverter
+       inputs, and DIR15 pulsed for 150 ns to 411 ns on every global
+       light-off.
+     - serious
+     - FPN16 is tied to VDD. The 20 to 40 ns pulses of every pixel at
+       DSET 0 (R34) remain, so the row of the global step is not met.
+     - Row global_step_pulses (pending); design note 3.10.
+   * - R29
+     - The supply bench missed the light-off edges and DSET 3.
+     - serious
+     - A bright bar four pixels wide crosses the row before the row is
+       lit, and the bench runs at DSET 0 and 3.
+     - Row supply_current at DSET 0 and 3.
+   * - R30
+     - The centroid test allowed one pitch in the 3 by 3 core, and the
+       CORE and PMOS dummy counts were typed constants.
+     - minor
+     - Arrays of single units are marked ``units`` and held to half a
+       pitch, and both layout scripts count the dummies they place.
+     - tests/test_layout.py, with the side-cell case in
+       tests/cases/layout_faults.centroids.
+   * - R31
+     - inj_errors of the tester bench was printed and not judged.
+     - minor
+     - A wrong injector level makes bit_errors 32.
+     - Row tester_bits.
+   * - R33
+     - A full-strength snap would move the light-on trip to about 0.5 V.
+     - serious
+     - The restoring stages have no snap. Their trips lie within 63 mV of
+       the starved stage's own trip on both edges (pixel bench, four
+       crossing corners), the direction bench prints the narrowest
+       preferred pulse and the time from the slowest restored R edge to
+       the end of the run.
+     - Rows pulse_width and run_end; ``make crossings`` (trip_mv).
+   * - R34
+     - Every pixel gave a 20 to 40 ns DIR pulse on a global light-off at
+       DSET 0 at nominal.
+     - serious
+     - Not met. FPBR and FPNBR now carry equal loads (the R switch has its
+       own stage and FPNBI an equal dummy), but the two S inputs still
+       flip while T is high and any skew between them makes a glitch
+       (design note 3.10).
+     - Row global_step_pulses (pending).
+   * - R36
+     - A power-up ramp in every run would add about 50 core-minutes and a
+       global settling event.
+     - minor
+     - No run ramps its supply except the start-up and settling benches.
+       The operating point comes from the nodeset of R27.
+     - Rows op_*.
+   * - R37
+     - The foot's slow fall set about 0.7 us of the 4.55 us fall delay at
+       ss_cold, DSET 3.
+     - minor
+     - The foot is four times stronger (0.6/15 um). The fall sigma at the
+       restored edge is held by its own row.
+     - Row fall_mismatch_logic.
+   * - R38
+     - One row transient in ten stopped, in every circuit tried.
+     - serious
+     - Not met. The rows whose runs stop stand in the pending list with
+       reasons that start with 'tool:'. ``make standin`` now runs every
+       row bench of the row configuration at a 5 ns maximum step, and
+       ``make mc``, ``make bright`` and the new ``make robust`` run at
+       both steps. None of these was run on the present row yet.
+     - The open-rows note, section 2.
