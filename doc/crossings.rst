@@ -83,32 +83,39 @@ Three pixels in a chain, with their legs stood in by ideal currents of
 1 uA / (30 + 33.3 DSET) (PL equal to PS, NL 0.6 PS), so the pixel is judged
 alone. Delays are those of the middle pixel; the lead is F' falling ahead
 of F and the logic lead S falling ahead of T rising in the null step; the
-supply is per pixel.
+supply is per pixel. The edge column is the slowest 20% to 80% time of the
+middle pixel's restored edges, and the trip column the largest distance
+between the trip of a restored edge and that of its starved inverter,
+referred to the slow node. The figures are from the pixel with its
+restoring stages (design note 3.9), run with ``make crossings``.
 
-=========== ===== ========= ========= ======== ============ ========== ========== =========== ===========
-Crossing    DSET  Fall      Rise      F' lead  Logic lead   Preferred  Null       Supply dark Supply sweep
-=========== ===== ========= ========= ======== ============ ========== ========== =========== ===========
-ss_cold     0     0.923 us  1.811 us  307 ns   387 ns       631 ns     0          24.2 nA     79.8 nA
-ss_cold     3     3.681 us  6.718 us  181 ns   251 ns       767 ns     0          7.5 nA      46.6 nA
-ff_hot_low  0     0.989 us  1.628 us  313 ns   346 ns       672 ns     0          38.3 nA     252.2 nA
-ff_hot_low  3     4.005 us  6.773 us  176 ns   209 ns       808 ns     0          21.7 nA     394.9 nA
-ss_bcs      0     0.876 us  1.558 us  284 ns   362 ns       656 ns     0          24.2 nA     78.8 nA
-ss_bcs      3     3.474 us  5.672 us  162 ns   231 ns       787 ns     0          7.5 nA      44.0 nA
-ff_wcs      0     1.182 us  2.217 us  376 ns   356 ns       661 ns     0          45.2 nA     609.9 nA
-ff_wcs      3     4.848 us  9.091 us  219 ns   215 ns       800 ns     0          28.3 nA     1189.5 nA
-=========== ===== ========= ========= ======== ============ ========== ========== =========== ===========
+=========== ===== ========= ========= ======== ========== ========= ==== =========== ============ ======= =======
+Crossing    DSET  Fall      Rise      F' lead  Logic lead Preferred Null Supply dark Supply sweep Edge    Trip
+=========== ===== ========= ========= ======== ========== ========= ==== =========== ============ ======= =======
+ss_cold     0     0.928 us  1.810 us  307 ns   391 ns     609 ns    0    24.4 nA     79.6 nA      3.6 ns  63 mV
+ss_cold     3     3.685 us  6.757 us  181 ns   243 ns     757 ns    0    7.7 nA      34.7 nA      7.7 ns  41 mV
+ff_hot_low  0     0.992 us  1.615 us  312 ns   356 ns     645 ns    0    57.7 nA     160.1 nA     3.7 ns  24 mV
+ff_hot_low  3     4.008 us  5.745 us  177 ns   204 ns     796 ns    0    41.4 nA     138.4 nA     9.7 ns  19 mV
+ss_bcs      0     stops at 13.18 us with "timestep too small"
+ss_bcs      3     3.477 us  5.714 us  163 ns   223 ns     777 ns    0    7.7 nA      34.2 nA      8.6 ns  40 mV
+ff_wcs      0     1.184 us  2.192 us  375 ns   367 ns     633 ns    0    74.3 nA     219.8 nA     4.2 ns  15 mV
+ff_wcs      3     4.851 us  7.919 us  219 ns   211 ns     789 ns    0    58.3 nA     240.1 nA     9.3 ns  14 mV
+=========== ===== ========= ========= ======== ========== ========= ==== =========== ============ ======= =======
 
 The preferred and null columns are the width of the DIR pulse of the
 middle pixel in each sweep. The pixel gives its preferred pulse and no null
-pulse at every crossing, and its smallest logic lead is 209 ns (ff_hot_low,
-DSET 3), above the 150 ns of the null_lead row. The largest sweep current,
-1.19 uA per pixel at ff_wcs and DSET 3, comes mostly from the kit gates
-while their inputs cross slowly: with restoring inverters before the gates
-(design note 4.3) the same case drew 282 nA. The supply row binds at tt,
-where the whole row draws 7.59 uA.
+pulse at every crossing that completes, and its smallest logic lead is
+204 ns (ff_hot_low, DSET 3), above the 150 ns of the null_lead row. The
+largest sweep current is 240 nA per pixel (ff_wcs, DSET 3), against
+1,190 nA before the restoring stages, and the largest foot current 85 nA
+(ff_wcs, DSET 0). The ss_bcs run at DSET 0 stops 1.18 us after every
+light goes off, the stop of design note 4.4. The block bench runs without
+the row's shunt and gmin options, which the configuration of the crossings
+does not set. The supply row binds at tt.
 
 5. Result
 =========
 
-No block stopped working or missed a row at the crossings, so no row of
-the project's own was added for them.
+No block missed a row at the crossings, so no row of the project's own was
+added for them. The pixel bench at ss_bcs, DSET 0 has no figure, because
+its run stops (section 4).

@@ -21,6 +21,35 @@ stage driven by the inverted F'. T = F xor R marks a change of light, S =
 F' xor F' of the right neighbour marks a difference in space, and DIR = T
 and S pulses when a light edge moves from pixel N to pixel N+1.
 
+F, F', R and the neighbour's F' change over microseconds, so each enters
+the logic through a starved inverter, whose crowbar current is held by a
+foot on Vn, and then through a restoring stage of two plain inverters.
+Only the restored edges drive the kit gates and the R switch. The
+following table lists the logic nodes of a pixel in the dark.
+
+====== ============================ ================== ===============
+Node   Function                     Dark level         Drives
+====== ============================ ================== ===============
+FB     starved inverter on F        low                restoring stage
+FBR    restored edge of F, inverted low                T gate
+FPB    starved inverter on F'       low                restoring stage
+FPBR   restored edge of F'          low                S gate
+SWG    second restoring inverter    low                R switch
+RB     starved inverter on R        low                restoring stage
+RBR    restored edge of R           low                T gate
+FPNB   starved inverter on FPN      low                restoring stage
+FPNBR  restored edge of FPN         low                S gate
+T, S   FBR xor RBR, FPBR xor FPNBR  low                DIR gate
+====== ============================ ================== ===============
+
+The pixel bench at the four crossings of the ranges (``make crossings``)
+gives every restored edge from 20% to 80% of VDD within 9.7 ns, the trip
+of every restored edge within 63 mV of its starved inverter's own trip,
+a foot current of at most 85 nA and 35 nA to 240 nA per pixel averaged
+over a sweep (schematic, master legs as current sources). Pixel 16 ties
+its FPN to VDD, so that FP16 carries the same two inverter inputs as every
+other F'.
+
 2. Pins
 =======
 

@@ -217,10 +217,19 @@ pixel bench at ss_cold, DSET 0, with all three lights switched off at
 once, T of pixel 1 was high from 11.072 us to 11.175 us, FPBR and FPNBR
 fell 0.4 ns apart at 11.106 us, and S and DIR crossed VDD/2 for about
 0.5 ns. Equal loads on the two S inputs shrink the skew but cannot remove
-it. With FPN16 tied to VDD the long pulse of pixel 15 is gone. The row
-global_step_pulses (note 4.6) stays open with that cause, because a cure
-needs R to recover before the S inputs flip, which the present logic
-interface does not give.
+it. With FPN16 tied to VDD the long pulse of pixel 15 is gone: in the
+nominal mismatch runs of the row at DSET 0 (tt, ss_cold and ff_hot)
+pixels 1 to 15 each cross VDD/2 for 0.7 ns to 1.3 ns on the global
+light-off, and pixel 0 for 28.6 ns to 43.2 ns. Pixel 0 differs in that
+its FP0 carries the row's dummy gate (a 0.6/1 um pMOS and a 0.15/1 um nMOS
+with their drains on the rails) where every other F' carries a
+neighbour's starved inverter, whose drain swings while F' recovers. That
+is the likely cause, not yet checked by a run. A copy of that inverter
+and its first restoring stage on FP0 would then remove the 40 ns pulse,
+but not the nanosecond glitches. At DSET 3 no pixel crosses. The row
+global_step_pulses stays open with these causes, because a cure needs R
+to recover before the S inputs flip, which the present logic interface
+does not give.
 
 
 4. Row runs
@@ -492,6 +501,44 @@ a reference for the accuracy of the 20 ns step, gave a null lead of
 configuration of ``make standin``, whose tripled time-out it needed while
 other runs shared the cores): the sign-off setting lies within 0.8 ns of
 it, and trtol 20 within 1.5 ns.
+
+4.6 Operating point and stops of the restored pixel
+---------------------------------------------------
+
+With the restoring stages of note 3.9 the first row runs at tt, DSET 3
+lost the operating point in four of five mismatch samples: direct Newton,
+gmin stepping and source stepping all failed, and ngspice found the
+operating point only through its transient fallback. The fallback was
+also needed by the tester at ff_hot, DSET 3 on the previous pixel. The
+mismatch draw changes with every device added to the pixel, so these are
+not the samples of the earlier sign-off. Direct Newton failed even at
+nominal, where gmin stepping then found the operating point.
+
+The failing sample was taken apart with operating points alone. A nodeset
+of the pixel logic nodes at their rails did not help, nor did one of the
+row's bias lines, nor an initial condition that held the logic nodes, nor
+a larger shunt (rshunt 1e11 cured sample 1 but not samples 3 and 5). A
+nodeset of every node from the nominal operating point made Newton
+converge at once, and bisection showed that the pixel nodes, the bias
+lines and the labelled nodes of the extracted master are all needed; the
+reference's nodes are not. benches/row_nodeset.spice, written by
+scripts/nodeset.py, gives exactly those: logic nodes at their rails, F,
+F' and R at VDD, the photodiode nodes at 0.09 V, and the bias lines and
+master nodes at their tt values, moved with the delay setting between the
+DSET 0 and DSET 3 figures, with the unit nodes and decode outputs of the
+master set by DSET. Newton then converged directly in samples 1 and 3 at
+tt, DSET 3, at nominal tt, DSET 0 and at ff_hot, DSET 3; at ss_cold,
+DSET 0 gmin stepping completes. Each row bench now prints op_fallback from
+its own log. A change of the master's layout labels must be followed in
+scripts/nodeset.py, since a nodeset on a missing node stops the run.
+
+The restoring stages changed the stops of note 4.4 as well. With the
+second inverter at L = 0.5 um, and before the nodeset, the direction runs
+at ss_cold stopped at both settings and the nominal mismatch runs at
+ff_hot, DSET 0 and tt, DSET 3 stopped, 17 pixels switching their fast
+restored edges inside one step. At L = 2 um and with the nodeset, every
+direction run completes; the runs that still stop are listed in the
+open-rows note, section 2.
 
 5. Layout
 =========
