@@ -16,6 +16,9 @@ rising in the null sweep shrinks. The run recorded here was made once.
 2. Results
 ==========
 
+The run was made on the pixel before its restoring stages (design note
+3.9). ``make bright`` has not been repeated on the present pixel.
+
 The table gives the figures that each run printed. One of the six runs
 stopped with "timestep too small" and gave no figure, so ``make bright``
 ends with an error.

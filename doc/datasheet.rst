@@ -92,53 +92,70 @@ Tester pin hold                    0.2 V to 0.8 V through 100 Ohm
 The following table gives the figures of the specification rows, worst
 over the corners, delay settings and mismatch samples that each row names,
 from one whole ``signoff run signoff/sokbias.toml`` with Gear integration
-(the CI run of commit ee00ce5, which gave the same figures as the CI
-run of 356e0d9 and, for every row that both made, the run before it).
-The reference and the master are extracted from their layouts in every
-bench; the pixel, pixbias, injector and test mirror are schematics.
-Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V,
-70 C).
+(``make signoff`` on commit 0614757, the direction bench from its final
+deck of commit 83f5826). The reference and the master are extracted from
+their layouts in every bench; the pixel, pixbias, injector and test mirror
+are schematics. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C) and
+ff_hot (1.32 V, 70 C).
 
 ====================================== =============== ============== ==========================
 Parameter                              Limit           Worst          Condition
 ====================================== =============== ============== ==========================
-Fall-delay mismatch, sigma/mean        6 % (4 % aim)   3.64 %         tt, DSET 3, 9 of 10 runs
+Fall-delay mismatch, sigma/mean        6 % (4 % aim)   5.45 %         tt, DSET 3, 9 of 10 runs
 Reference error after trim             5 %             1.72 %         ss_cold, 27 C, 1.08 V
 Reference change, 1.08 V to 1.32 V     3 %             1.32 %         ss_cold
 Start-up after a 1 us ramp             20 us           4.01 us        ss_cold
 Start-up after a 10 ms ramp            20 us           0 us           every corner
 Test pin copy error, 0.2 V to 0.8 V    2 %             0.77 %         ss_cold, 5 samples
-Preferred-direction pulses             16              16             5 of 6 runs (open)
-Null-direction pulses                  0               0              5 of 6 runs (open)
+Preferred-direction pulses             16              16             every corner, DSET 0 and 3
+Null-direction pulses                  0               0              every corner, DSET 0 and 3
 Pulses under 100 kHz flicker           0               0              tt, DSET 0 and 3
-Supply current, injector off           12 uA           7.59 uA        tt, DSET 0, sweep
+Supply current, injector off           12 uA           7.61 uA        tt, DSET 0, lit
 Injector current                       90 to 110 nA    99.5 to 100.1  tt, DSET 0 and 3
 Wrong tester bits                      0               0              5 of 6 runs (open)
-Model against transistors, fall delay  10 %            6.3 %          ff_hot, DSET 3 (model)
+Model against transistors, fall delay  10 %            6.57 %         ff_hot (model)
 Sequencer testbench failures           0               0              RTL in Icarus
 Unknown outputs after reset            0               0              RTL in Icarus
 Routing violations of the sequencer    0               0              OpenROAD flow
 Sequencer slack, slow and fast         0 ns            0.407, 0.168   hold, 5 % derate
 ====================================== =============== ============== ==========================
 
-The direction run at ss_cold, DSET 0, mismatch sample 2 at DSET 3 and
-the tester run at ss_cold, DSET 0 stop with "timestep too small" and give
-no figure. Design note 4.4 gives the cause found, and doc/open_rows.rst
-the same decks run with a 5 ns maximum step (``make standin``), with which
-all three complete and meet their rows while two other mismatch samples
-stop. The tester and logic rows are described in sections 6 and 8, and
-the model in section 7. The supply bench gives 5.17 uA settled dark, 7.59 uA settled
-lit and 7.59 uA averaged over a sweep, with the 1 uA of the test pin
-subtracted. The direction bench prints three timing margins (limits of the
-project's own):
+Mismatch sample 3 at tt, DSET 3 and the tester run at ss_cold, DSET 0
+stop with "timestep too small" and give no figure (design notes 4.4 and
+4.6). The fall-delay mismatch misses the 4% aim in three of the nine runs
+that complete (4.06% and 4.82% at DSET 0, 4.78% and 5.45% at DSET 3). The
+supply bench gives 5.21 uA settled dark, 6.47 uA under the bright bar and
+7.61 uA settled lit at DSET 0, and 5.53 uA worst at DSET 3, with the 1 uA
+of the test pin subtracted. The tester and logic rows are described in
+sections 6 and 8, and the model in section 7.
+
+The direction bench prints the timing margins below (limits of the
+project's own). The preferred pulse is taken as its area over VDD, and
+the end margin is the time from the slowest restored R edge of the
+preferred sweep to the end of the run.
 
 ========================================= =========== ============ =====================
 Margin                                    Limit       Worst        Condition
 ========================================= =========== ============ =====================
-T window, F's inverter ahead of R's       200 ns      457 ns       ff_hot, DSET 0
-Null lead, S falling ahead of T rising    150 ns      215 ns       ff_hot, DSET 3
-Recovery after all-dark                   20 us       9.21 us      ss_cold, DSET 3
+T window, F's restored edge ahead of R's  200 ns      535 ns       ff_hot, DSET 0
+Null lead, S falling ahead of T rising    150 ns      212 ns       ff_hot, DSET 3
+Recovery after all-dark                   20 us       5.54 us      ss_cold, DSET 3
+Preferred DIR pulse                       300 ns      535 ns       ff_hot, DSET 0
+End of the run after the last R edge      1 us        1.71 us      ss_cold, DSET 3
 ========================================= =========== ============ =====================
+
+The mismatch bench also takes the fall delay at FBR, the restored edge of
+F that the logic uses, and counts the DIR pulses of its two global light
+steps. At the restored edge the sigma is 2.33% to 4.28% at DSET 0 and
+2.64% to 4.88% at DSET 3 over the runs that complete, below the sigma at
+F in every sample, and the mean lies 0.27 us (DSET 0) and 1.44 us
+(DSET 3) after F at tt. With no mismatch every pixel pulses on the global
+light-off at DSET 0 and none at DSET 3 (design note 3.10): pixels 1 to 15
+for 0.7 ns to 1.3 ns and pixel 0 for 28.6 ns to 43.2 ns above VDD/2, at
+the three corners. With mismatch (tt, five samples) 11 to 15 excursions
+come at DSET 0, the widest 105 ns, and 0 to 2 at DSET 3, the widest
+89 ns. The range of light over which each delay setting responds has not
+been measured yet (``make robust``).
 
 5. Delays and bias settling
 ===========================
@@ -475,12 +492,20 @@ The figures are written from the GDS by ``scripts/layout_png.py``.
 11. Open items
 ==============
 
-Every row not met stands in ``signoff/pending`` with its reason. These are
-fall_mismatch, direction_preferred, direction_null, t_window, null_lead
-and tester_bits, whose figures are missing only because three whole-row
-runs stop with "timestep too small" (design note 4.4). Every run that
-completes meets its row, and the three stopped runs complete and meet
-their rows with a 5 ns maximum step (``make standin``), which stops two
-other mismatch samples instead. The run time of the row transient keeps
-``make typ`` well above 3 minutes and CI above 30 minutes (design notes
-4.2 and 4.5).
+Every row not met stands in ``signoff/pending`` with its reason. The rows
+fall_mismatch, fall_mismatch_logic, op_mismatch_samples, tester_bits and
+op_tester miss a figure only because two row runs stop with "timestep too
+small" (mismatch sample 3 at tt, DSET 3, and the tester at ss_cold,
+DSET 0; design notes 4.4 and 4.6). Every run that completes meets them.
+The row global_step_pulses is not met, because every pixel glitches on a
+global light-off at DSET 0 (design note 3.10).
+
+Sections 5 to 10 describe the pixel before its restoring stages: the
+delay table of ``make delays``, the settling times of ``make settle``,
+the tester waveforms, the model's fit and the curves come from runs of
+that earlier pixel and were not repeated on the present one, except where
+a figure names the sign-off run of section 4. The stand-in (``make
+standin``), ``make mc SEED=7 SAMPLES=30``, ``make bright`` and ``make
+robust`` were not run on the present pixel either. The run time of the
+row transient keeps ``make typ`` well above 3 minutes and CI above
+30 minutes (design notes 4.2 and 4.5).

@@ -345,8 +345,9 @@ master extracted.
        inputs, and DIR15 pulsed for 150 ns to 411 ns on every global
        light-off.
      - serious
-     - FPN16 is tied to VDD. The 20 to 40 ns pulses of every pixel at
-       DSET 0 (R34) remain, so the row of the global step is not met.
+     - FPN16 is tied to VDD, and pixel 15 now glitches for about 1 ns
+       like pixels 1 to 14. The glitches of R34 remain, so the row of the
+       global step is not met.
      - Row global_step_pulses (pending); design note 3.10.
    * - R29
      - The supply bench missed the light-off edges and DSET 3.
@@ -382,7 +383,9 @@ master extracted.
      - serious
      - Not met. FPBR and FPNBR now carry equal loads (the R switch has its
        own stage and FPNBI an equal dummy), but the two S inputs still
-       flip while T is high and any skew between them makes a glitch
+       flip while T is high and any skew between them makes a glitch: at
+       nominal, DSET 0, pixels 1 to 15 cross VDD/2 for about 1 ns and
+       pixel 0, whose FP0 carries the row's dummy gate, for 29 to 43 ns
        (design note 3.10).
      - Row global_step_pulses (pending).
    * - R36

@@ -29,6 +29,11 @@ two other runs shared it.
 2. Results
 ==========
 
+These runs were made on the pixel before its restoring stages (design
+note 3.9), with no nodeset. ``make mc`` has not been repeated on the
+present pixel, whose five sign-off samples give 2.65% to 4.82% at DSET 0
+and 3.13% to 5.45% at DSET 3 over the nine runs that complete (README).
+
 ========= ============ ================ ========= ========= ========= ==================
 DSET      Reference    Samples with a   Mean      Worst     Least     Over the 4%
           and master   figure           sigma     sigma     sigma     stretch limit

@@ -15,8 +15,8 @@ pixel went dark. The table below records each attempt with the run that
 measured it, each by ``signoff run signoff/sokbias.toml``: attempts 1 and
 2 on the schematic with estimated wire loads, attempt 3 with the reference
 and master extracted. The third attempt meets the row at ss_cold, DSET 3.
-The row still stands in the pending list for another reason: the ss_cold
-run at DSET 0 stops with "timestep too small" (design note 4.3).
+With the restoring stages of design note 3.9 every direction run
+completes and the row is met at every corner and setting.
 
 .. list-table::
    :header-rows: 1
@@ -64,79 +64,48 @@ lengthened.
 2. Rows whose runs stop
 =======================
 
-Three row runs of the sign-off stop with "timestep too small" and give no
+Two row runs of the sign-off stop with "timestep too small" and give no
 figure, so the rows they feed stand in the pending list although every
 run that completes meets them. Design notes 4.3 and 4.4 trace the stop to
-a Newton attempt that diverges when many kit gates flip in one step, and
-to ngspice retrying the kit's OSDI devices from that diverged iterate.
-
-The stand-in for these rows is the same deck with a 5 ns maximum step in
-place of 20 ns, which the benches take from the parameter tmax::
-
-    make standin
-
-It runs the direction and tester benches at ss_cold, DSET 0 and the
-mismatch bench at tt, DSET 3 with its five samples, through
-benches/standin/standin.toml, which is the row configuration with every
-time-out tripled, since a 5 ns run takes 1.5 to 2 times as long. Its figures
-below come from one such run on the current row (reference and master
-extracted, Gear):
+a Newton attempt that diverges when many gates flip in one step, and to
+ngspice retrying the kit's OSDI devices from that diverged iterate. With
+the restoring stages and the dark-state nodeset (design notes 3.9 and
+4.6) the runs that stop are these:
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 24 22 26
+   :widths: 30 40 30
 
    * - Run
      - Rows
      - Sign-off (20 ns)
-     - 5 ns maximum step
-   * - direction, ss_cold, DSET 0
-     - direction_preferred, direction_null, t_window, null_lead
-     - stops at 25.1 us
-     - 16 preferred, 0 null, null lead 348.77 ns, T window 1,543.74 ns,
-       recovery 2.14 us
-   * - tester, ss_cold, DSET 0
-     - tester_bits
-     - stops at 126.3 us, in the null sweep
-     - reads 1111111111111111 0000000000000000, 0 bit errors; VBPI
-       settled 17.76 us after INJ_EN
-   * - mismatch, tt, DSET 3, nominal
-     - (delay_4us)
-     - mean fall delay 4.0636 us
-     - 4.0673 us
-   * - mismatch, tt, DSET 3, sample 1
-     - fall_mismatch
-     - fall sigma 2.21%
-     - 2.2066%
-   * - mismatch, tt, DSET 3, sample 2
-     - fall_mismatch
-     - stops at 26.92 us
-     - 3.8355%
    * - mismatch, tt, DSET 3, sample 3
-     - fall_mismatch
-     - completes
-     - stops at 5.24 us, 0.24 us after every light comes on
-   * - mismatch, tt, DSET 3, sample 4
-     - fall_mismatch
-     - completes
-     - 3.3183%
-   * - mismatch, tt, DSET 3, sample 5
-     - fall_mismatch
-     - fall sigma 3.64%
-     - stops at 26.92 us, when the R nodes recover after light-off
+     - fall_mismatch, fall_mismatch_logic, op_mismatch_samples
+     - stops at 25.51 us, 5.5 us after every light goes off
+   * - tester, ss_cold, DSET 0
+     - tester_bits, op_tester
+     - stops at 79.39 us, about 1 us after every injector goes off
 
-At 20 ns the four samples at DSET 3 that complete lie between 2.21% and
-3.64%, and the five at DSET 0 between 2.10% and 3.33%. The shorter step
-does not remove the stop: it completes the runs that stop at 20 ns and
-stops two mismatch samples that complete at 20 ns, as the change of
-integration method moved the stop from run to run (design note 4.3). Every one of the ten mismatch samples of the sign-off has a
-figure at one of the two steps, and each meets the 6% limit and the 4%
-stretch, the worst being sample 2 with 3.84% at 5 ns. The direction and
-tester runs at ss_cold, DSET 0 complete at 5 ns and meet their rows. The
-figures above come from the commands of ``make standin`` run in a working
-copy while other runs shared the machine (the tester run took about 55
-minutes). ``make standin`` itself, on a fresh clone with an empty HOME,
-took 58.5 minutes, 46 of them for the tester run, and repeated every
-figure of the table; it ends with an error, because samples 3 and 5 stop.
-The rows stay in the pending list, because the sign-off's own runs still
-stop.
+Every direction run, every nominal mismatch run and the other nine
+mismatch samples now complete, where the sign-off on the pixel before the
+restoring stages stopped the direction run at ss_cold, DSET 0 and sample
+2 at DSET 3. The stop moves with the circuit and does not go away.
+
+The stand-in for these rows is the whole row configuration with a 5 ns
+maximum step in place of 20 ns, which the benches take from the parameter
+tmax::
+
+    make standin
+
+It runs every row bench at every corner, delay setting and sample of its
+rows through benches/standin/standin.toml, which is the row configuration
+with every time-out tripled, since a 5 ns run takes 1.5 to 2 times as
+long. The 5 ns runs are also the reference against which the 20 ns step
+of the sign-off is judged. It has not been run on the present pixel. On
+the pixel before the restoring stages, the 5 ns step completed the three
+runs that stopped at 20 ns (direction and tester at ss_cold, DSET 0, with
+16 preferred and 0 null pulses, null lead 348.77 ns and T window
+1,543.74 ns, and 16 ones and 16 zeros on TDO; mismatch sample 2 at DSET 3
+with 3.84%) and stopped two mismatch samples that completed at 20 ns, and
+the sign-off's 20 ns step lay within 0.8 ns of the 5 ns reference at tt,
+DSET 0 (design note 4.5).

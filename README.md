@@ -37,35 +37,46 @@ the delays from the bias.
 ## 1 Results
 
 Every figure below comes from one whole run of `signoff run
-signoff/sokbias.toml` with Gear integration (the CI run of commit ee00ce5
-on a clean clone, which repeated every figure of the CI run of 356e0d9), in which every row bench and
-the trim search simulate the reference and the master extracted from their
-layouts (build/layout) and the pixel, pixbias, injector and test mirror from
-their schematics. The view column says which. Each row gives its worst
-figure over the corners, delay settings and mismatch samples that it names.
+signoff/sokbias.toml` with Gear integration (`make signoff` in the working
+copy of commit 0614757), in which every row bench and the trim search
+simulate the reference and the master extracted from their layouts
+(build/layout) and the pixel, pixbias, injector and test mirror from their
+schematics. The direction rows come from the six runs of the direction
+bench of commit 83f5826, which ends each run 1.5 us per delay step after
+the sweep where the sign-off run ended it after 1.2 us; every direction
+figure but run_end was the same in both. The view column says which.
+Each row gives its worst figure over the corners, delay settings and
+mismatch samples that it names.
 
 | Row | Limit | Worst figure | Where | View | Run (bench) | Status |
 |---|---|---|---|---|---|---|
-| fall_mismatch | at most 6 % | 3.64 % over 9 of 10 samples | tt, DSET 3, sample 5 | extracted core | mismatch, 5 samples at DSET 0 and 3 | **open**: sample 2 at DSET 3 stops at 26.9 us |
-| fall_mismatch_stretch | at most 4 % | 3.64 % over 9 of 10 samples | tt, DSET 3, sample 5 | extracted core | mismatch | not judged while a run stops |
+| fall_mismatch | at most 6 % | 5.45 % over 9 of 10 samples | tt, DSET 3, sample 4 | extracted core | mismatch, 5 samples at DSET 0 and 3 | **open**: sample 3 at DSET 3 stops at 25.5 us |
+| fall_mismatch_stretch | at most 4 % | 5.45 % over 9 of 10 samples | tt, DSET 3, sample 4 | extracted core | mismatch | not met (stretch, gates nothing) |
+| fall_mismatch_logic (project) | at most 6 % | 4.88 % over 9 of 10 samples | tt, DSET 3, sample 4 | extracted core | mismatch | **open**: the same stopped run |
 | iref_trimmed | at most 5 % | 1.72 % | ss_cold, 27 C, 1.08 V | reference and master extracted | trim | met |
 | iref_line | at most 3 % | 1.32 % | ss_cold | reference and master extracted | line | met |
 | startup_ramp_1us | at most 20 us | 4.01 us | ss_cold | reference and master extracted | startup | met |
 | startup_ramp_10ms | at most 20 us | 0 us | every corner | reference and master extracted | startup | met |
 | testpin_copy | at most 2 % | 0.77 % | ss_cold, sample 1 | extracted core | testpin, 5 samples | met |
 | direction_typ | 0 errors | 0 | tt, DSET 0 | extracted core | direction | met |
-| direction_preferred | at least 16 | 16 in 5 of 6 runs | every corner and DSET but ss_cold, DSET 0 | extracted core | direction | **open**: ss_cold, DSET 0 stops at 25.1 us |
-| direction_null | 0 | 0 in 5 of 6 runs | as above | extracted core | direction | **open**: as above |
+| direction_preferred | at least 16 | 16 | every corner and DSET | extracted core | direction | met |
+| direction_null | 0 | 0 | every corner and DSET | extracted core | direction | met |
 | flicker_null | 0 | 0 | tt, DSET 0 and 3 | extracted core | flicker | met (stretch) |
-| supply_current | at most 12 uA | 7.59 uA | tt, DSET 0, sweep | extracted core | supply | met |
-| delay_1us (project) | 0.9 to 1.1 us | 1.028 us | tt, DSET 0 | extracted core | mismatch | met |
-| delay_4us (project) | 3.6 to 4.4 us | 4.064 us | tt, DSET 3 | extracted core | mismatch | met |
-| t_window (project) | at least 200 ns | 457 ns in 5 of 6 runs | ff_hot, DSET 0 | extracted core | direction | **open**: ss_cold, DSET 0 stops |
-| null_lead (project) | at least 150 ns | 215 ns in 5 of 6 runs | ff_hot, DSET 3 | extracted core | direction | **open**: ss_cold, DSET 0 stops |
-| recovery (project) | at most 20 us | 9.21 us | ss_cold, DSET 3 | extracted core | direction | met |
+| supply_current | at most 12 uA | 7.61 uA | tt, DSET 0, lit | extracted core | supply, DSET 0 and 3 | met |
+| delay_1us (project) | 0.9 to 1.1 us | 1.031 us | tt, DSET 0 | extracted core | mismatch | met |
+| delay_4us (project) | 3.6 to 4.4 us | 4.066 us | tt, DSET 3 | extracted core | mismatch | met |
+| t_window (project) | at least 200 ns | 535 ns | ff_hot, DSET 0 | extracted core | direction | met |
+| null_lead (project) | at least 150 ns | 212 ns | ff_hot, DSET 3 | extracted core | direction | met |
+| pulse_width (project) | at least 300 ns | 535 ns | ff_hot, DSET 0 | extracted core | direction | met |
+| run_end (project) | at least 1 us | 1.71 us | ss_cold, DSET 3 | extracted core | direction | met |
+| recovery (project) | at most 20 us | 5.54 us | ss_cold, DSET 3 | extracted core | direction | met |
+| global_step_pulses (project) | 0 | 16 | tt, ss_cold and ff_hot, DSET 0 | extracted core | mismatch, nominal | **open**: every pixel glitches on a global light-off at DSET 0 |
+| op_direction, op_mismatch, op_flicker, op_supply (project) | 0 | 0 | every run | extracted core | each row bench | met |
+| op_mismatch_samples (project) | 0 | 0 in 9 of 10 runs | tt | extracted core | mismatch | **open**: the stopped sample gives no figure |
+| op_tester (project) | 0 | 0 in 5 of 6 runs | | extracted core | tester | **open**: ss_cold, DSET 0 stops at 79.4 us |
 | injector_current (project) | 90 to 110 nA | 99.5 to 100.1 nA | tt, DSET 0 and 3 | extracted core | master | met |
-| tester_bits | 0 | 0 in 5 of 6 runs | tt, ss_cold and ff_hot, DSET 0 and 3 | extracted core, logic in Icarus | tester | **open**: ss_cold, DSET 0 stops at 126.3 us |
-| model_fall_agreement | at most 10 % | 6.3 % | ff_hot, DSET 3 | model against a transistor slice with the core extracted | model | met |
+| tester_bits | 0 | 0 in 5 of 6 runs | every corner and DSET but ss_cold, DSET 0 | extracted core, logic in Icarus | tester | **open**: ss_cold, DSET 0 stops at 79.4 us |
+| model_fall_agreement | at most 10 % | 6.57 % | ff_hot | model against a transistor slice with the core extracted | model | met |
 | sequencer_bench | 0 failures | 0 | | RTL in Icarus | sequencer | met |
 | sequencer_reset | 0 unknown bits | 0 | | RTL in Icarus | sequencer | met |
 | flow_route | 0 | 0 | | routed sequencer | flow | met |
@@ -89,38 +100,37 @@ The planted layout fault (tests/faults/gate_via.patch, a missing via on
 the master's gate line) is caught by LVS of the master's configuration.
 The planted start-up fault (tests/faults/no_startup.patch, the kick device
 of the reference disabled in the schematic and the layout alike) is caught
-by startup_ramp_1us at ss_cold (21.4 us against 20 us).
+by startup_ramp_1us at ss_cold, and the pixel fault below by delay_1us.
 
-Three of the 27 whole-row runs stop with "timestep too small" when many
-pixels switch at once: the mismatch run at tt, DSET 3, sample 2, the
-direction run at ss_cold, DSET 0 and the tester run at ss_cold, DSET 0.
-Design notes 4.3 and 4.4 trace the stop to a Newton attempt that diverges
-while many kit gates flip in one step, from which ngspice restarts the
-kit's OSDI devices without the prediction its built-in models have. Their
-rows stand in `signoff/pending` with reasons that start with "tool:". Their
-stand-in, `make standin`, runs the same decks with a 5 ns maximum step:
-all three then complete and meet their rows, but two other mismatch
-samples, which complete at 20 ns, stop at 5 ns (doc/open_rows.rst).
+The pixel passes F, F', R and its neighbour's F' to the logic through a
+starved inverter and a restoring stage of two plain inverters, so every
+kit-gate input and the R switch see an edge of at most 9.7 ns from 20% to
+80% of VDD (design note 3.9). Every row bench starts from a dark-state
+nodeset (benches/row_nodeset.spice, written by scripts/nodeset.py), and
+no run of the sign-off needed ngspice's transient fallback for its
+operating point (design note 4.6). Two of the 32 row transients stop with
+"timestep too small": mismatch sample 3 at tt, DSET 3 and the tester at
+ss_cold, DSET 0. Design note 4.4 traces such stops to ngspice retrying
+the kit's OSDI devices from a diverged Newton iterate, so their rows stand
+in `signoff/pending` with reasons that start with "tool:". The stand-in,
+`make standin`, runs every row bench of the configuration with a 5 ns
+maximum step; it has not been run on the present pixel, nor have `make
+mc`, `make bright` and `make robust`, so the figures of doc/open_rows.rst,
+doc/mismatch.rst and doc/bright_light.rst belong to the pixel before its
+restoring stages. The row global_step_pulses is open for a reason of the
+circuit (design note 3.10).
 
-On a clean clone beside nothing but the tools, `.ci/run` passed with an
-empty HOME in 63 minutes on 8 cores (commit ee00ce5; 71.5 minutes for
-356e0d9): the row configuration ends SIGNOFF OPEN with only the six
-pending rows open, both drawn blocks end SIGNOFF PASS, and `make test`
-passes 32 tests. That is far over the 30 minutes that CI aims at. The row
-configuration took 56 minutes for its rows, of which the six tester runs
-took 26 to 33 minutes each (22 minutes to the stop of the one that
-stops), and 6 minutes for its three planted faults.
-`make typ` runs the direction deck at tt, DSET 0, which took 16 minutes on
-a fresh clone with the other cores busy, against the 3 minutes aimed at;
-design notes 4.2, 4.4 and 4.5 tell where the time goes. `make falsedir` took 9 minutes on two cores
-on the same fresh clone and repeated the datasheet's figures.
+The sign-off run of commit 0614757 took about 67 minutes on 8 cores in
+the working copy, while six direction runs shared the machine. `.ci/run` on a clean
+clone of commit a3cb037 with an empty HOME is recorded in the closing
+lines of this section once it has run. CI and `make typ` stay over their
+aims of 30 and 3 minutes (design notes 4.2 and 4.5).
 
 Four planted faults are caught: the start-up fault above, the layout
 fault of the master, a slip in the sequencer (tests/faults/seq_early_shift.patch,
 the shift one cycle early, caught by sequencer_bench) and a slip in the
 pixel that moves the model (tests/faults/pixel_f_ratio.patch, the F stage
-drawn twice as wide, caught by delay_1us at 1.31 us; the model's k_F moves
-from 1.0 to 1.55).
+drawn twice as wide, caught by delay_1us).
 
 ## 2 Set-up and runs
 
@@ -146,10 +156,11 @@ The other targets are these.
 |---|---|
 | `make` | every netlist and both layouts into build/ |
 | `make corners` | every row and reference bench at tt, ss_cold and ff_hot, without mismatch |
-| `make mc SEED=7 SAMPLES=30` | the mismatch and test pin benches with another draw of samples; `SCHEMATIC=1` runs the drawn blocks from their schematics |
+| `make mc SEED=7 SAMPLES=30` | the mismatch and test pin benches with another draw of samples, and the mismatch bench again with a 5 ns maximum step; `SCHEMATIC=1` runs the drawn blocks from their schematics |
+| `make robust` | the direction and mismatch benches at tt on 20 stimuli that no row uses (light levels, light edges, sweep speeds), at 20 ns and at 5 ns maximum step |
 | `make delays` | the mean fall and rise delays of the four delay settings at tt, ss_cold and ff_hot |
-| `make standin` | the three row runs that stop in the sign-off, again with a 5 ns maximum step and tripled time-outs, recorded in doc/open_rows.rst (about an hour; it ends with an error while two mismatch samples stop at 5 ns) |
-| `make bright` | the direction bench at 1 uA of light, recorded in doc/bright_light.rst |
+| `make standin` | every row bench of the row configuration at every corner, setting and sample, again with a 5 ns maximum step and tripled time-outs, recorded in doc/open_rows.rst |
+| `make bright` | the direction bench at 1 uA of light, at 20 ns and at 5 ns maximum step, recorded in doc/bright_light.rst |
 | `make settle` | bias settling after power-up and after a DSET change, recorded in the datasheet |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.rst |
 | `make extract` | both analog configurations and the row benches with the extracted core |
@@ -163,8 +174,13 @@ The other targets are these.
 `python -m sokbias.delays run.raw` prints the rise and fall delay of every
 pixel from an ngspice raw file that holds the light nodes `lightN` (or
 `light`), F and R of each pixel (`xrow.xpixN.f`, `xrow.xpixN.r`) and `vdd`.
-The raw file is read with spicelib. Python 3.10 or newer with the packages of
-`pyproject.toml` (`pip install -e '.[test]'`).
+With `--restored` it also takes the fall delay at the restored edge of F
+(`xrow.xpixN.fbr`), and with `--pulses` it counts the excursions of `dir0`
+to `dir15` above VDD/2; `--figures` prints the bench figures. `python -m
+sokbias.oplog run.log` prints whether a run's operating point needed
+ngspice's transient fallback. The raw file is read with spicelib. Python
+3.10 or newer with the packages of `pyproject.toml` (`pip install -e
+'.[test]'`).
 
 ## 3 Layout of the repository
 
@@ -180,6 +196,6 @@ The raw file is read with spicelib. Python 3.10 or newer with the packages of
 | benches/ | the row, reference, tester, model and sequencer benches, benches/blocks/ with each block's shortest bench, benches/crossings/ with the crossing corners, benches/standin/ with the configuration of the stand-in runs |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | sokbias/ | the delay extractor |
-| scripts/ | the EXTBlock step of the layouts, the layout and datasheet plots, the false-direction run of the model |
+| scripts/ | the EXTBlock step of the layouts, the layout and datasheet plots, the false-direction run of the model, the writer of the dark-state nodeset of the row benches |
 | tests/ | the tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | datasheet, design review table, design notes, open rows, crossings, bright-light and mismatch notes |
