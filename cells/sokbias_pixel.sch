@@ -173,7 +173,7 @@ C {lab_pin.sym} 20 1120 0 1 {name=l209 lab=VDD}
 C {lab_pin.sym} -20 1150 0 0 {name=l210 lab=FBI}
 C {lab_pin.sym} 20 1180 0 1 {name=l211 lab=FBR}
 C {lab_pin.sym} 20 1150 0 1 {name=l212 lab=VDD}
-T {restored edge into the kit gate, L=2u slows it to about 10 ns} 90 1140 0 0 0.2 0.2 {}
+T {restored edge into the kit gate, L=2u holds it at 2 to 10 ns} 90 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1270 0 0 {name=MB1N l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1240 0 1 {name=l213 lab=FBR}
 C {lab_pin.sym} -20 1270 0 0 {name=l214 lab=FBI}
