@@ -92,8 +92,8 @@ Tester pin hold                    0.2 V to 0.8 V through 100 Ohm
 The following table gives the figures of the specification rows, worst
 over the corners, delay settings and mismatch samples that each row names,
 from one whole ``signoff run signoff/sokbias.toml`` with Gear integration
-(``make signoff`` on commit 0614757, the direction bench from its final
-deck of commit 83f5826). The reference and the master are extracted from
+(the CI run of commit a3cb037 on a clean clone). The reference and the
+master are extracted from
 their layouts in every bench; the pixel, pixbias, injector and test mirror
 are schematics. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C) and
 ff_hot (1.32 V, 70 C).
@@ -122,7 +122,8 @@ Sequencer slack, slow and fast         0 ns            0.407, 0.168   hold, 5 % 
 
 Mismatch sample 3 at tt, DSET 3 and the tester run at ss_cold, DSET 0
 stop with "timestep too small" and give no figure (design notes 4.4 and
-4.6). The fall-delay mismatch misses the 4% aim in three of the nine runs
+4.6); with a 5 ns maximum step both complete and meet their rows
+(doc/open_rows.rst). The fall-delay mismatch misses the 4% aim in three of the nine runs
 that complete (4.06% and 4.82% at DSET 0, 4.78% and 5.45% at DSET 3). The
 supply bench gives 5.21 uA settled dark, 6.47 uA under the bright bar and
 7.61 uA settled lit at DSET 0, and 5.53 uA worst at DSET 3, with the 1 uA
@@ -496,7 +497,8 @@ Every row not met stands in ``signoff/pending`` with its reason. The rows
 fall_mismatch, fall_mismatch_logic, op_mismatch_samples, tester_bits and
 op_tester miss a figure only because two row runs stop with "timestep too
 small" (mismatch sample 3 at tt, DSET 3, and the tester at ss_cold,
-DSET 0; design notes 4.4 and 4.6). Every run that completes meets them.
+DSET 0; design notes 4.4 and 4.6). Every run that completes meets them,
+and both stopped runs complete and meet them with a 5 ns maximum step.
 The row global_step_pulses is not met, because every pixel glitches on a
 global light-off at DSET 0 (design note 3.10).
 
@@ -504,8 +506,8 @@ Sections 5 to 10 describe the pixel before its restoring stages: the
 delay table of ``make delays``, the settling times of ``make settle``,
 the tester waveforms, the model's fit and the curves come from runs of
 that earlier pixel and were not repeated on the present one, except where
-a figure names the sign-off run of section 4. The stand-in (``make
-standin``), ``make mc SEED=7 SAMPLES=30``, ``make bright`` and ``make
-robust`` were not run on the present pixel either. The run time of the
+a figure names the sign-off run of section 4. The whole stand-in
+(``make standin``), ``make mc SEED=7 SAMPLES=30``, ``make bright`` and
+``make robust`` were not run on the present pixel either. The run time of the
 row transient keeps ``make typ`` well above 3 minutes and CI above
 30 minutes (design notes 4.2 and 4.5).

@@ -409,5 +409,7 @@ master extracted.
        reasons that start with 'tool:'. ``make standin`` now runs every
        row bench of the row configuration at a 5 ns maximum step, and
        ``make mc``, ``make bright`` and the new ``make robust`` run at
-       both steps. None of these was run on the present row yet.
+       both steps. On the present row the two runs that stop in the
+       sign-off complete at 5 ns and meet their rows; the whole stand-in,
+       ``make mc``, ``make bright`` and ``make robust`` were not run yet.
      - The open-rows note, section 2.

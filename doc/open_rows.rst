@@ -74,19 +74,25 @@ the restoring stages and the dark-state nodeset (design notes 3.9 and
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 40 30
+   :widths: 24 30 23 23
 
    * - Run
      - Rows
      - Sign-off (20 ns)
+     - 5 ns maximum step
    * - mismatch, tt, DSET 3, sample 3
      - fall_mismatch, fall_mismatch_logic, op_mismatch_samples
      - stops at 25.51 us, 5.5 us after every light goes off
+     - fall sigma 3.08% at F and 2.50% at the restored edge, op_fallback 0
    * - tester, ss_cold, DSET 0
      - tester_bits, op_tester
      - stops at 79.39 us, about 1 us after every injector goes off
+     - reads 1111111111111111 0000000000000000, 0 bit errors,
+       op_fallback 0
 
-Every direction run, every nominal mismatch run and the other nine
+Both runs complete at 5 ns and meet their rows, so every run of the
+sign-off has a figure at one of the two steps. Every direction run, every
+nominal mismatch run and the other nine
 mismatch samples now complete, where the sign-off on the pixel before the
 restoring stages stopped the direction run at ss_cold, DSET 0 and sample
 2 at DSET 3. The stop moves with the circuit and does not go away.
@@ -101,7 +107,26 @@ It runs every row bench at every corner, delay setting and sample of its
 rows through benches/standin/standin.toml, which is the row configuration
 with every time-out tripled, since a 5 ns run takes 1.5 to 2 times as
 long. The 5 ns runs are also the reference against which the 20 ns step
-of the sign-off is judged. It has not been run on the present pixel. On
+of the sign-off is judged. On the present pixel only the runs of the table
+were made with it, through the stand-in configuration while CI shared the
+machine, together with the
+nominal run and samples 1 and 2 at tt, DSET 3, which complete at both
+steps:
+
+========================== ============ ============ =========================
+Run at tt, DSET 3          20 ns        5 ns         Difference
+========================== ============ ============ =========================
+nominal, fall mean         4.06599 us   4.06968 us   3.7 ns, 0.08% of 4.4 us
+sample 1, fall sigma       3.84551 %    3.84529 %    0.0002 points
+sample 2, fall sigma       3.13112 %    3.13072 %    0.0004 points
+sample 1, fall sigma, FBR  3.36375 %    3.36206 %    0.0017 points
+sample 2, fall sigma, FBR  2.63965 %    2.63842 %    0.0012 points
+========================== ============ ============ =========================
+
+Every difference lies within 1% of its limit (0.044 us of the fall mean,
+0.06 points of a sigma). The whole stand-in, which would give the same
+comparison at every corner and for the direction bench, has not been run
+on the present pixel. On
 the pixel before the restoring stages, the 5 ns step completed the three
 runs that stopped at 20 ns (direction and tester at ss_cold, DSET 0, with
 16 preferred and 0 null pulses, null lead 348.77 ns and T window

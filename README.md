@@ -37,16 +37,13 @@ the delays from the bias.
 ## 1 Results
 
 Every figure below comes from one whole run of `signoff run
-signoff/sokbias.toml` with Gear integration (`make signoff` in the working
-copy of commit 0614757), in which every row bench and the trim search
-simulate the reference and the master extracted from their layouts
-(build/layout) and the pixel, pixbias, injector and test mirror from their
-schematics. The direction rows come from the six runs of the direction
-bench of commit 83f5826, which ends each run 1.5 us per delay step after
-the sweep where the sign-off run ended it after 1.2 us; every direction
-figure but run_end was the same in both. The view column says which.
-Each row gives its worst figure over the corners, delay settings and
-mismatch samples that it names.
+signoff/sokbias.toml` with Gear integration (the CI run of commit a3cb037
+on a clean clone, which repeated every figure of a `make signoff` run of
+the working copy), in which every row bench and the trim search simulate
+the reference and the master extracted from their layouts (build/layout)
+and the pixel, pixbias, injector and test mirror from their schematics.
+The view column says which. Each row gives its worst figure over the
+corners, delay settings and mismatch samples that it names.
 
 | Row | Limit | Worst figure | Where | View | Run (bench) | Status |
 |---|---|---|---|---|---|---|
@@ -112,18 +109,25 @@ operating point (design note 4.6). Two of the 32 row transients stop with
 "timestep too small": mismatch sample 3 at tt, DSET 3 and the tester at
 ss_cold, DSET 0. Design note 4.4 traces such stops to ngspice retrying
 the kit's OSDI devices from a diverged Newton iterate, so their rows stand
-in `signoff/pending` with reasons that start with "tool:". The stand-in,
-`make standin`, runs every row bench of the configuration with a 5 ns
-maximum step; it has not been run on the present pixel, nor have `make
-mc`, `make bright` and `make robust`, so the figures of doc/open_rows.rst,
-doc/mismatch.rst and doc/bright_light.rst belong to the pixel before its
-restoring stages. The row global_step_pulses is open for a reason of the
-circuit (design note 3.10).
+in `signoff/pending` with reasons that start with "tool:". Both runs
+complete with a 5 ns maximum step through the stand-in configuration and
+meet their rows (3.08% and 2.50% for the sample, 16 ones and 16 zeros for
+the tester), and the runs at tt, DSET 3 that complete at both steps agree
+within 1% of each limit (doc/open_rows.rst). The whole stand-in (`make
+standin`), `make mc`, `make bright` and `make robust` have not been run on
+the present pixel, so the figures of doc/mismatch.rst and
+doc/bright_light.rst belong to the pixel before its restoring stages. The
+row global_step_pulses is open for a reason of the circuit (design note
+3.10).
 
-The sign-off run of commit 0614757 took about 67 minutes on 8 cores in
-the working copy, while six direction runs shared the machine. `.ci/run` on a clean
-clone of commit a3cb037 with an empty HOME is recorded in the closing
-lines of this section once it has run. CI and `make typ` stay over their
+On a clean clone beside nothing but the tools, `.ci/run` passed with an
+empty HOME in 47.4 minutes on 8 cores (commit a3cb037), while the two
+5 ns runs above shared the machine: the row configuration ends SIGNOFF
+OPEN with only the six pending rows open (its rows took 43.7 minutes and
+its three planted faults 2.5 minutes), both drawn blocks end SIGNOFF PASS,
+and `make test` passes 53 tests. No run of it needed ngspice's transient
+fallback, and 30 of its 55 ngspice runs found their operating point by
+gmin stepping after Newton alone failed. CI and `make typ` stay over their
 aims of 30 and 3 minutes (design notes 4.2 and 4.5).
 
 Four planted faults are caught: the start-up fault above, the layout
