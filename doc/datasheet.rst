@@ -507,7 +507,8 @@ delay table of ``make delays``, the settling times of ``make settle``,
 the tester waveforms, the model's fit and the curves come from runs of
 that earlier pixel and were not repeated on the present one, except where
 a figure names the sign-off run of section 4. The whole stand-in
-(``make standin``), ``make mc SEED=7 SAMPLES=30``, ``make bright`` and
-``make robust`` were not run on the present pixel either. The run time of the
+(``make standin``), the 5 ns half of ``make mc SEED=7 SAMPLES=30``,
+``make bright`` and ``make robust`` were not run on the present pixel
+either; the 20 ns half of ``make mc`` is recorded in doc/mismatch.rst. The run time of the
 row transient keeps ``make typ`` well above 3 minutes and CI above
 30 minutes (design notes 4.2 and 4.5).

@@ -410,6 +410,8 @@ master extracted.
        row bench of the row configuration at a 5 ns maximum step, and
        ``make mc``, ``make bright`` and the new ``make robust`` run at
        both steps. On the present row the two runs that stop in the
-       sign-off complete at 5 ns and meet their rows; the whole stand-in,
-       ``make mc``, ``make bright`` and ``make robust`` were not run yet.
+       sign-off complete at 5 ns and meet their rows, and the 20 ns half
+       of ``make mc`` stopped 4 of 60 runs (mismatch note); the whole
+       stand-in, the 5 ns half of ``make mc``, ``make bright`` and
+       ``make robust`` were not run yet.
      - The open-rows note, section 2.

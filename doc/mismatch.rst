@@ -29,10 +29,34 @@ two other runs shared it.
 2. Results
 ==========
 
-These runs were made on the pixel before its restoring stages (design
-note 3.9), with no nodeset. ``make mc`` has not been repeated on the
-present pixel, whose five sign-off samples give 2.65% to 4.82% at DSET 0
-and 3.13% to 5.45% at DSET 3 over the nine runs that complete (README).
+The 20 ns half of ``make mc SEED=7 SAMPLES=30`` was repeated on the present
+pixel, with its restoring stages and the dark-state nodeset (design notes
+3.9 and 4.6), blocks extracted, as ``signoff sim signoff/sokbias.toml
+mismatch --samples 30 --seed 7 --corner tt`` on all eight cores. The 5 ns
+half of the target was not run. The table gives the fall sigma at F and at
+FBR, the restored edge that the logic uses, and the widest DIR excursion
+of the two global light steps.
+
+===== ============ ========= ========= ========= ============ =========== ========== ============
+DSET  Samples with Mean      Worst     Least     Over the 4%  Mean at     Worst at   Widest DIR
+      a figure     sigma     sigma     sigma     stretch      FBR         FBR        excursion
+===== ============ ========= ========= ========= ============ =========== ========== ============
+0     29 of 30     3.05 %    4.43 %    2.07 %    1 of 29      2.65 %      3.76 %     117 ns
+3     27 of 30     3.40 %    5.10 %    2.25 %    4 of 27      2.97 %      4.03 %     337 ns
+===== ============ ========= ========= ========= ============ =========== ========== ============
+
+Four runs stopped in the transient with "timestep too small" (DSET 0:
+sample 70022 at 12.52 us; DSET 3: samples 70001, 70006 and 70030 at 25.32 us
+to 25.41 us, while the pixels recover after light-off), and none needed
+the transient fallback for its operating point. On the earlier pixel
+below, ten runs gave no figure, six of them in the operating point. The
+means match those of the earlier pixel within 0.11 points, so the
+restoring stages did not widen the spread; the five samples of the
+sign-off (worst 5.45%) are a less lucky draw. The mean sigma at FBR lies
+0.4 points below the mean at F.
+
+The runs below were made on the pixel before its restoring stages, with
+no nodeset.
 
 ========= ============ ================ ========= ========= ========= ==================
 DSET      Reference    Samples with a   Mean      Worst     Least     Over the 4%

@@ -113,9 +113,11 @@ in `signoff/pending` with reasons that start with "tool:". Both runs
 complete with a 5 ns maximum step through the stand-in configuration and
 meet their rows (3.08% and 2.50% for the sample, 16 ones and 16 zeros for
 the tester), and the runs at tt, DSET 3 that complete at both steps agree
-within 1% of each limit (doc/open_rows.rst). The whole stand-in (`make
-standin`), `make mc`, `make bright` and `make robust` have not been run on
-the present pixel, so the figures of doc/mismatch.rst and
+within 1% of each limit (doc/open_rows.rst). The 20 ns half of `make mc SEED=7 SAMPLES=30` gives a
+mean fall sigma of 3.05% and 3.40% (worst 4.43% and 5.10%) at DSET 0 and 3
+over 56 of 60 samples, four of which stop (doc/mismatch.rst). The whole
+stand-in (`make standin`), the 5 ns half of `make mc`, `make bright` and
+`make robust` have not been run on the present pixel, so the figures of
 doc/bright_light.rst belong to the pixel before its restoring stages. The
 row global_step_pulses is open for a reason of the circuit (design note
 3.10).
