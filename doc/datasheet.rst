@@ -155,7 +155,8 @@ light-off at DSET 0 and none at DSET 3 (design note 3.10): pixels 1 to 15
 for 0.7 ns to 1.3 ns and pixel 0 for 28.6 ns to 43.2 ns above VDD/2, at
 the three corners. With mismatch (tt, five samples) 11 to 15 excursions
 come at DSET 0, the widest 105 ns, and 0 to 2 at DSET 3, the widest
-89 ns. The range of light over which each delay setting responds has not
+89 ns; over the 30-sample draw of doc/mismatch.rst the widest is 117 ns at
+DSET 0 and 337 ns at DSET 3, long enough for a capture flop. The range of light over which each delay setting responds has not
 been measured yet (``make robust``).
 
 5. Delays and bias settling
