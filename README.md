@@ -129,8 +129,17 @@ OPEN with only the six pending rows open (its rows took 43.7 minutes and
 its three planted faults 2.5 minutes), both drawn blocks end SIGNOFF PASS,
 and `make test` passes 53 tests. No run of it needed ngspice's transient
 fallback, and 30 of its 55 ngspice runs found their operating point by
-gmin stepping after Newton alone failed. CI and `make typ` stay over their
-aims of 30 and 3 minutes (design notes 4.2 and 4.5).
+gmin stepping after Newton alone failed. Its row runs add up to about
+330 core-minutes, taken from the file times of each run folder (tester
+129, mismatch 75, direction 74, supply 26, the command benches 13, the
+rest 15); since two other runs shared the machine this bounds the CPU time
+from above, but it is still far over the 200 core-minutes of the
+architecture's run budget, so a 2-core machine would not finish CI within
+its 120 minutes. CI and `make typ` stay over their aims of 30 and 3
+minutes (design notes 4.2 and 4.5); `make typ` was not timed on the
+present pixel. `make settle`, whose deck now also takes the dark-state
+nodeset while its supply ramps from 0 V, was not run on the present
+pixel.
 
 Four planted faults are caught: the start-up fault above, the layout
 fault of the master, a slip in the sequencer (tests/faults/seq_early_shift.patch,
