@@ -275,5 +275,35 @@ T {S = F' xor FPN} 890 1490 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_and2_1.sym} 1200 1500 0 0 {name=x3 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 1140 1480 0 0 {name=l105 lab=T}
 C {lab_pin.sym} 1140 1520 0 0 {name=l106 lab=S}
-C {lab_pin.sym} 1260 1500 0 1 {name=l107 lab=DIR}
-T {direction output} 1290 1490 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1260 1500 0 1 {name=l107 lab=DA}
+T {DA = T and S, before the glitch filter} 1290 1530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1400 0 0 {name=MG1P l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 1370 0 1 {name=l281 lab=VDD}
+C {lab_pin.sym} 1580 1400 0 0 {name=l282 lab=DA}
+C {lab_pin.sym} 1620 1430 0 1 {name=l283 lab=DG}
+C {lab_pin.sym} 1620 1400 0 1 {name=l284 lab=VDD}
+T {glitch filter: L=4u pull-up into DG passes no pulse under about 4 ns} 1690 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1520 0 0 {name=MG1N l=8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1490 0 1 {name=l285 lab=DG}
+C {lab_pin.sym} 1580 1520 0 0 {name=l286 lab=DA}
+C {lab_pin.sym} 1620 1550 0 1 {name=l287 lab=VSS}
+C {lab_pin.sym} 1620 1520 0 1 {name=l288 lab=VSS}
+T {L=8u pull-down, matched to the pull-up so a wide pulse keeps its width} 1690 1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1520 0 0 {name=MGC l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1490 0 1 {name=l289 lab=VSS}
+C {lab_pin.sym} 1980 1520 0 0 {name=l290 lab=DG}
+C {lab_pin.sym} 2020 1550 0 1 {name=l291 lab=VSS}
+C {lab_pin.sym} 2020 1520 0 1 {name=l292 lab=VSS}
+T {gate capacitor on DG, sets the filter time with MG1} 2090 1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1400 0 0 {name=MG2P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 1370 0 1 {name=l293 lab=VDD}
+C {lab_pin.sym} 2380 1400 0 0 {name=l294 lab=DG}
+C {lab_pin.sym} 2420 1430 0 1 {name=l295 lab=DIR}
+C {lab_pin.sym} 2420 1400 0 1 {name=l296 lab=VDD}
+T {output inverter restores the edge of DIR} 2490 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1520 0 0 {name=MG2N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 1490 0 1 {name=l297 lab=DIR}
+C {lab_pin.sym} 2380 1520 0 0 {name=l298 lab=DG}
+C {lab_pin.sym} 2420 1550 0 1 {name=l299 lab=VSS}
+C {lab_pin.sym} 2420 1520 0 1 {name=l300 lab=VSS}
+T {direction output} 2490 1510 0 0 0.2 0.2 {}

@@ -77,9 +77,20 @@ Xpix14   VDD VSS PD14 PS14 PL14 NL14 FP15 FP14 DIR14  sokbias_pixel
 Xpix15   VDD VSS PD15 PS15 PL15 NL15 FP16 FP15 DIR15  sokbias_pixel
 Xpix16   VDD VSS PD16 PS16 PL16 NL16 VDD  FP16 DIR16  sokbias_pixel
 
-* dummy gate on FP0 in place of a left neighbour's FPN input
-XdumN    VSS FP0 VSS VSS  sg13_lv_nmos w=0.15u l=1u ng=1 m=1
-XdumP    VDD FP0 VDD VDD  sg13_lv_pmos w=0.6u l=1u ng=1 m=1
+* FP0 input of a left neighbour that the row does not have: a copy of the
+* pixel's FPN starved inverter and its first restoring stage, loaded as
+* FPNBI is, so that FP0 sees the same gate load and the same Miller kick
+* from a swinging drain as every other F'. A plain dummy gate (no drain
+* swing) shifted FP0's edge so far that DIR0 pulsed for 21 to 57 ns on a
+* global light-off at nominal.
+XdumIP   FPD0B  FP0   VDD    VDD  sg13_lv_pmos w=0.6u  l=1u  ng=1 m=1
+XdumIN   FPD0B  FP0   FPD0S  VSS  sg13_lv_nmos w=0.15u l=1u  ng=1 m=1
+XdumIS   FPD0S  NL0   VSS    VSS  sg13_lv_nmos w=0.6u  l=15u ng=1 m=1
+XdumAP   FPD0I  FPD0B VDD    VDD  sg13_lv_pmos w=0.3u  l=1u  ng=1 m=1
+XdumAN   FPD0I  FPD0B VSS    VSS  sg13_lv_nmos w=0.15u l=1u  ng=1 m=1
+* the second restoring stage and the dummy gate that FPNBI drives, as gates only
+XdumBP   VDD    FPD0I VDD    VDD  sg13_lv_pmos w=0.3u  l=2u  ng=1 m=2
+XdumBN   VSS    FPD0I VSS    VSS  sg13_lv_nmos w=0.15u l=2u  ng=1 m=2
 
 * ------------------------------------------------------------------------------
 * Injectors

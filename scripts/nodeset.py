@@ -20,9 +20,9 @@ LEGS = 17
 OUT = pathlib.Path(__file__).resolve().parents[1] / "benches" / "row_nodeset.spice"
 
 # pixel nodes in the dark
-PIXEL_HIGH = ("f", "r", "fbi", "fpbi", "rbi", "fpnbi")
+PIXEL_HIGH = ("f", "r", "fbi", "fpbi", "rbi", "fpnbi", "dg")
 PIXEL_LOW = ("fb", "fpb", "rb", "fpnb", "fb_s", "fpb_s", "rb_s", "fpnb_s",
-             "fbr", "fpbr", "rbr", "fpnbr", "swg", "t", "s")
+             "fbr", "fpbr", "rbr", "fpnbr", "swg", "t", "s", "da")
 
 # row bias lines: (node, value at DSET 0, value at DSET 3, from vdd)
 BIAS = (
@@ -108,6 +108,8 @@ def lines():
         high = " ".join("v(xrow.xpix%d.%s)={vdd}" % (k, node) for node in PIXEL_HIGH)
         low = " ".join("v(xrow.xpix%d.%s)=0" % (k, node) for node in PIXEL_LOW)
         out.append(".nodeset %s %s" % (high, low))
+    out.append("* copy of a neighbour's FPN input on FP0")
+    out.append(".nodeset v(xrow.fpd0b)=0 v(xrow.fpd0s)=0 v(xrow.fpd0i)={vdd}")
     out.append(".nodeset " + " ".join("v(dir%d)=0" % k for k in range(PIXELS - 1)))
     return out
 

@@ -49,9 +49,14 @@ Xpix0   vddpix 0 pd0 ps0 pl0 nl0 fp1 fp0 dir0  sokbias_pixel
 Xpix1   vddpix 0 pd1 ps1 pl1 nl1 fp2 fp1 dir1  sokbias_pixel
 Xpix2   vddpix 0 pd2 ps2 pl2 nl2 vddpix fp2 dir2  sokbias_pixel
 
-* dummy gate on FP of pixel 0, stands for a missing left neighbour
-Xdum0p  vddpix fp0 vddpix vddpix  sg13_lv_pmos w=0.15u l=4u ng=1 m=1
-Xdum0n  0      fp0 0      0       sg13_lv_nmos w=0.15u l=1u ng=1 m=1
+* copy of a left neighbour's FPN input on FP of pixel 0, as in the row
+Xdum0ip fpd0b  fp0   vddpix vddpix sg13_lv_pmos w=0.6u  l=1u  ng=1 m=1
+Xdum0in fpd0b  fp0   fpd0s  0      sg13_lv_nmos w=0.15u l=1u  ng=1 m=1
+Xdum0is fpd0s  nl0   0      0      sg13_lv_nmos w=0.6u  l=15u ng=1 m=1
+Xdum0ap fpd0i  fpd0b vddpix vddpix sg13_lv_pmos w=0.3u  l=1u  ng=1 m=1
+Xdum0an fpd0i  fpd0b 0      0      sg13_lv_nmos w=0.15u l=1u  ng=1 m=1
+Xdum0bp vddpix fpd0i vddpix vddpix sg13_lv_pmos w=0.3u  l=2u  ng=1 m=2
+Xdum0bn 0      fpd0i 0      0      sg13_lv_nmos w=0.15u l=2u  ng=1 m=2
 
 * photodiodes
 Cpd0    pd0     0       50f
