@@ -39,8 +39,18 @@ RB     starved inverter on R        low                restoring stage
 RBR    restored edge of R           low                T gate
 FPNB   starved inverter on FPN      low                restoring stage
 FPNBR  restored edge of FPN         low                S gate
-T, S   FBR xor RBR, FPBR xor FPNBR  low                DIR gate
+T, S   FBR xor RBR, FPBR xor FPNBR  low                AND gate
+DA     T and S                      low                glitch filter
+DG     filter node, L = 4/8 um      high               output inverter
+DIR    direction output             low                row output
 ====== ============================ ================== ===============
+
+The kit XOR of S glitches for about 1 ns when both of its inputs flip at
+once, which they do at every global light change. DIR therefore leaves the
+pixel through a glitch filter: a long-channel inverter into a gate
+capacitor, then a plain inverter. It passes no pulse under about 4 ns,
+keeps a 300 ns pulse within 2 ns, and delays DIR by 5 ns to 8 ns (scratch
+runs at tt, ss_cold and ff_hot, design note 3.10).
 
 The pixel bench at the four crossings of the ranges (``make crossings``)
 gives every restored edge from 20% to 80% of VDD within 9.7 ns, the trip
@@ -48,7 +58,9 @@ of every restored edge within 63 mV of its starved inverter's own trip,
 a foot current of at most 85 nA and 35 nA to 240 nA per pixel averaged
 over a sweep (schematic, master legs as current sources). Pixel 16 ties
 its FPN to VDD, so that FP16 carries the same two inverter inputs as every
-other F'.
+other F'. FP0 carries a copy of a right neighbour's FPN input (starved
+inverter, first restoring stage and its load), so that it sees the same
+load and the same kick from a swinging drain as every other F'.
 
 2. Pins
 =======

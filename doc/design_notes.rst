@@ -212,24 +212,51 @@ DSET 0 stopped 0.29 us after every light came on. At L = 2 um the same run
 On a global light-off F recovers first and T goes high until R recovers.
 R recovers only once F' has recovered and the R switch has turned on, so
 the two S inputs of every pixel flip while T is high. At nominal they
-flip together, and any skew between them makes a glitch on S. In the
-pixel bench at ss_cold, DSET 0, with all three lights switched off at
-once, T of pixel 1 was high from 11.072 us to 11.175 us, FPBR and FPNBR
-fell 0.4 ns apart at 11.106 us, and S and DIR crossed VDD/2 for about
-0.5 ns. Equal loads on the two S inputs shrink the skew but cannot remove
-it. With FPN16 tied to VDD the long pulse of pixel 15 is gone: in the
-nominal mismatch runs of the row at DSET 0 (tt, ss_cold and ff_hot)
-pixels 1 to 15 each cross VDD/2 for 0.7 ns to 1.3 ns on the global
-light-off, and pixel 0 for 28.6 ns to 43.2 ns. Pixel 0 differs in that
-its FP0 carries the row's dummy gate (a 0.6/1 um pMOS and a 0.15/1 um nMOS
-with their drains on the rails) where every other F' carries a
-neighbour's starved inverter, whose drain swings while F' recovers. That
-is the likely cause, not yet checked by a run. A copy of that inverter
-and its first restoring stage on FP0 would then remove the 40 ns pulse,
-but not the nanosecond glitches. At DSET 3 no pixel crosses. The row
-global_step_pulses stays open with these causes, because a cure needs R
-to recover before the S inputs flip, which the present logic interface
-does not give.
+flip together, and the kit XOR glitches when both of its inputs change at
+once. In the pixel bench at ss_cold, DSET 0, with all three lights
+switched off at once, T of pixel 1 was high from 11.072 us to 11.175 us,
+FPBR and FPNBR fell 0.4 ns apart at 11.106 us, and S and DIR crossed
+VDD/2 for about 0.5 ns. Equal loads on the two S inputs shrink the skew
+but cannot remove the glitch. With FPN16 tied to VDD the long pulse of
+pixel 15 was gone, and in the nominal mismatch runs of the row at DSET 0
+(tt, ss_cold and ff_hot) pixels 1 to 15 each crossed VDD/2 for 0.7 ns to
+1.3 ns on the global light-off, and pixel 0 for 28.6 ns to 43.2 ns.
+
+Two causes were then separated on a scratch chain of five pixels (the
+pixel bench's bias, every light on at 2 us and off at once, 20 ns
+maximum step; the chain is not kept in the repository), with the width
+taken as DIR's area over VDD:
+
+- Pixel 0's FP0 carried the row's dummy gate (a 0.6/1 um pMOS and a
+  0.15/1 um nMOS with their drains on the rails), where every other F'
+  carries a neighbour's starved inverter, whose drain swings while F'
+  recovers and kicks F' through its gate-drain capacitance. F' moves over
+  microseconds, so a few millivolts of kick move its edge by tens of
+  nanoseconds. With the dummy gate DIR0 was high for 39.6 ns (tt),
+  21.2 ns (ss_cold) and 57.1 ns (ff_hot); with a copy of the neighbour's
+  FPN input on FP0 (the starved inverter with its foot on NL0, the first
+  restoring stage, and the gates that FPNBI drives) 0.8 ns, 0.5 ns and
+  1.5 ns, as on the inner pixels. The row and the pixel bench now carry
+  that copy.
+- The nanosecond glitches are the XOR's. DIR is now the AND's output DA
+  through a glitch filter: an inverter of L = 4 um (pMOS) and 8 um (nMOS)
+  into a 1/1 um gate capacitor on DG, then a plain output inverter. On the
+  scratch bench a single pulse through a kit AND and that filter came out
+  as follows. A 2 ns pulse left 0.27 ns, 0.003 ns and 0.38 ns of area
+  (tt, ss_cold, ff_hot) with a first trial of L = 2 and 4 um, and at most
+  0.007 ns with the sizes chosen. With the sizes chosen 5 ns gave 0.6 ns to
+  1.7 ns, 10 ns gave 7.9 ns to 8.5 ns, and 300 ns gave 298.3 ns to
+  298.7 ns. The filter delays DIR's rising edge by 6.5 ns to 7.6 ns and
+  its falling edge by 4.9 ns to 6.1 ns. In the chain every inner pixel's
+  DIR then stayed below 6 mV over both global steps at the three corners.
+
+In the row (``signoff sim signoff/sokbias.toml mismatch --corner
+tt,ss_cold,ff_hot --at dset=0,3 --samples 0`` on commit a03d857) no pixel's
+DIR crosses VDD/2 on either global step at any corner at DSET 0 or 3, and
+the mean fall delays are those of the pixel before the change (1.0307 us
+at tt, DSET 0, 4.066 us at DSET 3). With mismatch the skew of the two S
+inputs is tens to hundreds of nanoseconds, and such pulses pass the
+filter; their widths are in the datasheet, section 4.
 
 
 4. Row runs

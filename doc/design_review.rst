@@ -345,10 +345,9 @@ master extracted.
        inputs, and DIR15 pulsed for 150 ns to 411 ns on every global
        light-off.
      - serious
-     - FPN16 is tied to VDD, and pixel 15 now glitches for about 1 ns
-       like pixels 1 to 14. The glitches of R34 remain, so the row of the
-       global step is not met.
-     - Row global_step_pulses (pending); design note 3.10.
+     - FPN16 is tied to VDD, so pixel 15 glitched for about 1 ns like
+       pixels 1 to 14; those glitches are removed under R34.
+     - Row global_step_pulses; design note 3.10.
    * - R29
      - The supply bench missed the light-off edges and DSET 3.
      - serious
@@ -381,13 +380,15 @@ master extracted.
      - Every pixel gave a 20 to 40 ns DIR pulse on a global light-off at
        DSET 0 at nominal.
      - serious
-     - Not met. FPBR and FPNBR now carry equal loads (the R switch has its
-       own stage and FPNBI an equal dummy), but the two S inputs still
-       flip while T is high and any skew between them makes a glitch: at
-       nominal, DSET 0, pixels 1 to 15 cross VDD/2 for about 1 ns and
-       pixel 0, whose FP0 carries the row's dummy gate, for 29 to 43 ns
-       (design note 3.10).
-     - Row global_step_pulses (pending).
+     - FPBR and FPNBR carry equal loads (the R switch has its own stage
+       and FPNBI an equal dummy). The skew that was left made two faults,
+       each fixed at its cause (design note 3.10): pixel 0's 29 to 43 ns
+       pulse came from the row's dummy gate on FP0, whose drain does not
+       swing, and FP0 now carries a copy of a neighbour's FPN input; the
+       1 ns glitches are the XOR's when both S inputs flip at once, and
+       DIR now leaves the pixel through a filter that passes no pulse
+       under about 4 ns and keeps a 300 ns pulse within 2 ns.
+     - Row global_step_pulses: 0 at every corner, DSET 0 and 3.
    * - R36
      - A power-up ramp in every run would add about 50 core-minutes and a
        global settling event.

@@ -134,3 +134,21 @@ runs that stopped at 20 ns (direction and tester at ss_cold, DSET 0, with
 with 3.84%) and stopped two mismatch samples that completed at 20 ns, and
 the sign-off's 20 ns step lay within 0.8 ns of the 5 ns reference at tt,
 DSET 0 (design note 4.5).
+
+3. DIR on a global light step
+=============================
+
+The row global_step_pulses (a project row, limit 0) counts DIR
+excursions above VDD/2 on the two global light steps of the mismatch
+bench at nominal, at every corner, DSET 0 and 3. Two circuit attempts
+were made:
+
+1. FPN16 tied to VDD, the R switch on its own restoring stage and an equal
+   dummy on FPNBI, so that the two S inputs carry equal loads (design
+   note 3.10). Not met: at DSET 0 pixels 1 to 15 crossed VDD/2 for 0.7 ns
+   to 1.3 ns and pixel 0 for 28.6 ns to 43.2 ns at tt, ss_cold and
+   ff_hot (CI run of a3cb037).
+2. FP0 loaded by a copy of a neighbour's FPN input in place of the dummy
+   gate, and DIR taken through a glitch filter that passes no pulse under
+   about 4 ns (design note 3.10). Met: no excursion at any corner, DSET 0
+   or 3 (nominal mismatch runs of commit a03d857, 20 ns step).
