@@ -20,7 +20,7 @@ MODEL_OSDI := build/model/sokbias_pixel.osdi
 KLAYOUT_PY := $(or $(PYTHON_EXE),$(shell command -v python3))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlist venv typ corners mc robust delays test bright standin settle crossings extract tester sequencer flow falsedir plots signoff clean
+.PHONY: all netlist venv typ corners mc robust delays test bright standin steps settle crossings extract tester sequencer flow falsedir plots signoff clean
 
 all: netlist layout $(MODEL_OSDI)
 
@@ -79,23 +79,34 @@ mc: all venv
 
 # Stimuli of the row that no sign-off row uses, at tt: other light levels,
 # light edges and sweep speeds on the direction bench, other light levels on
-# the mismatch bench. Each runs at 20 ns and again at 5 ns maximum step.
+# the mismatch bench. Each group runs at the sign-off's 20 ns maximum step;
+# a group in which any run stopped (a run folder with no post.log, since the
+# post step runs only after a whole transient) runs again at the 5 ns step
+# of the stand-in, so that every run has a figure at one of the two.
 ROBUST_OUT := build/signoff/robust
+
+# $(call twostep,OUT,ARGS): ARGS at 20 ns into OUT_20n, and again at 5 ns
+# into OUT_5n when a run of the first stopped
+twostep = signoff sim $(CONFIG) $(2) --at tmax=20n --out $(1)_20n || status=$$?; \
+	if ls -d $(1)_20n/spec/*/*/ | while read d; do [ -f $$d/post.log ] || echo $$d; done | grep -q .; then \
+	    signoff sim $(STANDIN) $(2) --at tmax=5n --out $(1)_5n || status=$$?; \
+	else rm -rf $(1)_5n; fi
+
+ROBUST_LIGHT    := direction --corner tt --at dset=0,3 --at lit=30n,50n,300n,1u
+ROBUST_EDGE     := direction --corner tt --at dset=0,3 --at edge=3n,30n
+ROBUST_STEP     := direction --corner tt --at dset=0,3 --at step=0.5u,2u
+ROBUST_MISMATCH := mismatch --corner tt --samples 0 --at dset=0,3 --at lit=50n,300n
+BRIGHT          := direction --at dset=0,3 --at lit=1u
 
 robust: all venv
 	@status=0; \
-	for setting in "$(CONFIG) 20n" "$(STANDIN) 5n"; do \
-	    set -- $$setting; \
-	    signoff sim $$1 direction --corner tt --at dset=0,3 --at lit=30n,50n,300n,1u --at tmax=$$2 \
-	        --out $(ROBUST_OUT)/light_$$2 || status=$$?; \
-	    signoff sim $$1 direction --corner tt --at dset=0,3 --at edge=3n,30n --at tmax=$$2 \
-	        --out $(ROBUST_OUT)/edge_$$2 || status=$$?; \
-	    signoff sim $$1 direction --corner tt --at dset=0,3 --at step=0.5u,2u --at tmax=$$2 \
-	        --out $(ROBUST_OUT)/step_$$2 || status=$$?; \
-	    signoff sim $$1 mismatch --corner tt --samples 0 --at dset=0,3 --at lit=50n,300n --at tmax=$$2 \
-	        --out $(ROBUST_OUT)/mismatch_$$2 || status=$$?; \
-	done; \
-	echo "results in $(ROBUST_OUT)/*/spec/table.md"; exit $$status
+	$(call twostep,$(ROBUST_OUT)/light,$(ROBUST_LIGHT)); \
+	$(call twostep,$(ROBUST_OUT)/edge,$(ROBUST_EDGE)); \
+	$(call twostep,$(ROBUST_OUT)/step,$(ROBUST_STEP)); \
+	$(call twostep,$(ROBUST_OUT)/mismatch,$(ROBUST_MISMATCH)); \
+	grep -H '_pixels =\|null_lead_ns =\|t_window_ns =\|recovery_us =' $(ROBUST_OUT)/*/spec/direction/*/run.log; \
+	grep -H 'fall_mean_us\|dir_pulses' $(ROBUST_OUT)/*/spec/mismatch/*/post.log; \
+	echo "results in $(ROBUST_OUT)/*/spec/table.md, recorded in doc/robust.rst"; exit $$status
 
 # mean fall and rise delay of each of the four delay settings at every corner
 delays: all venv
@@ -105,10 +116,9 @@ delays: all venv
 
 bright: all venv
 	@status=0; \
-	signoff sim $(CONFIG) direction --at dset=0,3 --at lit=1u --out build/signoff/bright || status=$$?; \
-	signoff sim $(STANDIN) direction --at dset=0,3 --at lit=1u --at tmax=5n --out build/signoff/bright_5ns || status=$$?; \
-	grep -H '_pixels =\|null_lead_ns =' build/signoff/bright*/spec/direction/*/run.log; \
-	echo "results in build/signoff/bright*/spec/table.md, recorded in doc/bright_light.rst"; exit $$status
+	$(call twostep,build/signoff/bright,$(BRIGHT)); \
+	grep -H '_pixels =\|null_lead_ns =' build/signoff/bright_*/spec/direction/*/run.log; \
+	echo "results in build/signoff/bright_*/spec/table.md, recorded in doc/bright_light.rst"; exit $$status
 
 # The stand-in: every row bench of the row configuration, at every corner,
 # delay setting and sample of its rows, again with a 5 ns maximum step in
@@ -121,6 +131,14 @@ STANDIN_OUT := build/signoff/standin
 standin: all venv
 	signoff sim $(STANDIN) tester direction mismatch flicker supply --at tmax=5n --out $(STANDIN_OUT)
 	@echo "results in $(STANDIN_OUT)/spec/table.md, recorded in doc/open_rows.rst"
+
+# every figure of the stand-in beside the sign-off's, written to doc/standin.rst
+# (STANDIN_VALUES may list several files, when the stand-in ran a bench at a time)
+SIGNOFF_VALUES ?= build/signoff/sokbias/spec/values.csv
+STANDIN_VALUES ?= $(STANDIN_OUT)/spec/values.csv
+
+steps: venv
+	$(PYTHON) scripts/steps.py $(SIGNOFF_VALUES) $(STANDIN_VALUES) --out doc/standin.rst
 
 settle: all venv
 	signoff sim $(CONFIG) settle --corner tt,ss_cold,ff_hot --out build/signoff/settle

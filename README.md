@@ -172,10 +172,10 @@ The other targets are these.
 | `make` | every netlist and both layouts into build/ |
 | `make corners` | every row and reference bench at tt, ss_cold and ff_hot, without mismatch |
 | `make mc SEED=7 SAMPLES=30` | the mismatch and test pin benches with another draw of samples, and the mismatch bench again with a 5 ns maximum step; `SCHEMATIC=1` runs the drawn blocks from their schematics |
-| `make robust` | the direction and mismatch benches at tt on 20 stimuli that no row uses (light levels, light edges, sweep speeds), at 20 ns and at 5 ns maximum step |
+| `make robust` | the direction and mismatch benches at tt on 20 stimuli that no row uses (light levels, light edges, sweep speeds), at 20 ns maximum step, and each group in which a run stopped again at 5 ns, recorded in doc/robust.rst |
 | `make delays` | the mean fall and rise delays of the four delay settings at tt, ss_cold and ff_hot |
 | `make standin` | every row bench of the row configuration at every corner, setting and sample, again with a 5 ns maximum step and tripled time-outs, recorded in doc/open_rows.rst |
-| `make bright` | the direction bench at 1 uA of light, at 20 ns and at 5 ns maximum step, recorded in doc/bright_light.rst |
+| `make bright` | the direction bench at 1 uA of light at every corner, at 20 ns maximum step and, if a run stopped, again at 5 ns, recorded in doc/bright_light.rst |
 | `make settle` | bias settling after power-up and after a DSET change, recorded in the datasheet |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.rst |
 | `make extract` | both analog configurations and the row benches with the extracted core |
