@@ -246,13 +246,21 @@ dc Vrinv 0 %(vdd).6g 5m
 wrdata trip_r.txt v(xinv.rb)
 """
 
+# the copy of a neighbour's FPN input that the row puts on FP0 (row/sokbias_row.spice)
+FP0_COPY = """XdumIP   fpd0b  %(fp)s  vdd    vdd  sg13_lv_pmos w=0.6u  l=1u  ng=1 m=1
+XdumIN   fpd0b  %(fp)s  fpd0s  0    sg13_lv_nmos w=0.15u l=1u  ng=1 m=1
+XdumIS   fpd0s  vn     0      0    sg13_lv_nmos w=0.6u  l=15u ng=1 m=1
+XdumAP   fpd0i  fpd0b  vdd    vdd  sg13_lv_pmos w=0.3u  l=1u  ng=1 m=1
+XdumAN   fpd0i  fpd0b  0      0    sg13_lv_nmos w=0.15u l=1u  ng=1 m=1
+XdumBP   vdd    fpd0i  vdd    vdd  sg13_lv_pmos w=0.3u  l=2u  ng=1 m=2
+XdumBN   0      fpd0i  0      0    sg13_lv_nmos w=0.15u l=2u  ng=1 m=2"""
+
 # node capacitances: stages switched off at t_cap, then a test current into
 # each node. FP carries what it carries in the slice: the FPN input tied to
-# it, the dummy gate of pixel 0 and its wire.
+# it, the row's copy of a neighbour's FPN input on pixel 0 and its wire.
 RAMP_BLOCK = BIAS_BLOCK + """
 Xcap     vdd 0 pdcap vdd vdd vn fpcap fpcap dircap sokbias_pixel
-XdumN    0   fpcap 0   0   sg13_lv_nmos w=0.15u l=1u ng=1 m=1
-XdumP    vdd fpcap vdd vdd sg13_lv_pmos w=0.6u  l=1u ng=1 m=1
+""" + FP0_COPY % {"fp": "fpcap"} + """
 Cfpwire  fpcap    0        6f
 Vpdcap   pdcap    0        pwl(0 0.9 %(t_cap).6g 0.9 %(t_cap_end).6g 0)
 Itestf   0 xcap.f          pwl(0 0 %(t_cap).6g 0 %(t_cap_end).6g %(i_ps).6g)
@@ -548,17 +556,17 @@ def model_run(spice, parameters, dset, vdd):
     return fall_delay(spice, name, "f", "r", vdd)
 
 
-# The slice is pixel 0 of the row on leg 0, with the dummy gate on its FP.
-# Its FPN input is tied to its own FP, as in the edge pixel, which adds one
-# inverter gate to FP but leaves F untouched.
+# The slice is pixel 0 of the row on leg 0, with the row's copy of a
+# neighbour's FPN input on its FP. Its FPN input is tied to its own FP, so
+# that S stays low and DIR quiet; that adds one inverter gate to FP but
+# leaves F untouched.
 def slice_run(spice, dset, vdd):
     light, t_end = light_source(dset)
     name = "slice_dset%d" % dset
     body = "\n".join([
         fixture(dset),
         "Xpix0    vdd 0 pd0 vps vpl vn fp0 fp0 dir0 sokbias_pixel",
-        "XdumN    0   fp0 0   0   sg13_lv_nmos w=0.15u l=1u ng=1 m=1",
-        "XdumP    vdd fp0 vdd vdd sg13_lv_pmos w=0.6u  l=1u ng=1 m=1",
+        FP0_COPY % {"fp": "fp0"},
         light,
         "Glight   vdd pd0 light0 0 %.6g" % LIT,
         "Idark    vdd pd0 %.6g" % DARK,
