@@ -159,17 +159,19 @@ End of the run after the last R edge      1 us        1.71 us      ss_cold, DSET
 
 The mismatch bench also takes the fall delay at FBR, the restored edge of
 F that the logic uses, and counts the DIR pulses of its two global light
-steps. At the restored edge the sigma is 2.33% to 4.28% at DSET 0 and
-2.64% to 4.88% at DSET 3 over the runs that complete, below the sigma at
-F in every sample, and the mean lies 0.27 us (DSET 0) and 1.44 us
-(DSET 3) after F at tt. With no mismatch every pixel pulses on the global
-light-off at DSET 0 and none at DSET 3 (design note 3.10): pixels 1 to 15
-for 0.7 ns to 1.3 ns and pixel 0 for 28.6 ns to 43.2 ns above VDD/2, at
-the three corners. With mismatch (tt, five samples) 11 to 15 excursions
-come at DSET 0, the widest 105 ns, and 0 to 2 at DSET 3, the widest
-89 ns; over the 30-sample draw of doc/mismatch.rst the widest is 117 ns at
-DSET 0 and 337 ns at DSET 3, long enough for a capture flop. The range of light over which each delay setting responds has not
-been measured yet (``make robust``).
+steps. In the CI run of commit 25d9e2e (tt, five samples at each setting)
+the sigma at the restored edge is 2.65% to 3.77% at DSET 0 and 3.30% to
+4.04% at DSET 3 over the nine runs that complete, below the sigma at F in
+every sample, and the mean lies 0.27 us (DSET 0) and 1.43 us (DSET 3)
+after F at tt with no mismatch. With no mismatch no pixel's DIR crosses
+VDD/2 on either global step at any corner, DSET 0 or 3 (row
+global_step_pulses, design note 3.10). With mismatch the two S inputs of
+a pixel flip tens of nanoseconds apart and the pulse passes the filter:
+10 to 15 of the 16 pixels pulse on the global light-off at DSET 0, the
+widest for 89.3 ns, and 0 to 2 at DSET 3, the widest for 167.3 ns; the
+sample that stops at 20 ns gives one pulse of 53.0 ns at 5 ns. Such
+pulses are long enough for a capture flop: with mismatch the row reports
+a global light change as motion at some of its pixels. RANGE
 
 5. Delays and bias settling
 ===========================
