@@ -84,29 +84,32 @@ mc: all venv
 # post step runs only after a whole transient) runs again at the 5 ns step
 # of the stand-in, so that every run has a figure at one of the two.
 ROBUST_OUT := build/signoff/robust
+JOBS_ARG   := $(if $(JOBS),-j $(JOBS))
 
 # $(call twostep,OUT,ARGS): ARGS at 20 ns into OUT_20n, and again at 5 ns
-# into OUT_5n when a run of the first stopped
-twostep = signoff sim $(CONFIG) $(2) --at tmax=20n --out $(1)_20n || status=$$?; \
+# into OUT_5n when a run of the first stopped; JOBS=N limits the cores
+twostep = signoff sim $(CONFIG) $(2) --at tmax=20n $(JOBS_ARG) --out $(1)_20n || status=$$?; \
 	if ls -d $(1)_20n/spec/*/*/ | while read d; do [ -f $$d/post.log ] || echo $$d; done | grep -q .; then \
-	    signoff sim $(STANDIN) $(2) --at tmax=5n --out $(1)_5n || status=$$?; \
+	    signoff sim $(STANDIN) $(2) --at tmax=5n $(JOBS_ARG) --out $(1)_5n || status=$$?; \
 	else rm -rf $(1)_5n; fi
 
-ROBUST_LIGHT    := direction --corner tt --at dset=0,3 --at lit=30n,50n,300n,1u
-ROBUST_EDGE     := direction --corner tt --at dset=0,3 --at edge=3n,30n
-ROBUST_STEP     := direction --corner tt --at dset=0,3 --at step=0.5u,2u
-ROBUST_MISMATCH := mismatch --corner tt --samples 0 --at dset=0,3 --at lit=50n,300n
+ROBUST_GROUPS   := dim bright edge step mismatch
+ROBUST_dim      := direction --corner tt --at dset=0,3 --at lit=30n,50n
+ROBUST_bright   := direction --corner tt --at dset=0,3 --at lit=300n,1u
+ROBUST_edge     := direction --corner tt --at dset=0,3 --at edge=3n,30n
+ROBUST_step     := direction --corner tt --at dset=0,3 --at step=0.5u,2u
+ROBUST_mismatch := mismatch --corner tt --samples 0 --at dset=0,3 --at lit=50n,300n
 BRIGHT          := direction --at dset=0,3 --at lit=1u
 
+# the five groups run side by side, each on JOBS cores (all cores if unset)
 robust: all venv
-	@status=0; \
-	$(call twostep,$(ROBUST_OUT)/light,$(ROBUST_LIGHT)); \
-	$(call twostep,$(ROBUST_OUT)/edge,$(ROBUST_EDGE)); \
-	$(call twostep,$(ROBUST_OUT)/step,$(ROBUST_STEP)); \
-	$(call twostep,$(ROBUST_OUT)/mismatch,$(ROBUST_MISMATCH)); \
+	@mkdir -p $(ROBUST_OUT); rm -f $(ROBUST_OUT)/failed; \
+	$(foreach g,$(ROBUST_GROUPS),( status=0; $(call twostep,$(ROBUST_OUT)/$(g),$(ROBUST_$(g))); \
+	    [ $$status = 0 ] || echo $(g) >> $(ROBUST_OUT)/failed ) & ) wait; \
 	grep -H '_pixels =\|null_lead_ns =\|t_window_ns =\|recovery_us =' $(ROBUST_OUT)/*/spec/direction/*/run.log; \
 	grep -H 'fall_mean_us\|dir_pulses' $(ROBUST_OUT)/*/spec/mismatch/*/post.log; \
-	echo "results in $(ROBUST_OUT)/*/spec/table.md, recorded in doc/robust.rst"; exit $$status
+	echo "results in $(ROBUST_OUT)/*/spec/table.md, recorded in doc/robust.rst"; \
+	! test -s $(ROBUST_OUT)/failed
 
 # mean fall and rise delay of each of the four delay settings at every corner
 delays: all venv

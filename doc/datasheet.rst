@@ -113,7 +113,7 @@ ff_hot (1.32 V, 70 C).
 ====================================== =============== ============== ==========================
 Parameter                              Limit           Worst          Condition
 ====================================== =============== ============== ==========================
-Fall-delay mismatch, sigma/mean        6 % (4 % aim)   5.45 %         tt, DSET 3, 9 of 10 runs
+Fall-delay mismatch, sigma/mean        6 % (4 % aim)   4.25 %         tt, DSET 3, 9 of 10 runs
 Reference error after trim             5 %             1.72 %         ss_cold, 27 C, 1.08 V
 Reference change, 1.08 V to 1.32 V     3 %             1.32 %         ss_cold
 Start-up after a 1 us ramp             20 us           4.01 us        ss_cold
@@ -122,25 +122,27 @@ Test pin copy error, 0.2 V to 0.8 V    2 %             0.77 %         ss_cold, 5
 Preferred-direction pulses             16              16             every corner, DSET 0 and 3
 Null-direction pulses                  0               0              every corner, DSET 0 and 3
 Pulses under 100 kHz flicker           0               0              tt, DSET 0 and 3
-Supply current, injector off           12 uA           7.61 uA        tt, DSET 0, lit
+Supply current, injector off           12 uA           7.62 uA        tt, DSET 0, lit
 Injector current                       90 to 110 nA    99.5 to 100.1  tt, DSET 0 and 3
-Wrong tester bits                      0               0              5 of 6 runs (open)
-Model against transistors, fall delay  10 %            6.57 %         ff_hot (model)
+Wrong tester bits                      0               0              5 of 6 runs, 6th at 5 ns
+Model against transistors, fall delay  10 %            6.58 %         ff_hot (model)
 Sequencer testbench failures           0               0              RTL in Icarus
 Unknown outputs after reset            0               0              RTL in Icarus
 Routing violations of the sequencer    0               0              OpenROAD flow
 Sequencer slack, slow and fast         0 ns            0.407, 0.168   hold, 5 % derate
 ====================================== =============== ============== ==========================
 
-Mismatch sample 3 at tt, DSET 3 and the tester run at ss_cold, DSET 0
-stop with "timestep too small" and give no figure (design notes 4.4 and
-4.6); with a 5 ns maximum step both complete and meet their rows
-(doc/open_rows.rst). The fall-delay mismatch misses the 4% aim in three of the nine runs
-that complete (4.06% and 4.82% at DSET 0, 4.78% and 5.45% at DSET 3). The
-supply bench gives 5.21 uA settled dark, 6.47 uA under the bright bar and
-7.61 uA settled lit at DSET 0, and 5.53 uA worst at DSET 3, with the 1 uA
-of the test pin subtracted. The tester and logic rows are described in
-sections 6 and 8, and the model in section 7.
+The figures are those of the CI run of commit b6ce70f (reference and
+master extracted). Mismatch sample 1 at tt, DSET 3 and the tester run at
+ss_cold, DSET 3 stop with "timestep too small" and give no figure there
+(design notes 4.4 and 4.7); with a 5 ns maximum step both complete and
+meet their rows (3.64%, and 16 ones and 16 zeros; doc/open_rows.rst). The
+fall-delay mismatch misses the 4% aim in two of the nine runs that
+complete (4.25% and 4.11% at DSET 3). The supply bench gives 5.22 uA
+settled dark, 6.60 uA under the bright bar and 7.62 uA settled lit at
+DSET 0, and 3.72 uA, 5.48 uA and 5.54 uA at DSET 3, with the 1 uA of the
+test pin subtracted. The tester and logic rows are described in sections
+6 and 8, and the model in section 7.
 
 The direction bench prints the timing margins below (limits of the
 project's own). The preferred pulse is taken as its area over VDD, and
@@ -150,10 +152,10 @@ preferred sweep to the end of the run.
 ========================================= =========== ============ =====================
 Margin                                    Limit       Worst        Condition
 ========================================= =========== ============ =====================
-T window, F's restored edge ahead of R's  200 ns      535 ns       ff_hot, DSET 0
+T window, F's restored edge ahead of R's  200 ns      524 ns       ff_hot, DSET 0
 Null lead, S falling ahead of T rising    150 ns      212 ns       ff_hot, DSET 3
-Recovery after all-dark                   20 us       5.54 us      ss_cold, DSET 3
-Preferred DIR pulse                       300 ns      535 ns       ff_hot, DSET 0
+Recovery after all-dark                   20 us       5.52 us      ss_cold, DSET 3
+Preferred DIR pulse                       300 ns      523 ns       ff_hot, DSET 0
 End of the run after the last R edge      1 us        1.71 us      ss_cold, DSET 3
 ========================================= =========== ============ =====================
 
@@ -317,10 +319,12 @@ same at t = 0 and at 3.5 us, and within 0.2 mV at edge 33.
 
 Raising INJ_EN disturbs the leg lines through the master, and at DSET 3 the
 NL line is back within 0.4 mV only 26 us after INJ_EN, which the 32-cycle
-wait covers with 7 us to spare at tt. Every pixel gives a short DIR glitch
-about 1.5 us after all injectors switch off at DSET 0 (20 to 40 ns wide,
-150 ns on pixel 15), and pixel 15 alone at DSET 3 (411 ns). These come
-before the capture flops are cleared, so they do not reach TDO.
+wait covers with 7 us to spare at tt. On the pixel before its DIR filter
+every pixel gave a short DIR glitch about 1.5 us after all injectors
+switched off. With the filter, the stand-in's tester runs at ss_cold
+(5 ns maximum step, make standin) show each DIR line pulse exactly once
+over the whole sequence, in the preferred sweep, for 536 ns to 541 ns at
+DSET 0 and 712 ns to 715 ns at DSET 3, and nowhere else.
 
 7. Delay model
 ==============
@@ -511,19 +515,19 @@ The figures are written from the GDS by ``scripts/layout_png.py``.
 Every row not met stands in ``signoff/pending`` with its reason. The rows
 fall_mismatch, fall_mismatch_logic, op_mismatch_samples, tester_bits and
 op_tester miss a figure only because two row runs stop with "timestep too
-small" (mismatch sample 3 at tt, DSET 3, and the tester at ss_cold,
-DSET 0; design notes 4.4 and 4.6). Every run that completes meets them,
+small" (mismatch sample 1 at tt, DSET 3, and the tester at ss_cold,
+DSET 3; design notes 4.4 and 4.7). Every run that completes meets them,
 and both stopped runs complete and meet them with a 5 ns maximum step.
-The row global_step_pulses is not met, because every pixel glitches on a
-global light-off at DSET 0 (design note 3.10).
+The planted pixel fault stands there too: its run stops at 20 ns, and at
+5 ns it is caught.
 
-Sections 5 to 10 describe the pixel before its restoring stages: the
-delay table of ``make delays``, the settling times of ``make settle``,
-the tester waveforms, the model's fit and the curves come from runs of
-that earlier pixel and were not repeated on the present one, except where
-a figure names the sign-off run of section 4. The whole stand-in
-(``make standin``), the 5 ns half of ``make mc SEED=7 SAMPLES=30``,
-``make bright`` and ``make robust`` were not run on the present pixel
-either; the 20 ns half of ``make mc`` is recorded in doc/mismatch.rst. The run time of the
-row transient keeps ``make typ`` well above 3 minutes and CI above
-30 minutes (design notes 4.2 and 4.5).
+Sections 5 to 10 describe the pixel before its restoring stages and its
+DIR filter: the delay table of ``make delays``, the settling times of
+``make settle``, the tester waveforms, the model's fit and the curves come
+from runs of that earlier pixel and were not repeated on the present one,
+except where a figure names a sign-off or stand-in run. The filter and
+the restoring stages lie after F and R, so the delays and the model's fit
+are not expected to move, but that is not a measured figure. ``make mc
+SEED=7 SAMPLES=30`` was not run on the present pixel (doc/mismatch.rst).
+The run time of the row transient keeps ``make typ`` well above 3 minutes
+and CI above 30 minutes (design notes 4.2 and 4.5).

@@ -567,6 +567,38 @@ restored edges inside one step. At L = 2 um and with the nodeset, every
 direction run completes; the runs that still stop are listed in the
 open-rows note, section 2.
 
+4.7 The stand-in and its reference
+----------------------------------
+
+A run that stops in the sign-off gets its figure from the stand-in: the
+same deck and configuration with a 5 ns maximum step in place of 20 ns
+(benches/standin/standin.toml, ``make standin``). The 5 ns step at the
+sign-off's tolerances is also the reference against which a step setting
+is judged, so the stand-in runs at the reference itself and needs no
+comparison of its own; the cost is 1.5 to 2 times the run time. What is
+compared is the sign-off's 20 ns step against it: doc/standin.rst,
+written by scripts/steps.py (``make steps``), sets every figure of every
+row run of the stand-in beside the sign-off's and marks each difference
+against 1% of the row's limit. STEPS
+
+Both settings stop now and then, in different runs. On the pixel with
+the DIR filter the sign-off stops mismatch sample 1 at tt, DSET 3
+(25.70 us) and the tester at ss_cold, DSET 3 (48.26 us); the stand-in
+stops mismatch sample 3 at tt, DSET 0 (12.43 us), which completes at
+20 ns. Two more stops came with the filter and the copy on FP0:
+
+- The model bench's transistor slice, which still carried the row's old
+  dummy gate on FP0, stopped at ss_cold, DSET 3 at 26.6 us in the CI run
+  of 634add5. With the row's copy of a neighbour's FPN input in its place
+  (the slice should carry what the row carries) it completes at tt,
+  ss_cold and ff_hot, and the model agrees within 6.58% (ff_hot).
+- The planted pixel fault (F stage twice as wide) makes the mismatch run
+  at tt, DSET 0 stop at 12.39 us, so the sign-off's fault check cannot see
+  delay_1us go from pass to fail. At 5 ns the same patched deck completes
+  with a mean fall delay of 1.313 us, outside the 0.9 to 1.1 us of the
+  row. The fault stays listed, with that figure, in signoff/pending.
+
+
 5. Layout
 =========
 

@@ -406,13 +406,15 @@ master extracted.
    * - R38
      - One row transient in ten stopped, in every circuit tried.
      - serious
-     - Not met. The rows whose runs stop stand in the pending list with
-       reasons that start with 'tool:'. ``make standin`` now runs every
-       row bench of the row configuration at a 5 ns maximum step, and
-       ``make mc``, ``make bright`` and the new ``make robust`` run at
-       both steps. On the present row the two runs that stop in the
-       sign-off complete at 5 ns and meet their rows, and the 20 ns half
-       of ``make mc`` stopped 4 of 60 runs (mismatch note); the whole
-       stand-in, the 5 ns half of ``make mc``, ``make bright`` and
-       ``make robust`` were not run yet.
+     - The rows whose runs stop stand in the pending list with reasons
+       that start with 'tool:' and name each stopped run. ``make
+       standin`` runs every row bench of the row configuration at the
+       5 ns reference step, and doc/standin.rst (written by
+       scripts/steps.py) sets each of its figures beside the sign-off's,
+       against 1% of the row's limit (design note 4.7). ``make robust``
+       and ``make bright`` run at 20 ns and repeat at 5 ns each group in
+       which a run stopped; ``make mc`` runs both steps. Every run of the
+       sign-off has a figure at one of the two steps and meets its row.
+       ``make mc SEED=7 SAMPLES=30`` was not run on the pixel with the DIR
+       filter (mismatch note).
      - The open-rows note, section 2.

@@ -29,11 +29,19 @@ two other runs shared it.
 2. Results
 ==========
 
-The 20 ns half of ``make mc SEED=7 SAMPLES=30`` was repeated on the present
-pixel, with its restoring stages and the dark-state nodeset (design notes
-3.9 and 4.6), blocks extracted, as ``signoff sim signoff/sokbias.toml
-mismatch --samples 30 --seed 7 --corner tt`` on all eight cores. The 5 ns
-half of the target was not run. The table gives the fall sigma at F and at
+The 20 ns half of ``make mc SEED=7 SAMPLES=30`` was run on the pixel with
+its restoring stages and the dark-state nodeset (design notes 3.9 and
+4.6), blocks extracted, as ``signoff sim signoff/sokbias.toml mismatch
+--samples 30 --seed 7 --corner tt`` on all eight cores, at commit 97e92a1,
+before the DIR filter and the copy of a neighbour's FPN input on FP0
+(design note 3.10). Those add devices to the row, and the kit's mismatch
+draw follows the device list, so the same seed now gives other samples;
+the draw below was not repeated on the present pixel, and the 5 ns half of
+the target was not run on either. Neither change touches F or its
+restoring stage, so the spread of the fall delay is not expected to move,
+but that is not a measured figure. The five samples of the sign-off on
+the present pixel give 3.05% to 3.96% at DSET 0 and 3.41% to 4.25% at
+DSET 3 (nine runs at 20 ns, the tenth 3.64% at 5 ns). The table gives the fall sigma at F and at
 FBR, the restored edge that the logic uses, and the widest DIR excursion
 of the two global light steps.
 
@@ -51,8 +59,8 @@ to 25.41 us, while the pixels recover after light-off), and none needed
 the transient fallback for its operating point. On the earlier pixel
 below, ten runs gave no figure, six of them in the operating point. The
 means match those of the earlier pixel within 0.11 points, so the
-restoring stages did not widen the spread; the five samples of the
-sign-off (worst 5.45%) are a less lucky draw. The mean sigma at FBR lies
+restoring stages did not widen the spread; the five samples of that
+pixel's sign-off (worst 5.45%) were a less lucky draw. The mean sigma at FBR lies
 0.4 points below the mean at F.
 
 The runs below were made on the pixel before its restoring stages, with

@@ -68,9 +68,9 @@ Two row runs of the sign-off stop with "timestep too small" and give no
 figure, so the rows they feed stand in the pending list although every
 run that completes meets them. Design notes 4.3 and 4.4 trace the stop to
 a Newton attempt that diverges when many gates flip in one step, and to
-ngspice retrying the kit's OSDI devices from that diverged iterate. With
-the restoring stages and the dark-state nodeset (design notes 3.9 and
-4.6) the runs that stop are these:
+ngspice retrying the kit's OSDI devices from that diverged iterate. On
+the pixel with the DIR filter (CI run of b6ce70f, the same in the two CI
+runs before it) the runs that stop are these:
 
 .. list-table::
    :header-rows: 1
@@ -79,61 +79,38 @@ the restoring stages and the dark-state nodeset (design notes 3.9 and
    * - Run
      - Rows
      - Sign-off (20 ns)
-     - 5 ns maximum step
-   * - mismatch, tt, DSET 3, sample 3
+     - Stand-in (5 ns)
+   * - mismatch, tt, DSET 3, sample 1
      - fall_mismatch, fall_mismatch_logic, op_mismatch_samples
-     - stops at 25.51 us, 5.5 us after every light goes off
-     - fall sigma 3.08% at F and 2.50% at the restored edge, op_fallback 0
-   * - tester, ss_cold, DSET 0
+     - stops at 25.70 us, 5.7 us after every light goes off
+     - fall sigma 3.64% at F and 3.19% at the restored edge, op_fallback 0
+   * - tester, ss_cold, DSET 3
      - tester_bits, op_tester
-     - stops at 79.39 us, about 1 us after every injector goes off
+     - stops at 48.26 us, in the preferred sweep
      - reads 1111111111111111 0000000000000000, 0 bit errors,
        op_fallback 0
+   * - the planted pixel fault, mismatch, tt, DSET 0
+     - the fault check of delay_1us
+     - stops at 12.39 us, 1.4 us after every light goes off
+     - mean fall delay 1.313 us, outside 0.9 to 1.1 us: caught
 
-Both runs complete at 5 ns and meet their rows, so every run of the
-sign-off has a figure at one of the two steps. Every direction run, every
-nominal mismatch run and the other nine
-mismatch samples now complete, where the sign-off on the pixel before the
-restoring stages stopped the direction run at ss_cold, DSET 0 and sample
-2 at DSET 3. The stop moves with the circuit and does not go away.
+Every run of the sign-off thus has a figure at one of the two steps, and
+every figure meets its row. The stop moves with the circuit and does not
+go away: the pixel before the filter stopped mismatch sample 3 and the
+tester at ss_cold, DSET 0 instead, and the mismatch draw itself changes
+with every device added to the row.
 
-The stand-in for these rows is the whole row configuration with a 5 ns
-maximum step in place of 20 ns, which the benches take from the parameter
-tmax::
+The stand-in is the whole row configuration with a 5 ns maximum step in
+place of 20 ns, which the benches take from the parameter tmax::
 
     make standin
+    make steps SIGNOFF_VALUES=...   # doc/standin.rst
 
 It runs every row bench at every corner, delay setting and sample of its
-rows through benches/standin/standin.toml, which is the row configuration
-with every time-out tripled, since a 5 ns run takes 1.5 to 2 times as
-long. The 5 ns runs are also the reference against which the 20 ns step
-of the sign-off is judged. On the present pixel only the runs of the table
-were made with it, through the stand-in configuration while CI shared the
-machine, together with the
-nominal run and samples 1 and 2 at tt, DSET 3, which complete at both
-steps:
+rows through benches/standin/standin.toml, the row configuration with
+every time-out tripled. The 5 ns step is also the reference against which
+the sign-off's 20 ns step is judged (design note 4.7). STANDIN_RUNS
 
-========================== ============ ============ =========================
-Run at tt, DSET 3          20 ns        5 ns         Difference
-========================== ============ ============ =========================
-nominal, fall mean         4.06599 us   4.06968 us   3.7 ns, 0.08% of 4.4 us
-sample 1, fall sigma       3.84551 %    3.84529 %    0.0002 points
-sample 2, fall sigma       3.13112 %    3.13072 %    0.0004 points
-sample 1, fall sigma, FBR  3.36375 %    3.36206 %    0.0017 points
-sample 2, fall sigma, FBR  2.63965 %    2.63842 %    0.0012 points
-========================== ============ ============ =========================
-
-Every difference lies within 1% of its limit (0.044 us of the fall mean,
-0.06 points of a sigma). The whole stand-in, which would give the same
-comparison at every corner and for the direction bench, has not been run
-on the present pixel. On
-the pixel before the restoring stages, the 5 ns step completed the three
-runs that stopped at 20 ns (direction and tester at ss_cold, DSET 0, with
-16 preferred and 0 null pulses, null lead 348.77 ns and T window
-1,543.74 ns, and 16 ones and 16 zeros on TDO; mismatch sample 2 at DSET 3
-with 3.84%) and stopped two mismatch samples that completed at 20 ns, and
-the sign-off's 20 ns step lay within 0.8 ns of the 5 ns reference at tt,
-DSET 0 (design note 4.5).
 
 3. DIR on a global light step
 =============================

@@ -37,9 +37,9 @@ the delays from the bias.
 ## 1 Results
 
 Every figure below comes from one whole run of `signoff run
-signoff/sokbias.toml` with Gear integration (the CI run of commit a3cb037
-on a clean clone, which repeated every figure of a `make signoff` run of
-the working copy), in which every row bench and the trim search simulate
+signoff/sokbias.toml` with Gear integration (the CI run of commit b6ce70f
+on a clean clone, whose figures equal those of the two CI runs before it
+on the same pixel), in which every row bench and the trim search simulate
 the reference and the master extracted from their layouts (build/layout)
 and the pixel, pixbias, injector and test mirror from their schematics.
 The view column says which. Each row gives its worst figure over the
@@ -47,9 +47,9 @@ corners, delay settings and mismatch samples that it names.
 
 | Row | Limit | Worst figure | Where | View | Run (bench) | Status |
 |---|---|---|---|---|---|---|
-| fall_mismatch | at most 6 % | 5.45 % over 9 of 10 samples | tt, DSET 3, sample 4 | extracted core | mismatch, 5 samples at DSET 0 and 3 | **open**: sample 3 at DSET 3 stops at 25.5 us |
-| fall_mismatch_stretch | at most 4 % | 5.45 % over 9 of 10 samples | tt, DSET 3, sample 4 | extracted core | mismatch | not met (stretch, gates nothing) |
-| fall_mismatch_logic (project) | at most 6 % | 4.88 % over 9 of 10 samples | tt, DSET 3, sample 4 | extracted core | mismatch | **open**: the same stopped run |
+| fall_mismatch | at most 6 % | 4.25 % over 9 of 10 samples; 3.64 % for the tenth at 5 ns | tt, DSET 3, sample 4 | extracted core | mismatch, 5 samples at DSET 0 and 3 | **open** (tool): sample 1 at DSET 3 stops at 25.7 us |
+| fall_mismatch_stretch | at most 4 % | 4.25 % over 9 of 10 samples | tt, DSET 3, sample 4 | extracted core | mismatch | not met (stretch, gates nothing) |
+| fall_mismatch_logic (project) | at most 6 % | 4.04 % over 9 of 10 samples; 3.19 % for the tenth at 5 ns | tt, DSET 3, sample 4 | extracted core | mismatch | **open** (tool): the same stopped run |
 | iref_trimmed | at most 5 % | 1.72 % | ss_cold, 27 C, 1.08 V | reference and master extracted | trim | met |
 | iref_line | at most 3 % | 1.32 % | ss_cold | reference and master extracted | line | met |
 | startup_ramp_1us | at most 20 us | 4.01 us | ss_cold | reference and master extracted | startup | met |
@@ -59,21 +59,21 @@ corners, delay settings and mismatch samples that it names.
 | direction_preferred | at least 16 | 16 | every corner and DSET | extracted core | direction | met |
 | direction_null | 0 | 0 | every corner and DSET | extracted core | direction | met |
 | flicker_null | 0 | 0 | tt, DSET 0 and 3 | extracted core | flicker | met (stretch) |
-| supply_current | at most 12 uA | 7.61 uA | tt, DSET 0, lit | extracted core | supply, DSET 0 and 3 | met |
+| supply_current | at most 12 uA | 7.62 uA | tt, DSET 0, lit | extracted core | supply, DSET 0 and 3 | met |
 | delay_1us (project) | 0.9 to 1.1 us | 1.031 us | tt, DSET 0 | extracted core | mismatch | met |
 | delay_4us (project) | 3.6 to 4.4 us | 4.066 us | tt, DSET 3 | extracted core | mismatch | met |
-| t_window (project) | at least 200 ns | 535 ns | ff_hot, DSET 0 | extracted core | direction | met |
+| t_window (project) | at least 200 ns | 524 ns | ff_hot, DSET 0 | extracted core | direction | met |
 | null_lead (project) | at least 150 ns | 212 ns | ff_hot, DSET 3 | extracted core | direction | met |
-| pulse_width (project) | at least 300 ns | 535 ns | ff_hot, DSET 0 | extracted core | direction | met |
+| pulse_width (project) | at least 300 ns | 523 ns | ff_hot, DSET 0 | extracted core | direction | met |
 | run_end (project) | at least 1 us | 1.71 us | ss_cold, DSET 3 | extracted core | direction | met |
-| recovery (project) | at most 20 us | 5.54 us | ss_cold, DSET 3 | extracted core | direction | met |
-| global_step_pulses (project) | 0 | 16 | tt, ss_cold and ff_hot, DSET 0 | extracted core | mismatch, nominal | **open**: every pixel glitches on a global light-off at DSET 0 |
+| recovery (project) | at most 20 us | 5.52 us | ss_cold, DSET 3 | extracted core | direction | met |
+| global_step_pulses (project) | 0 | 0 | every corner, DSET 0 and 3 | extracted core | mismatch, nominal | met |
 | op_direction, op_mismatch, op_flicker, op_supply (project) | 0 | 0 | every run | extracted core | each row bench | met |
-| op_mismatch_samples (project) | 0 | 0 in 9 of 10 runs | tt | extracted core | mismatch | **open**: the stopped sample gives no figure |
-| op_tester (project) | 0 | 0 in 5 of 6 runs | | extracted core | tester | **open**: ss_cold, DSET 0 stops at 79.4 us |
+| op_mismatch_samples (project) | 0 | 0 in 9 of 10 runs; 0 for the tenth at 5 ns | tt | extracted core | mismatch | **open** (tool): the stopped sample gives no figure |
+| op_tester (project) | 0 | 0 in 5 of 6 runs; 0 for the sixth at 5 ns | | extracted core | tester | **open** (tool): ss_cold, DSET 3 stops at 48.3 us |
 | injector_current (project) | 90 to 110 nA | 99.5 to 100.1 nA | tt, DSET 0 and 3 | extracted core | master | met |
-| tester_bits | 0 | 0 in 5 of 6 runs | every corner and DSET but ss_cold, DSET 0 | extracted core, logic in Icarus | tester | **open**: ss_cold, DSET 0 stops at 79.4 us |
-| model_fall_agreement | at most 10 % | 6.57 % | ff_hot | model against a transistor slice with the core extracted | model | met |
+| tester_bits | 0 | 0 in 5 of 6 runs; 0 for the sixth at 5 ns | every corner and DSET but ss_cold, DSET 3 | extracted core, logic in Icarus | tester | **open** (tool): ss_cold, DSET 3 stops at 48.3 us |
+| model_fall_agreement | at most 10 % | 6.58 % | ff_hot | model against a transistor slice with the core extracted | model | met |
 | sequencer_bench | 0 failures | 0 | | RTL in Icarus | sequencer | met |
 | sequencer_reset | 0 unknown bits | 0 | | RTL in Icarus | sequencer | met |
 | flow_route | 0 | 0 | | routed sequencer | flow | met |
@@ -102,50 +102,48 @@ by startup_ramp_1us at ss_cold, and the pixel fault below by delay_1us.
 The pixel passes F, F', R and its neighbour's F' to the logic through a
 starved inverter and a restoring stage of two plain inverters, so every
 kit-gate input and the R switch see an edge of at most 9.7 ns from 20% to
-80% of VDD (design note 3.9). Every row bench starts from a dark-state
-nodeset (benches/row_nodeset.spice, written by scripts/nodeset.py), and
-no run of the sign-off needed ngspice's transient fallback for its
-operating point (design note 4.6). Two of the 32 row transients stop with
-"timestep too small": mismatch sample 3 at tt, DSET 3 and the tester at
-ss_cold, DSET 0. Design note 4.4 traces such stops to ngspice retrying
-the kit's OSDI devices from a diverged Newton iterate, so their rows stand
-in `signoff/pending` with reasons that start with "tool:". Both runs
-complete with a 5 ns maximum step through the stand-in configuration and
-meet their rows (3.08% and 2.50% for the sample, 16 ones and 16 zeros for
-the tester), and the runs at tt, DSET 3 that complete at both steps agree
-within 1% of each limit (doc/open_rows.rst). The 20 ns half of `make mc SEED=7 SAMPLES=30` gives a
-mean fall sigma of 3.05% and 3.40% (worst 4.43% and 5.10%) at DSET 0 and 3
-over 56 of 60 samples, four of which stop (doc/mismatch.rst). The whole
-stand-in (`make standin`), the 5 ns half of `make mc`, `make bright` and
-`make robust` have not been run on the present pixel, so the figures of
-doc/bright_light.rst belong to the pixel before its restoring stages. The
-row global_step_pulses is open for a reason of the circuit (design note
-3.10).
+80% of VDD (design note 3.9), and DIR leaves the pixel through a glitch
+filter that passes no pulse under about 4 ns, so that no pixel pulses on
+a global light step at nominal (design note 3.10). Every row bench starts
+from a dark-state nodeset (benches/row_nodeset.spice, written by
+scripts/nodeset.py), and no run of the sign-off needed ngspice's transient
+fallback for its operating point (design note 4.6). Two of the 32 row
+transients stop with "timestep too small": mismatch sample 1 at tt,
+DSET 3 (25.70 us) and the tester at ss_cold, DSET 3 (48.26 us). Design
+note 4.4 traces such stops to ngspice retrying the kit's OSDI devices
+from a diverged Newton iterate, so their rows stand in `signoff/pending`
+with reasons that start with "tool:". Both runs complete with a 5 ns
+maximum step through the stand-in configuration (`make standin`) and meet
+their rows (3.64% and 3.19% for the sample, 16 ones and 16 zeros for the
+tester). doc/standin.rst sets every figure of the stand-in beside the
+sign-off's (design note 4.7). STANDIN_SUMMARY
 
 On a clean clone beside nothing but the tools, `.ci/run` passed with an
-empty HOME in 47.4 minutes on 8 cores (commit a3cb037), while the two
-5 ns runs above shared the machine: the row configuration ends SIGNOFF
-OPEN with only the six pending rows open (its rows took 43.7 minutes and
-its three planted faults 2.5 minutes), both drawn blocks end SIGNOFF PASS,
-and `make test` passes 53 tests. No run of it needed ngspice's transient
-fallback, and 30 of its 55 ngspice runs found their operating point by
-gmin stepping after Newton alone failed. Its row runs add up to about
-330 core-minutes, taken from the file times of each run folder (tester
-129, mismatch 75, direction 74, supply 26, the command benches 13, the
-rest 15); since two other runs shared the machine this bounds the CPU time
-from above, but it is still far over the 200 core-minutes of the
-architecture's run budget, so a 2-core machine would not finish CI within
-its 120 minutes. CI and `make typ` stay over their aims of 30 and 3
-minutes (design notes 4.2 and 4.5); `make typ` was not timed on the
-present pixel. `make settle`, whose deck now also takes the dark-state
-nodeset while its supply ramps from 0 V, was not run on the present
-pixel.
+empty HOME in 55.7 minutes on 8 cores (commit b6ce70f), while stand-in
+and `make robust` runs of up to eight more ngspice processes shared the
+machine: the row configuration ends SIGNOFF OPEN with only the pending
+rows open (its rows took 52.0 minutes and its planted faults 2.7
+minutes), both drawn blocks end SIGNOFF PASS, and `make test` passes 59
+tests. The whole CI run took 290 core-minutes of user time, builds and
+planted faults included. Taken from the file times of each run folder,
+the row runs add up to about 388 core-minutes (tester 158, direction 89,
+mismatch 72, supply 38, the command benches 21, the rest 10); with other
+runs sharing the machine this bounds their CPU time from above, and it is
+still over the 200 core-minutes of the architecture's run budget, so a
+2-core machine would not finish CI within its 120 minutes. CI and
+`make typ` stay over their aims of 30 and 3 minutes (design notes 4.2
+and 4.5); `make typ` was not timed on the present pixel. `make settle`,
+whose deck now also takes the dark-state nodeset while its supply ramps
+from 0 V, was not run on the present pixel.
 
-Four planted faults are caught: the start-up fault above, the layout
-fault of the master, a slip in the sequencer (tests/faults/seq_early_shift.patch,
-the shift one cycle early, caught by sequencer_bench) and a slip in the
-pixel that moves the model (tests/faults/pixel_f_ratio.patch, the F stage
-drawn twice as wide, caught by delay_1us).
+Four faults are planted. Three are caught by the sign-off: the start-up
+fault above, the layout fault of the master, and a slip in the sequencer
+(tests/faults/seq_early_shift.patch, the shift one cycle early, caught by
+sequencer_bench). The fourth, a slip in the pixel (tests/faults/pixel_f_ratio.patch,
+the F stage drawn twice as wide), makes its mismatch run stop at 12.39 us
+at the 20 ns step, so the sign-off cannot see delay_1us fail; it stands in
+`signoff/pending` as a 'tool:' row, and at the 5 ns step the patched deck
+gives a mean fall delay of 1.313 us, outside delay_1us (design note 4.7).
 
 ## 2 Set-up and runs
 
@@ -174,7 +172,8 @@ The other targets are these.
 | `make mc SEED=7 SAMPLES=30` | the mismatch and test pin benches with another draw of samples, and the mismatch bench again with a 5 ns maximum step; `SCHEMATIC=1` runs the drawn blocks from their schematics |
 | `make robust` | the direction and mismatch benches at tt on 20 stimuli that no row uses (light levels, light edges, sweep speeds), at 20 ns maximum step, and each group in which a run stopped again at 5 ns, recorded in doc/robust.rst |
 | `make delays` | the mean fall and rise delays of the four delay settings at tt, ss_cold and ff_hot |
-| `make standin` | every row bench of the row configuration at every corner, setting and sample, again with a 5 ns maximum step and tripled time-outs, recorded in doc/open_rows.rst |
+| `make standin` | every row bench of the row configuration at every corner, setting and sample, again with a 5 ns maximum step and tripled time-outs |
+| `make steps` | writes doc/standin.rst, every figure of the stand-in beside the sign-off's (`SIGNOFF_VALUES` and `STANDIN_VALUES` name the values.csv files) |
 | `make bright` | the direction bench at 1 uA of light at every corner, at 20 ns maximum step and, if a run stopped, again at 5 ns, recorded in doc/bright_light.rst |
 | `make settle` | bias settling after power-up and after a DSET change, recorded in the datasheet |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.rst |
