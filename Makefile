@@ -136,12 +136,12 @@ standin: all venv
 	@echo "results in $(STANDIN_OUT)/spec/table.md, recorded in doc/open_rows.rst"
 
 # every figure of the stand-in beside the sign-off's, written to doc/standin.rst
-# (STANDIN_VALUES may list several files, when the stand-in ran a bench at a time)
-SIGNOFF_VALUES ?= build/signoff/sokbias/spec/values.csv
-STANDIN_VALUES ?= $(STANDIN_OUT)/spec/values.csv
+# (STANDIN_SPECS may list several spec folders, when the stand-in ran a bench at a time)
+SIGNOFF_SPEC  ?= build/signoff/sokbias/spec
+STANDIN_SPECS ?= $(STANDIN_OUT)/spec
 
 steps: venv
-	$(PYTHON) scripts/steps.py $(SIGNOFF_VALUES) $(STANDIN_VALUES) --out doc/standin.rst
+	$(PYTHON) scripts/steps.py $(SIGNOFF_SPEC) $(STANDIN_SPECS) --out doc/standin.rst
 
 settle: all venv
 	signoff sim $(CONFIG) settle --corner tt,ss_cold,ff_hot --out build/signoff/settle

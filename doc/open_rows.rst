@@ -104,7 +104,7 @@ The stand-in is the whole row configuration with a 5 ns maximum step in
 place of 20 ns, which the benches take from the parameter tmax::
 
     make standin
-    make steps SIGNOFF_VALUES=...   # doc/standin.rst
+    make steps SIGNOFF_SPEC=... STANDIN_SPECS=...   # doc/standin.rst
 
 It runs every row bench at every corner, delay setting and sample of its
 rows through benches/standin/standin.toml, the row configuration with

@@ -1,16 +1,23 @@
 """Compare the figures of two step settings of the row configuration.
 
-    python3 scripts/steps.py SIGNOFF.csv STANDIN.csv [STANDIN.csv ...] [--config signoff/sokbias.toml] [--out FILE]
+    python3 scripts/steps.py SIGNOFF STANDIN [STANDIN ...] [--config signoff/sokbias.toml] [--out FILE]
 
-SIGNOFF.csv is the values.csv of a sign-off run (20 ns maximum step) and
-each STANDIN.csv that of a run of the stand-in (make standin, 5 ns), which
-may be run a bench at a time. Runs are matched by
-row and place, with the stand-in's "tmax=5n" taken out of the place. A
-stand-in figure agrees with the sign-off when the two differ by at most 1%
-of the row's limit (its upper limit where it has two), so that a count
-with a limit of 0 must be equal. The table also says whether the stand-in
-figure meets the row, and names the runs that have a figure at one step
-only. It writes reStructuredText, for doc/standin.rst.
+SIGNOFF is the spec folder of a sign-off run (20 ns maximum step), such as
+build/signoff/sokbias/spec, and each STANDIN that of a run of the stand-in
+(make standin, 5 ns), which may be run a bench at a time. A folder holds
+values.csv and a folder for each run under its bench. values.csv leaves
+out every row with a run that gave no value, so the figures are read from
+the runs themselves: a run has a figure when its post step wrote post.log
+and ngspice did not abort its transient, and its figure is the line
+"name = value" of the row's figure in post.log or else run.log. A run
+folder with no figure is a stopped run.
+
+Runs are matched by row and place, with "tmax=..." taken out of the
+place. A stand-in figure agrees with the sign-off when the two differ by
+at most 1% of the row's limit (its upper limit where it has two), so that
+a count with a limit of 0 must be equal. The table also says whether the
+stand-in figure meets the row, and names the runs that stop at either
+step. It writes reStructuredText, for doc/standin.rst.
 """
 
 import argparse
@@ -26,7 +33,7 @@ WHOLE = re.compile(r"=(-?\d+)\.0\b")
 
 
 def limits(config):
-    """Every [[spec]] row of a configuration and its includes: name -> (min, max)."""
+    """Every [[spec]] row of a configuration and its includes: name -> row table."""
     rows = {}
     path = pathlib.Path(config)
     data = tomllib.loads(path.read_text())
@@ -34,60 +41,135 @@ def limits(config):
     if include:
         for name in [include] if isinstance(include, str) else include:
             rows.update(limits(ROOT / name))
+    corners = [corner["name"] for corner in data.get("corner", [])]
     for spec in data.get("spec", []):
-        rows[spec["name"]] = (spec.get("min"), spec.get("max"))
+        rows[spec["name"]] = dict(spec)
+    if corners:
+        rows.setdefault("", {})["corners"] = corners
     return rows
 
 
-def read(path, strip_step):
-    """values.csv -> {(row, place): value}; a value that is not a number fails."""
+def bounds_of(spec):
+    return spec.get("min"), spec.get("max")
+
+
+def place_of(folder, corners):
+    """'ss_cold_dset_3.0_tmax_5n_sample_2' -> 'ss_cold dset=3 sample 2'."""
+    corner = next((c for c in sorted(corners, key=len, reverse=True)
+                   if folder == c or folder.startswith(c + "_")), None)
+    if corner is None:
+        raise ValueError("%s: no corner of the configuration" % folder)
+    words = folder[len(corner) + 1:].split("_") if folder != corner else []
+    parts, sample = [], None
+    while words:
+        name = words.pop(0)
+        if not words:
+            raise ValueError("%s: a name without a value" % folder)
+        value = words.pop(0)
+        if name == "sample":
+            sample = value
+        elif name != "tmax":
+            parts.append("%s=%s" % (name, value))
+    place = " ".join([corner] + parts + (["sample %s" % sample] if sample else []))
+    return WHOLE.sub(r"=\1", place)
+
+
+def figure_of(run, key):
+    """The figure named key of one run folder, or None when the run stopped."""
+    post = run / "post.log"
+    log = run / "run.log"
+    if not post.is_file():
+        return None
+    if log.is_file() and "simulation(s) aborted" in log.read_text(errors="replace"):
+        return None
+    pattern = re.compile(r"^\s*%s\s*=\s*(\S+)" % re.escape(key), re.M)
+    for path in (post, log):
+        if path.is_file():
+            found = pattern.findall(path.read_text(errors="replace"))
+            if found:
+                return float(found[-1])
+    raise ValueError("%s: no figure %s" % (run, key))
+
+
+def wanted(spec, place, corners):
+    """Whether a run at place belongs to the row spec."""
+    corner = place.split()[0]
+    if corner not in spec.get("corners", corners):
+        return False
+    if ("sample" in place) != bool(spec.get("samples")):
+        return False
+    for name, values in spec.get("at", {}).items():
+        if name in ("vdd", "temp"):
+            continue
+        values = values if isinstance(values, list) else [values]
+        found = re.search(r"\b%s=(\S+)" % re.escape(name), place)
+        if found is None or float(found.group(1)) not in [float(v) for v in values]:
+            return False
+    return True
+
+
+def read(folder, rows):
+    """A spec folder -> {(row, place): figure or None for a stopped run}."""
+    folder = pathlib.Path(folder)
+    if not (folder / "values.csv").is_file():
+        raise ValueError("%s: no values.csv" % folder)
+    corners = rows.get("", {}).get("corners", [])
     out = {}
-    with open(path, newline="") as handle:
+    with open(folder / "values.csv", newline="") as handle:
         reader = csv.DictReader(handle)
         if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise ValueError("%s: no row, where and value columns" % path)
+            raise ValueError("%s: no row, where and value columns" % (folder / "values.csv"))
         for line in reader:
-            place = WHOLE.sub(r"=\1", line["where"])
-            if strip_step:
-                place = STEP.sub("", place).strip()
+            place = STEP.sub("", WHOLE.sub(r"=\1", line["where"])).strip()
             out[(line["row"], place)] = float(line["value"])
+    for name, spec in rows.items():
+        bench, _, key = spec.get("figure", "").partition(".")
+        if not key or not (folder / bench).is_dir():
+            continue
+        for run in sorted((folder / bench).iterdir()):
+            if not run.is_dir():
+                continue
+            place = place_of(run.name, corners)
+            if wanted(spec, place, corners) and (name, place) not in out:
+                out[(name, place)] = figure_of(run, key)
     return out
 
 
 def tolerance(bounds):
-    low, high = bounds
+    low, high = bounds_of(bounds)
     limit = high if high is not None else low
     return 0.01 * abs(limit)
 
 
 def meets(value, bounds):
-    low, high = bounds
+    low, high = bounds_of(bounds)
     return (low is None or value >= low) and (high is None or value <= high)
 
 
-def compare(signoff, standin, bounds):
+def compare(signoff, standin, rows):
     """One line per run of either setting of a row that the stand-in ran:
     (row, place, 20 ns, 5 ns, difference, tolerance, verdict)."""
     lines = []
-    rows = {row for row, _ in standin}
+    ran = {row for row, _ in standin}
     for key in sorted(set(signoff) | set(standin)):
         row, place = key
-        if row not in bounds or row not in rows:
+        if row not in rows or row not in ran or not row:
             continue
+        spec = rows[row]
         a, b = signoff.get(key), standin.get(key)
-        tol = tolerance(bounds[row])
-        if a is None and b is None:
-            continue
+        tol = tolerance(spec)
+        diff = None
         if b is None:
-            verdict = "no 5 ns figure"
-            diff = None
+            verdict = "stopped at 5 ns" if key in standin else "no 5 ns run"
+            if a is None:
+                verdict = "stopped at both" if key in signoff and key in standin else verdict
         elif a is None:
-            verdict = "5 ns only, %s" % ("meets" if meets(b, bounds[row]) else "misses")
-            diff = None
+            verdict = ("stopped at 20 ns" if key in signoff else "no 20 ns run") + \
+                ", " + ("meets" if meets(b, spec) else "misses")
         else:
             diff = b - a
             agree = abs(diff) <= tol + 1e-12
-            verdict = ("agrees" if agree else "differs") + ", " + ("meets" if meets(b, bounds[row]) else "misses")
+            verdict = ("agrees" if agree else "differs") + ", " + ("meets" if meets(b, spec) else "misses")
         lines.append((row, place, a, b, diff, tol, verdict))
     return lines
 
@@ -119,17 +201,17 @@ def table(lines, signoff_name, standin_name):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("signoff")
-    parser.add_argument("standin", nargs="+")
+    parser.add_argument("signoff", help="spec folder of the sign-off run")
+    parser.add_argument("standin", nargs="+", help="spec folders of the stand-in")
     parser.add_argument("--config", default=str(ROOT / "signoff" / "sokbias.toml"))
     parser.add_argument("--out")
     args = parser.parse_args(argv)
     try:
-        bounds = limits(args.config)
+        rows = limits(args.config)
         standin = {}
         for path in args.standin:
-            standin.update(read(path, True))
-        lines = compare(read(args.signoff, False), standin, bounds)
+            standin.update(read(path, rows))
+        lines = compare(read(args.signoff, rows), standin, rows)
     except (OSError, ValueError, KeyError, tomllib.TOMLDecodeError) as err:
         print("steps: %s" % err, file=sys.stderr)
         return 1
@@ -142,7 +224,9 @@ def main(argv=None):
     else:
         sys.stdout.write(text)
     differs = sum(1 for line in lines if line[6].startswith("differs"))
-    print("steps: %d runs, %d differ by more than 1%% of their limit" % (len(lines), differs), file=sys.stderr)
+    stopped = sum(1 for line in lines if line[6].startswith("stopped"))
+    print("steps: %d runs, %d differ by more than 1%% of their limit, %d stopped at one step"
+          % (len(lines), differs, stopped), file=sys.stderr)
     return 0
 
 

@@ -3,24 +3,25 @@
 import importlib.util
 import pathlib
 
+import pytest
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
+CASES = ROOT / "tests" / "cases" / "steps"
 SPEC = importlib.util.spec_from_file_location("steps", ROOT / "scripts" / "steps.py")
 steps = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(steps)
 
 
 def lines():
-    bounds = steps.limits(ROOT / "signoff" / "sokbias.toml")
-    signoff = steps.read(CASES / "steps_signoff.csv", False)
-    standin = steps.read(CASES / "steps_standin.csv", True)
-    return {(row, place): verdict for row, place, *_, verdict in steps.compare(signoff, standin, bounds)}
+    rows = steps.limits(ROOT / "signoff" / "sokbias.toml")
+    signoff = steps.read(CASES / "signoff", rows)
+    standin = steps.read(CASES / "standin", rows)
+    return {(row, place): verdict for row, place, *_, verdict in steps.compare(signoff, standin, rows)}
 
 
 def test_runs_match_with_the_step_taken_out():
-    found = lines()
-    # 0.8 ns is within 1.5 ns (1% of the 150 ns limit)
-    assert found[("null_lead", "tt dset=0")] == "agrees, meets"
+    # 0.8 ns apart, within 1.5 ns (1% of the 150 ns limit)
+    assert lines()[("null_lead", "tt dset=0")] == "agrees, meets"
 
 
 def test_a_difference_over_one_percent_of_the_limit_differs():
@@ -32,13 +33,25 @@ def test_a_count_with_limit_zero_must_be_equal():
     assert lines()[("direction_null", "tt dset=0")] == "differs, misses"
 
 
-def test_a_run_stopped_at_20ns_is_named():
-    assert lines()[("fall_mismatch", "tt dset=3 sample 3")] == "5 ns only, meets"
+def test_a_run_aborted_at_20ns_has_no_figure_even_if_its_log_prints_one():
+    assert lines()[("fall_mismatch", "tt dset=3 sample 1")] == "stopped at 20 ns, meets"
+
+
+def test_a_run_that_stops_at_5ns_is_named():
+    assert lines()[("fall_mismatch", "tt dset=3 sample 3")] == "stopped at 5 ns"
 
 
 def test_rows_that_the_standin_did_not_run_are_left_out():
     assert not any(row == "iref_trimmed" for row, _ in lines())
 
 
-def test_a_garbled_file_fails():
-    assert steps.main([str(CASES / "steps_garbled.csv"), str(CASES / "steps_standin.csv")]) == 1
+def test_folder_names_give_the_place():
+    corners = ["tt", "ss_cold", "ff_hot"]
+    assert steps.place_of("ss_cold_dset_3.0_tmax_5n_sample_2", corners) == "ss_cold dset=3 sample 2"
+    assert steps.place_of("tt_dset_0_lit_1u_tmax_20n", corners) == "tt dset=0 lit=1u"
+    with pytest.raises(ValueError):
+        steps.place_of("nokit_dset_0", corners)
+
+
+def test_a_garbled_values_file_fails():
+    assert steps.main([str(CASES / "garbled"), str(CASES / "standin")]) == 1

@@ -173,7 +173,7 @@ The other targets are these.
 | `make robust` | the direction and mismatch benches at tt on 20 stimuli that no row uses (light levels, light edges, sweep speeds), at 20 ns maximum step, and each group in which a run stopped again at 5 ns, recorded in doc/robust.rst |
 | `make delays` | the mean fall and rise delays of the four delay settings at tt, ss_cold and ff_hot |
 | `make standin` | every row bench of the row configuration at every corner, setting and sample, again with a 5 ns maximum step and tripled time-outs |
-| `make steps` | writes doc/standin.rst, every figure of the stand-in beside the sign-off's (`SIGNOFF_VALUES` and `STANDIN_VALUES` name the values.csv files) |
+| `make steps` | writes doc/standin.rst, every figure of the stand-in beside the sign-off's, with the runs that stop at either step (`SIGNOFF_SPEC` and `STANDIN_SPECS` name the spec folders of the runs) |
 | `make bright` | the direction bench at 1 uA of light at every corner, at 20 ns maximum step and, if a run stopped, again at 5 ns, recorded in doc/bright_light.rst |
 | `make settle` | bias settling after power-up and after a DSET change, recorded in the datasheet |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.rst |
