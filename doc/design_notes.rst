@@ -579,13 +579,29 @@ comparison of its own; the cost is 1.5 to 2 times the run time. What is
 compared is the sign-off's 20 ns step against it: doc/standin.rst,
 written by scripts/steps.py (``make steps``), sets every figure of every
 row run of the stand-in beside the sign-off's and marks each difference
-against 1% of the row's limit. STEPS
+against 1% of the row's limit. On the pixel with the DIR filter the stand-in ran
+through the commands of ``make standin``, a bench or corner at a time
+(mismatch, flicker and supply; the tester at ss_cold; the direction
+bench; the tester at tt and ff_hot, on two to four cores beside other
+runs), on the circuit of the CI run of b6ce70f. Of the 120 row runs that
+the table lists, every run that completes at both steps agrees within 1%
+of its limit. The largest differences against that allowance are the
+T window (1.04 ns of 2 ns, ff_hot, DSET 3), the fall sigma at the
+restored edge (0.018 of 0.06 points, tt, DSET 0, sample 1), the null
+lead (0.43 of 1.5 ns, ss_cold, DSET 3), the narrowest preferred pulse
+(0.45 of 3 ns) and the mean fall delay (1.4 ns of 11 ns at DSET 0,
+3.7 ns of 44 ns at DSET 3); the recovery differs by 7 ns of 0.2 us and
+every count is equal. So the 20 ns step of the sign-off stands against
+the reference at every corner, DSET 0 and 3 where both complete. It does
+not stand at ff_hot, DSET 0 for the direction bench, whose 5 ns run
+stops (below), so that one run has no reference.
 
-Both settings stop now and then, in different runs. On the pixel with
-the DIR filter the sign-off stops mismatch sample 1 at tt, DSET 3
-(25.70 us) and the tester at ss_cold, DSET 3 (48.26 us); the stand-in
-stops mismatch sample 3 at tt, DSET 0 (12.43 us), which completes at
-20 ns. Two more stops came with the filter and the copy on FP0:
+Both settings stop now and then, in different runs, and no run stops at
+both. On the pixel with the DIR filter the sign-off stops mismatch sample
+1 at tt, DSET 3 (25.70 us) and the tester at ss_cold, DSET 3 (48.26 us);
+the stand-in stops mismatch sample 3 at tt, DSET 0 (12.43 us), the
+direction run at ff_hot, DSET 0 (11.30 us) and the tester at tt, DSET 3
+(83.43 us), all three of which complete at 20 ns. Two more stops came with the filter and the copy on FP0:
 
 - The model bench's transistor slice, which still carried the row's old
   dummy gate on FP0, stopped at ss_cold, DSET 3 at 26.6 us in the CI run

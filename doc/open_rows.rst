@@ -109,7 +109,16 @@ place of 20 ns, which the benches take from the parameter tmax::
 It runs every row bench at every corner, delay setting and sample of its
 rows through benches/standin/standin.toml, the row configuration with
 every time-out tripled. The 5 ns step is also the reference against which
-the sign-off's 20 ns step is judged (design note 4.7). STANDIN_RUNS
+the sign-off's 20 ns step is judged (design note 4.7). On the present pixel it was run through
+its own commands a bench or corner at a time, beside other runs; its
+figures stand in doc/standin.rst beside the sign-off's. Every run that
+completes at both steps agrees within 1% of its limit (the largest share
+is 1.04 ns of the 2 ns allowed on the T window at ff_hot, DSET 3), the
+stand-in stops three runs that complete at 20 ns (mismatch sample 3 at
+tt, DSET 0; the direction run at ff_hot, DSET 0; the tester at tt,
+DSET 3), and no run stops at both steps. The earlier comparison on the
+pixel before the filter (only the stopped runs and tt, DSET 3) is
+replaced by that table.
 
 
 3. DIR on a global light step

@@ -116,7 +116,15 @@ with reasons that start with "tool:". Both runs complete with a 5 ns
 maximum step through the stand-in configuration (`make standin`) and meet
 their rows (3.64% and 3.19% for the sample, 16 ones and 16 zeros for the
 tester). doc/standin.rst sets every figure of the stand-in beside the
-sign-off's (design note 4.7). STANDIN_SUMMARY
+sign-off's (design note 4.7). The whole stand-in ran on the
+present pixel: every run that completes at both steps agrees within 1% of
+its row's limit, three runs that complete at 20 ns stop at 5 ns, and no
+run stops at both. `make robust` and `make bright` are recorded in
+doc/robust.rst and doc/bright_light.rst. `make mc SEED=7 SAMPLES=30` was
+not run on the present pixel: its record in doc/mismatch.rst (mean fall
+sigma 3.05% and 3.40%, worst 4.43% and 5.10% at DSET 0 and 3, 56 of 60
+runs at 20 ns) is of the pixel before the DIR filter, whose device list,
+and so whose draw, differs.
 
 On a clean clone beside nothing but the tools, `.ci/run` passed with an
 empty HOME in 55.7 minutes on 8 cores (commit b6ce70f), while stand-in
@@ -212,4 +220,4 @@ ngspice's transient fallback. The raw file is read with spicelib. Python
 | sokbias/ | the delay extractor |
 | scripts/ | the EXTBlock step of the layouts, the layout and datasheet plots, the false-direction run of the model, the writer of the dark-state nodeset of the row benches |
 | tests/ | the tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | datasheet, design review table, design notes, open rows, crossings, bright-light and mismatch notes |
+| doc/ | datasheet, design review table, design notes, open rows, crossings, bright-light, mismatch and robustness notes, and the stand-in table (doc/standin.rst, written by scripts/steps.py) |
