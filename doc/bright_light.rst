@@ -16,27 +16,34 @@ rising in the null sweep shrinks. The run recorded here was made once.
 2. Results
 ==========
 
-The run was made on the pixel before its restoring stages (design note
-3.9). ``make bright`` has not been repeated on the present pixel.
+``make bright`` was run on the present pixel (restoring stages, DIR
+filter and the copy of a neighbour's FPN input on FP0; design notes 3.9
+and 3.10), as ``make bright JOBS=2`` beside other runs, at the 20 ns step
+of the sign-off. All six runs completed, so the 5 ns step was not needed.
+The target ends with an error because the project row null_lead (at least
+150 ns, set at 100 nA) is missed at this light level, as before.
 
-The table gives the figures that each run printed. One of the six runs
-stopped with "timestep too small" and gave no figure, so ``make bright``
-ends with an error.
+=========== ===== ========= ===== ============ ========= ========= ==========
+Corner      DSET  Preferred Null  Null lead    T window  Narrowest Recovery
+=========== ===== ========= ===== ============ ========= ========= ==========
+tt          0     16        0     50.9 ns      1415 ns   948 ns    1.50 us
+tt          3     16        0     44.4 ns      4690 ns   954 ns    5.33 us
+ss_cold     0     16        0     48.6 ns      2006 ns   950 ns    1.54 us
+ss_cold     3     16        0     44.7 ns      7058 ns   953 ns    5.67 us
+ff_hot      0     16        0     54.1 ns      926 ns    924 ns    1.41 us
+ff_hot      3     16        0     44.4 ns      2636 ns   954 ns    4.67 us
+=========== ===== ========= ===== ============ ========= ========= ==========
 
-=========== ===== ========= ===== ============ ========= ==========
-Corner      DSET  Preferred Null  Null lead    T window  Recovery
-=========== ===== ========= ===== ============ ========= ==========
-tt          0     16        0     51.9 ns      1294 ns   1.86 us
-tt          3     16        0     46.4 ns      4448 ns   6.66 us
-ss_cold     0     16        0     51.7 ns      1853 ns   2.29 us
-ss_cold     3     16        0     47.7 ns      6741 ns   9.35 us
-ff_hot      0     no value  -     -            -         -
-ff_hot      3     16        0     46.2 ns      2519 ns   5.50 us
-=========== ===== ========= ===== ============ ========= ==========
+Every pixel gives its preferred pulse and none pulses in the null
+direction at every corner and setting. The null lead stays positive at
+44 ns to 54 ns, against 212 ns to 438 ns at the lit level of 100 nA, so
+the margin against a false null pulse is about a quarter of the one at
+the specified level. The narrowest preferred pulse (area over VDD) is
+924 ns to 954 ns, and every run ends at least 1.84 us after its last
+restored R edge.
 
-The ff_hot run at DSET 0 stopped at 24.5 us, 1.5 us after every pixel
-went dark; design note 4.3 gives the cause found for such stops. Where the
-runs went through, every pixel gave its preferred pulse, none pulsed in the
-null direction, and the null lead stayed positive at 46 ns to 52 ns
-against 215 ns to 419 ns at the lit level of 100 nA. The 150 ns of the
+On the pixel before its restoring stages the same target stopped the
+ff_hot run at DSET 0 at 24.5 us and gave null leads of 46 ns to 52 ns in
+the five other runs; design note 4.3 gives the cause found for such stops.
+The 150 ns of the
 null_lead row binds at the lit level of the specification, not here.

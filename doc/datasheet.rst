@@ -173,7 +173,15 @@ a pixel flip tens of nanoseconds apart and the pulse passes the filter:
 widest for 89.3 ns, and 0 to 2 at DSET 3, the widest for 167.3 ns; the
 sample that stops at 20 ns gives one pulse of 53.0 ns at 5 ns. Such
 pulses are long enough for a capture flop: with mismatch the row reports
-a global light change as motion at some of its pixels. RANGE
+a global light change as motion at some of its pixels.
+
+With the light edge moving one pixel per microsecond at tt
+(``make robust``, doc/robust.rst, and ``make bright``), DSET 0 responds
+(16 preferred and no null pulse) from 100 nA to 1 uA of light and not at
+30 nA or 50 nA, where the mirrored light barely exceeds the 33 nA of
+I_ps; DSET 3 (7.7 nA) responds from 30 nA to 1 uA. 1 uA is the brightest
+level tried, and it responds at every corner at both settings. The null
+lead shrinks with the light, to 44 ns to 54 ns at 1 uA.
 
 5. Delays and bias settling
 ===========================
@@ -181,32 +189,33 @@ a global light change as motion at some of its pixels. RANGE
 The mismatch bench steps the light of every pixel at once. The fall delay
 runs from light-off to F rising through VDD/2, the rise delay from
 light-on to R falling through VDD/2. The table gives the mean over the 16
-matched pixels with no mismatch at each corner, from ``make delays``
-(reference and master extracted, Gear).
+matched pixels with no mismatch at each corner, from ``make delays`` on
+the present pixel (reference and master extracted, Gear, 20 ns maximum
+step; every run completed).
 
 ====== ========== ========== ============= ============= ============ ============
 DSET   Fall, tt   Rise, tt   Fall, ss_cold Rise, ss_cold Fall, ff_hot Rise, ff_hot
 ====== ========== ========== ============= ============= ============ ============
-0      1.028 us   1.902 us   1.145 us      2.177 us      0.862 us (a) 1.583 us (a)
-1      2.074 us   3.581 us   2.305 us      4.228 us      1.723 us (b) 2.763 us (b)
-2      3.075 us   5.239 us   3.429 us      6.242 us      2.508 us (a) 3.813 us (a)
-3      4.064 us   6.878 us   4.553 us      8.237 us      3.289 us     5.244 us
+0      1.031 us   1.893 us   1.149 us      2.174 us      0.863 us     1.554 us
+1      2.077 us   3.583 us   2.309 us      4.242 us      1.729 us     2.818 us
+2      3.077 us   5.253 us   3.433 us      6.269 us      2.525 us     4.043 us
+3      4.066 us   6.902 us   4.556 us      8.277 us      3.291 us     5.223 us
 ====== ========== ========== ============= ============= ============ ============
 
-At ff_hot the runs at DSET 0, 1 and 2 stop with "timestep too small" at the
-20 ns maximum step of the row benches (at 5.29 us, 5.24 us and 20.52 us),
-the stop of design note 4.4. Their means come from the same deck with a
-maximum step of 5 ns (a) or 10 ns (b), since the DSET 1 run stops at 5 ns
-as well. At ff_hot, DSET 3 the 5 ns step gives a mean fall delay of
-3.292 us against 3.289 us and the same rise delay. The delay settings are
-named at tt, and the other corners follow the untrimmed reference: ss_cold
-is 11% to 12% slower and ff_hot 16% to 19% faster.
+The delay settings are named at tt, and the other corners follow the
+untrimmed reference: ss_cold is 11% to 12% slower and ff_hot 16% to 19%
+faster. The mean fall delay at the restored edge of F lies 0.27 us to
+1.43 us later at tt (1.302, 2.716, 4.101 and 5.501 us for DSET 0 to 3).
+The fall delay moves with the light level as well: at tt with 50 nA and
+300 nA of light in place of 100 nA it is 0.912 us and 1.138 us at DSET 0,
+and 3.958 us and 4.170 us at DSET 3 (``make robust``, doc/robust.rst).
 
 R falls through its load, whose current follows the setting, once F' has
-fallen and turned the R stage's pMOS off, so the rise delay is 1.5 to 1.9
-times the fall delay (1.7 to 1.9 at tt). With mismatch, the ten samples of
-the sign-off run give fall sigmas of 2.10% to 3.33% at DSET 0 and 2.21% to
-3.64% at DSET 3 (nine samples, since sample 2 stops).
+fallen and turned the R stage's pMOS off, so the rise delay is 1.6 to 1.9
+times the fall delay (1.7 to 1.8 at tt). With mismatch, the ten samples of
+the sign-off run of section 4 give fall sigmas of 3.05% to 3.96% at DSET 0
+and 3.41% to 4.25% at DSET 3 (the tenth, sample 1 at DSET 3, 3.64% at
+5 ns).
 
 The bias settles through the nanoampere legs into the pixbias diodes. The
 settling bench ramps the supply from 0 V in 1 us with every pixel dark,
