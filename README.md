@@ -97,7 +97,8 @@ The planted layout fault (tests/faults/gate_via.patch, a missing via on
 the master's gate line) is caught by LVS of the master's configuration.
 The planted start-up fault (tests/faults/no_startup.patch, the kick device
 of the reference disabled in the schematic and the layout alike) is caught
-by startup_ramp_1us at ss_cold, and the pixel fault below by delay_1us.
+by startup_ramp_1us at ss_cold; the pixel fault below is caught by
+delay_1us only at the 5 ns step.
 
 The pixel passes F, F', R and its neighbour's F' to the logic through a
 starved inverter and a restoring stage of two plain inverters, so every
@@ -178,7 +179,7 @@ The other targets are these.
 | `make` | every netlist and both layouts into build/ |
 | `make corners` | every row and reference bench at tt, ss_cold and ff_hot, without mismatch |
 | `make mc SEED=7 SAMPLES=30` | the mismatch and test pin benches with another draw of samples, and the mismatch bench again with a 5 ns maximum step; `SCHEMATIC=1` runs the drawn blocks from their schematics |
-| `make robust` | the direction and mismatch benches at tt on 20 stimuli that no row uses (light levels, light edges, sweep speeds), at 20 ns maximum step, and each group in which a run stopped again at 5 ns, recorded in doc/robust.rst |
+| `make robust` | the direction and mismatch benches at tt on 20 stimuli that no row uses (light levels, light edges, sweep speeds) in five groups side by side, at 20 ns maximum step, and each group in which a run stopped again at 5 ns (`JOBS=N` sets the cores of each group), recorded in doc/robust.rst |
 | `make delays` | the mean fall and rise delays of the four delay settings at tt, ss_cold and ff_hot |
 | `make standin` | every row bench of the row configuration at every corner, setting and sample, again with a 5 ns maximum step and tripled time-outs |
 | `make steps` | writes doc/standin.rst, every figure of the stand-in beside the sign-off's, with the runs that stop at either step (`SIGNOFF_SPEC` and `STANDIN_SPECS` name the spec folders of the runs) |
