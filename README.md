@@ -38,8 +38,8 @@ the delays from the bias.
 
 Every figure below comes from one whole run of `signoff run
 signoff/sokbias.toml` with Gear integration (the CI run of commit b6ce70f
-on a clean clone, whose figures equal those of the two CI runs before it
-on the same pixel), in which every row bench and the trim search simulate
+on a clean clone; the CI runs before and after it on the same pixel gave
+the same figures), in which every row bench and the trim search simulate
 the reference and the master extracted from their layouts (build/layout)
 and the pixel, pixbias, injector and test mirror from their schematics.
 The view column says which. Each row gives its worst figure over the
@@ -128,18 +128,17 @@ runs at 20 ns) is of the pixel before the DIR filter, whose device list,
 and so whose draw, differs.
 
 On a clean clone beside nothing but the tools, `.ci/run` passed with an
-empty HOME in 55.7 minutes on 8 cores (commit b6ce70f), while stand-in
-and `make robust` runs of up to eight more ngspice processes shared the
-machine: the row configuration ends SIGNOFF OPEN with only the pending
-rows open (its rows took 52.0 minutes and its planted faults 2.7
-minutes), both drawn blocks end SIGNOFF PASS, and `make test` passes 59
-tests. The whole CI run took 290 core-minutes of user time, builds and
-planted faults included. Taken from the file times of each run folder,
-the row runs add up to about 388 core-minutes (tester 158, direction 89,
-mismatch 72, supply 38, the command benches 21, the rest 10); with other
-runs sharing the machine this bounds their CPU time from above, and it is
-still over the 200 core-minutes of the architecture's run budget, so a
-2-core machine would not finish CI within its 120 minutes. CI and
+empty HOME in 38.3 minutes on 8 cores with nothing else running (commit
+a1d7b86, whose figures equal those of b6ce70f row for row): the row
+configuration ends SIGNOFF OPEN with only the pending rows open (its rows
+took 35.1 minutes and its planted faults 2.3 minutes), both drawn blocks
+end SIGNOFF PASS, and `make test` passes 61 tests. The whole CI run took
+264 core-minutes of user time, builds and planted faults included. Taken
+from the file times of each run folder, the row runs add up to about 258
+core-minutes (tester 97, direction 65, mismatch 53, supply 23, the command
+benches 10, the rest 11), over the 200 core-minutes of the architecture's
+run budget, so a 2-core machine would not finish CI within its 120
+minutes. CI and
 `make typ` stay over their aims of 30 and 3 minutes (design notes 4.2
 and 4.5); `make typ` was not timed on the present pixel. `make settle`,
 whose deck now also takes the dark-state nodeset while its supply ramps
