@@ -33,20 +33,21 @@ WHOLE = re.compile(r"=(-?\d+)\.0\b")
 
 
 def limits(config):
-    """Every [[spec]] row of a configuration and its includes: name -> row table."""
-    rows = {}
+    """Every [[spec]] row of a configuration and its includes, and its corners:
+    ({name: row table}, [corner names])."""
+    rows, corners = {}, []
     path = pathlib.Path(config)
     data = tomllib.loads(path.read_text())
     include = data.get("include")
     if include:
         for name in [include] if isinstance(include, str) else include:
-            rows.update(limits(ROOT / name))
-    corners = [corner["name"] for corner in data.get("corner", [])]
+            more, named = limits(ROOT / name)
+            rows.update(more)
+            corners += named
+    corners += [corner["name"] for corner in data.get("corner", [])]
     for spec in data.get("spec", []):
         rows[spec["name"]] = dict(spec)
-    if corners:
-        rows.setdefault("", {})["corners"] = corners
-    return rows
+    return rows, corners
 
 
 def bounds_of(spec):
@@ -108,12 +109,11 @@ def wanted(spec, place, corners):
     return True
 
 
-def read(folder, rows):
+def read(folder, rows, corners):
     """A spec folder -> {(row, place): figure or None for a stopped run}."""
     folder = pathlib.Path(folder)
     if not (folder / "values.csv").is_file():
         raise ValueError("%s: no values.csv" % folder)
-    corners = rows.get("", {}).get("corners", [])
     out = {}
     with open(folder / "values.csv", newline="") as handle:
         reader = csv.DictReader(handle)
@@ -153,7 +153,7 @@ def compare(signoff, standin, rows):
     ran = {row for row, _ in standin}
     for key in sorted(set(signoff) | set(standin)):
         row, place = key
-        if row not in rows or row not in ran or not row:
+        if row not in rows or row not in ran:
             continue
         spec = rows[row]
         a, b = signoff.get(key), standin.get(key)
@@ -215,11 +215,11 @@ def main(argv=None):
     parser.add_argument("--out")
     args = parser.parse_args(argv)
     try:
-        rows = limits(args.config)
+        rows, corners = limits(args.config)
         standin = {}
         for path in args.standin:
-            standin.update(read(path, rows))
-        lines = compare(read(args.signoff, rows), standin, rows)
+            standin.update(read(path, rows, corners))
+        lines = compare(read(args.signoff, rows, corners), standin, rows)
     except (OSError, ValueError, KeyError, tomllib.TOMLDecodeError) as err:
         print("steps: %s" % err, file=sys.stderr)
         return 1

@@ -13,9 +13,9 @@ SPEC.loader.exec_module(steps)
 
 
 def lines():
-    rows = steps.limits(ROOT / "signoff" / "sokbias.toml")
-    signoff = steps.read(CASES / "signoff", rows)
-    standin = steps.read(CASES / "standin", rows)
+    rows, corners = steps.limits(ROOT / "signoff" / "sokbias.toml")
+    signoff = steps.read(CASES / "signoff", rows, corners)
+    standin = steps.read(CASES / "standin", rows, corners)
     return {(row, place): verdict for row, place, *_, verdict in steps.compare(signoff, standin, rows)}
 
 
