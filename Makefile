@@ -22,7 +22,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all netlist venv typ corners mc robust delays test bright standin steps settle crossings extract tester sequencer flow falsedir plots signoff clean
 
-all: netlist layout $(MODEL_OSDI)
+all: netlist layout merged $(MODEL_OSDI)
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -65,7 +65,9 @@ corners: all venv
 # SCHEMATIC=1 runs the drawn blocks from their schematics instead of their
 # extracted layouts. Every sample runs at the sign-off's 20 ns maximum step
 # and again at the 5 ns step of the stand-in, so that a sample that stops at
-# one setting has a figure from the other.
+# one setting has a figure from the other. The master's leg spread runs
+# twice, on its merged netlist and on Magic's finger-by-finger netlist
+# (merged = ""), to show that the merge keeps the statistics.
 MC_OUT := build/signoff/mc$(if $(SCHEMATIC),_schematic)
 
 mc: all venv
@@ -74,8 +76,14 @@ mc: all venv
 	    $(if $(SCHEMATIC),--schematic) --out $(MC_OUT) || status=$$?; \
 	signoff sim $(STANDIN) mismatch --samples $(SAMPLES) --seed $(SEED) --corner tt --at tmax=5n \
 	    $(if $(SCHEMATIC),--schematic) --out $(MC_OUT)_5ns || status=$$?; \
+	signoff sim signoff/sokbias_master.toml master --samples $(SAMPLES) --seed $(SEED) --corner tt \
+	    --out build/signoff/mc_legs_merged || status=$$?; \
+	signoff sim signoff/sokbias_master.toml master -D merged= --samples $(SAMPLES) --seed $(SEED) --corner tt \
+	    --out build/signoff/mc_legs_magic || status=$$?; \
 	grep -H 'fall_sigma_pct\|fall_logic_sigma_pct' $(MC_OUT)/spec/mismatch/*/post.log $(MC_OUT)_5ns/spec/mismatch/*/post.log; \
-	echo "results in $(MC_OUT)/spec/table.md and $(MC_OUT)_5ns/spec/table.md, recorded in doc/mismatch.rst"; exit $$status
+	echo "results in $(MC_OUT)/spec/table.md and $(MC_OUT)_5ns/spec/table.md, recorded in doc/mismatch.rst"; \
+	echo "leg spread of the master, merged fingers and Magic's netlist: build/signoff/mc_legs_merged and mc_legs_magic"; \
+	exit $$status
 
 # Stimuli of the row that no sign-off row uses, at tt: other light levels,
 # light edges and sweep speeds on the direction bench, other light levels on
@@ -174,6 +182,25 @@ build/layout/%.gds: layout/%.tcl scripts/extblock.py
 	@if grep -q "^Error\|^Failure\|I/O error" build/layout/$*.magic.log || [ ! -s $@ ]; then \
 	    tail -5 build/layout/$*.magic.log; rm -f $@; exit 1; fi
 	$(KLAYOUT_PY) scripts/extblock.py $@ || { rm -f $@; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Merged netlists of the drawn blocks
+# ------------------------------------------------------------------------------
+# The sign-off's extraction (Magic's, finger by finger, with merged = "" so
+# that the block's configuration takes Magic's own netlist) goes to
+# build/extracted; scripts/merge.py merges the parallel fingers of each
+# device into one instance with m and leaves out the dummies. Every
+# configuration simulates build/merged through its extracted key, and the
+# block's sign-off matches it with the schematic and Magic's capacitance.
+
+.PHONY: merged
+
+merged: $(LAYOUTS:%=build/merged/%.spice)
+
+build/merged/%.spice: build/layout/%.gds $(NETLIST)/%.spice scripts/merge.py
+	@mkdir -p build/merged
+	signoff extract signoff/$*.toml $* -D merged= --out build/signoff/extract_$* --to build/extracted
+	python3 scripts/merge.py build/extracted/$*.spice --out $@
 
 # ------------------------------------------------------------------------------
 # Extracted core

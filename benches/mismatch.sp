@@ -7,15 +7,20 @@
 * ------------------------------------------------------------------------------
 * Timing
 * ------------------------------------------------------------------------------
-* The light stays on long enough for every R stage to fall at the 4 us
-* setting, then goes off on every pixel at once. The post step reads the
-* delays at F and at the restored edge of F, and the DIR pulses of both
-* global steps, from run.raw.
+* The light goes on on every pixel at once, stays on until every R has
+* fallen, then goes off on every pixel at once, and the run ends once every
+* F, FBR and R is back. The post step reads the delays at F and at the
+* restored edge of F, and the DIR pulses of both global steps, from
+* run.raw. Each span is the last crossing of any pixel at ss_cold with the
+* present pixel plus at least 1.5 us (design note 4.8): R falls by 2.18 us
+* after light-on at DSET 0 and by 8.28 us at DSET 3, and the last of F, FBR
+* and R crosses 1.37 us and 5.84 us after light-off. F is settled within
+* 0.9 us of light-on, so its state at light-off does not depend on the span.
 
 .param edge=10n
 .param t_on={5u}
-.param t_off={t_on+3u+3u*(dset+1)}
-.param t_end={t_off+3u+3u*(dset+1)}
+.param t_off={t_on+2u+2u*(dset+1)}
+.param t_end={t_off+2u+1.5u*(dset+1)}
 .csparam t_end={t_end}
 
 .subckt step light

@@ -7,16 +7,19 @@
 * ------------------------------------------------------------------------------
 * Timing
 * ------------------------------------------------------------------------------
-* Dark until the bias has settled, then a bright bar four pixels wide crosses
-* the row one pixel per microsecond, and then every pixel stays lit. Each
-* window starts on a settled state. The bar window runs from the first
-* light-on until F' and R of the last pixel have recovered, so it holds both
-* light edges of every pixel. The row is lit only after that, and the lit
-* window opens once every R has fallen at the 4 us setting. The tester pin
-* current flows from VDD through the test mirror, so it is subtracted.
+* Dark, from the dark-state operating point, then a bright bar four pixels
+* wide crosses the row one pixel per microsecond, and then every pixel
+* stays lit. Each window starts on a settled state: the dark window is the
+* 5 us before the bar, on the operating point. The bar window runs from the
+* first light-on until F' and R of the last pixel have recovered, so it
+* holds both light edges of every pixel. The row is lit only after that,
+* and the lit window opens once every R has fallen and crept to its lit
+* level: at DSET 3 a window opened 10 us after light-on read 2% more
+* than one opened after 15 us (design note 4.8). The tester pin current flows
+* from VDD through the test mirror, so it is subtracted.
 
 .param step=1u edge=10n width=4
-.param t_bar={20u}
+.param t_bar={10u}
 .param t_on={t_bar+(16+width)*step+3u*(dset+1)}
 .param t_lit={t_on+3u+3u*(dset+1)}
 .param t_end={t_lit+3u}

@@ -28,7 +28,11 @@ Rtclk     tclk_s     tclk     1k
 Rrst_n    rst_n_s    rst_n    1k
 Rtest_en  test_en_s  test_en  1k
 .include benches/row_pads.spice
-Cpad_tclk     tclk     0  {cpad}
+* TCLK has no pad capacitance. 0.5 pF behind the 1 kOhm (0.5 ns) cost
+* about 22 more accepted steps of the whole row on each of its 300 edges,
+* held short by the truncation-error test on the pad's charge while the
+* row was quiet: 18% of the run at tt, DSET 0 (design note 4.8). It moves
+* the edge at the input bridge by under 0.5 ns against its 2 ns.
 Cpad_rst_n    rst_n    0  {cpad}
 Cpad_test_en  test_en  0  {cpad}
 Cpad_tdo      tdo      0  {cpad}

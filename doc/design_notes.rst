@@ -615,6 +615,93 @@ direction run at ff_hot, DSET 0 (11.30 us) and the tester at tt, DSET 3
   row. The fault stays listed, with that figure, in signoff/pending.
 
 
+4.8 Run cost of the row
+-----------------------
+
+The row configuration's runs added up to about 258 core-minutes in the CI
+run of a1d7b86 (tester 97, direction 65, mismatch 53, supply 23, the
+command benches 10, the rest 11), against the 200 core-minutes of the
+architecture's run budget. A run's cost is its Newton iterations times
+the evaluation of every PSP device, so the work went into the number of
+devices, the length of each run and the tester's clock; the step and the
+tolerances of the sign-off were not changed.
+
+**Merged fingers.** Magic extracts the drawn blocks finger by finger:
+490 MOS instances in the master and 78 in the reference, of which 34 and
+30 are dummies with all four terminals on one net. scripts/merge.py
+(``make merged``, with tests in tests/test_merge.py) merges the parallel
+fingers of each device into one instance with m, keeping each terminal's
+junction area and perimeter (a finger drawn the other way round gives
+its drain side to the source), leaves the dummies out and keeps every
+wiring capacitor: 182 instances in the master and 33 in the reference.
+Every configuration simulates the merged netlist through the sign-off's
+extracted key, so the block sign-offs match it with the schematic (186
+devices and 58 ports of the master) and with Magic's capacitance (5,167 fF
+of wiring in the master). The row then holds 1,597 PSP instances in place
+of 1,950. The direction run at tt, DSET 0 took 7.9 minutes against 9.9
+on Magic's netlist (``-D merged=build/extracted``, both with five to
+seven other runs on the machine) and gave the same figures within
+0.3 ns (null lead 372.25 against 372.23 ns, T window 1,077.74 against
+1,078.01 ns, recovery 1.3267 against 1.3268 us). The mismatch statistics
+of a merged group are those of its sum; the comparison of the master's
+leg spread on both netlists is in the mismatch note, section 3.
+
+**Mismatch spans.** The mismatch bench held the light on for
+3 + 3 (DSET + 1) us and the dark as long again. The waveforms of its
+5 ns runs at every corner (stand-in of the CI run of b6ce70f) set what
+the figures need: R, the last node to fall after light-on, crosses VDD/2
+by 2.18 us at DSET 0 and by 8.28 us at DSET 3 (ss_cold), F is within
+10 mV of its lit level 0.9 us after light-on, and after light-off the
+last of F, FBR and R crosses by 1.37 us and 5.84 us. The spans are now
+2 + 2 (DSET + 1) us lit and 2 + 1.5 (DSET + 1) us dark, at least 1.7 us
+past the last crossing at ss_cold. The nominal runs then give the mean
+fall delay within 2 ns of the longer spans (1.02878 against 1.03071 us at
+tt, DSET 0; 4.06524 against 4.06602 us at DSET 3; 4.55512 against
+4.55624 us at ss_cold, DSET 3). The mean fall delay at the restored edge
+moves by up to 35 ns of 5.5 us at DSET 3 (it is no row; the datasheet's
+figure is that of the present spans), and its spread over the pixels by
+under 0.01 points in the nominal runs. A mismatch sample took 3.0 to 3.8
+minutes and a nominal run about 1 minute, with the merged netlist.
+
+**Supply bench.** The supply bench waited 20 us in the dark before its
+bright bar. From the dark-state operating point the dark current is the
+same to six digits 5 us to 10 us after the start as 15 us to 20 us after
+it (5.21853 uA at DSET 0, 3.71999 uA at DSET 3), so the bar now starts at
+10 us. A lit window opened 10 us after light-on at DSET 3 read 5.647 uA
+against 5.539 uA after 15 us, as R and the lit stages still creep, so the
+lit window keeps its 3 + 3 (DSET + 1) us.
+
+**The tester's clock.** The tester run at tt, DSET 0 was repeated from its
+own run folder with ngspice's run statistics (rusage) and its raw file:
+800 s, 23,821 accepted and 4,733 rejected steps, 89,629 Newton
+iterations, 674 s of it in loading the devices (7.5 ms an iteration).
+A quiet clock cycle took about 116 accepted steps, where 1 us of the
+direction run with no event takes 50 at the 20 ns maximum step: each
+TCLK edge restarts the step at the two breakpoints of its ramp, and the
+0.5 pF pad behind the 1 kOhm (a 0.5 ns tail) holds it short through the
+truncation-error test on the pad's charge, about 22 more accepted steps
+on each of the run's 300 edges. A pixel event of the
+sweeps added about 140 to 200 steps to its cycle. Without the pad
+capacitance on TCLK the same run took 655 s, 17,058 accepted and 3,210
+rejected steps and 73,869 iterations (18% less), and read the same 32
+bits. TCLK now reaches the input bridge through its 1 kOhm with the
+source's 2 ns edges; RST_N, TEST_EN and TDO keep their pads. The sequence,
+the RTL and the strobes of TDO are unchanged. A scratch copy of the deck
+with a 50 ns maximum step was stopped by hand after 9.7 minutes, before
+its end, so it has no figure. A copy with trtol 20 (ngspice's default is
+7) stopped at 50.66 us with "timestep too small", with every bit unread,
+so no change of step control was made for the tester either.
+
+**Order of the runs.** The sign-off starts its runs in the order of the
+rows that first name each bench. With the specification's rows first, the
+tester runs started 11 minutes into the CI run of b6ce70f, after the
+mismatch samples and the direction runs, and set its end. The project's
+operating-point rows, one for each row bench, now stand in their own file
+included before the specification's limits (signoff/sokbias.rows.toml),
+longest bench first: tester, direction, supply, mismatch samples, nominal
+mismatch runs, flicker.
+
+
 5. Layout
 =========
 

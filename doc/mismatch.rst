@@ -110,3 +110,44 @@ four stopped in the operating point in the same way (DSET 3: samples
 70003 and 70023 at 5.21 us, 0.21 us after every light comes on). The
 nominal run at DSET 0 of that draw stopped as well, at 12.55 us; the
 nominal run at DSET 3 gave a mean fall delay of 4.0634 us.
+
+3. Merged fingers of the drawn blocks
+=====================================
+
+Every configuration simulates the reference and the master through
+Magic's extraction with the parallel fingers of each device merged into
+one instance with m and the dummies left out (scripts/merge.py, design
+note 4.8). The kit draws threshold and mobility mismatch with a sigma over
+sqrt(m w l), so a merged instance carries the statistics of its fingers'
+sum; only the width and length terms (4 nm and 2 nm) are drawn once per
+instance instead of once per finger. In the master every leg that feeds
+one pixel (the PS, PL and NL leg of each pixel) is a single finger and is
+not merged. The merged groups are shared by every pixel (the input
+diode, the units that DSET switches in, the PMOS mirror head and the
+cascodes above them), so their mismatch moves every pixel alike. A merged
+group has the m w l of the schematic's device with its gate fingers
+(for example 33 fingers of 2/40 um against w = 66 um, ng = 33).
+
+``make mc SEED=7 SAMPLES=30`` runs the master's own bench (the leg spread
+of sokbias_master.toml, row leg_mismatch, each leg held at its pixbias
+diode voltage) on both netlists: merged (``build/signoff/mc_legs_merged``)
+and Magic's finger by finger with ``-D merged=``
+(``build/signoff/mc_legs_magic``). That part of the target was run on
+2026-12-22 with the commands of the target, 30 samples at tt, DSET 0 and
+3 each:
+
+===== ================= =========== =========== ===========
+DSET  Netlist           Mean sigma  RMS sigma   Worst sigma
+===== ================= =========== =========== ===========
+0     merged            0.856 %     0.869 %     1.211 %
+0     Magic's           0.883 %     0.905 %     1.333 %
+3     merged            1.125 %     1.140 %     1.555 %
+3     Magic's           1.150 %     1.179 %     1.726 %
+===== ================= =========== =========== ===========
+
+The two netlists draw different samples from the same seed, because the
+device list differs. The means differ by 3% and 2% of their value, less
+than the sampling error of a mean over 30 samples of a sigma taken from 16
+legs (about 3%), so the merge keeps the leg statistics. The 5 ns half and
+the row half of the target were not run on the merged netlist in this
+comparison.
