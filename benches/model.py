@@ -25,6 +25,10 @@ C_PD = 50e-15
 EDGE = 10e-9
 T_ON = 5e-6
 
+# maximum step of every transient: the sign-off's 20 ns, or the bench
+# parameter tmax where a run sets it (the stand-in's --at tmax=5n)
+TMAX = os.environ.get("SIGNOFF_TMAX") or "20n"
+
 
 class BenchError(Exception):
     pass
@@ -274,7 +278,7 @@ Itestr   0 xcapr.r         pwl(0 0 %(t_cap).6g 0 %(t_cap_end).6g %(i_n).6g)
 """
 
 RAMP_CONTROL = """
-tran 2n %(t_stop).6g 0 20n
+tran 2n %(t_stop).6g 0 %(tmax)s
 wrdata ramp.txt v(xcap.f) v(fpcap) v(xcapr.r)
 """
 
@@ -450,7 +454,7 @@ def setting_parameters(spice, legs, vdd, dset):
     settings = settings_for(legs, vdd, dset)
     clear(spice.folder)
     spice.run("pixel_loads_dset%d" % dset, LOAD_BLOCK % settings, LOAD_CONTROL % settings)
-    spice.run("pixel_ramps_dset%d" % dset, RAMP_BLOCK % settings, RAMP_CONTROL % settings)
+    spice.run("pixel_ramps_dset%d" % dset, RAMP_BLOCK % settings, RAMP_CONTROL % dict(settings, tmax=TMAX))
     p = {}
 
     # pMOS loads, current at the drain voltage of their diode and at full swing
@@ -552,7 +556,7 @@ def model_run(spice, parameters, dset, vdd):
         "Npix     pd f fp r pixel",
     ])
     spice.run(name, body, "save v(light0) v(pd) v(f) v(fp) v(r)\n"
-              "tran 2n %.6g 0 20n\nwrite %s.raw" % (t_end, name))
+              "tran 2n %.6g 0 %s\nwrite %s.raw" % (t_end, TMAX, name))
     return fall_delay(spice, name, "f", "r", vdd)
 
 
@@ -574,8 +578,8 @@ def slice_run(spice, dset, vdd):
     ])
     control = ("save v(light0) v(pd0) v(xpix0.f) v(xpix0.r) v(fp0) vaps#branch vmeter#branch\n"
                "optran 1 1 1 1u 300u 0\n"
-               "tran 5n %.6g 0 20n\n"
-               "write %s.raw\n" % (t_end, name))
+               "tran 5n %.6g 0 %s\n"
+               "write %s.raw\n" % (t_end, TMAX, name))
     spice.run(name, body, control)
 
     # bias settled: the leg of the pixel may not move before the light

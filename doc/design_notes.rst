@@ -692,15 +692,18 @@ its end, so it has no figure. A copy with trtol 20 (ngspice's default is
 7) stopped at 50.66 us with "timestep too small", with every bit unread,
 so no change of step control was made for the tester either.
 
-**Order of the runs.** The sign-off starts its runs in the order of the
-rows that first name each bench. With the specification's rows first, the
-tester runs started 11 minutes into the CI run of b6ce70f, after the
-mismatch samples and the direction runs, and set its end. The project's
-operating-point rows, one for each row bench, now stand in their own file
-included before the specification's limits (signoff/sokbias.rows.toml),
-longest bench first: tester, direction, supply, mismatch samples, nominal
-mismatch runs, flicker.
-
+**Order of the runs.** The sign-off starts its runs in an order of its
+own: in the CI runs of b6ce70f and 150b626 the mismatch samples came first,
+then the benches of the specification's rows in the order of the locked
+limits (trim, line, start-up, test pin, direction, tester, flicker,
+supply), then those of the project's rows, whatever the order of the
+benches in the configuration. The tester runs, the longest, started 6 to
+11 minutes in. The configuration has no key for the order, and a scratch
+configuration of three one-line decks showed that an included file of
+rows listed before the limits moves its rows' runs forward; the CI run of
+150b626 carried the project's operating-point rows, longest bench first,
+in such a file, and its runs started in the same order as before, so the
+file was taken out again. The order stays the sign-off's.
 
 5. Layout
 =========

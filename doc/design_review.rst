@@ -293,7 +293,7 @@ schematic, in the run named in the README's results table.
 
 A review of the drawn row, with a whole ``signoff run`` on a clean clone
 and the waveforms of its mismatch runs, found the cases R25 to R38. R32
-and R35 concern the run time and are not yet taken up. Unless the last
+and R35 concern the run time. Unless the last
 column names another run, the figures are from the row benches in the
 sign-off run named in the README's results table, with the reference and
 master extracted.
@@ -367,6 +367,23 @@ master extracted.
      - minor
      - A wrong injector level makes bit_errors 32.
      - Row tester_bits.
+   * - R32
+     - CI took 69.7 minutes on 8 cores and its runs added up to about 400
+       core-minutes, half of them the six tester runs; ``make typ`` took
+       16 minutes.
+     - serious
+     - The drawn blocks enter every configuration through Magic's
+       extraction with parallel fingers merged and dummies left out
+       (scripts/merge.py, given to the sign-off as its extracted
+       netlist); the tester's clock pin lost the pad capacitance whose
+       tail held the step short on every edge; the mismatch spans and the
+       supply bench's dark lead were cut to what their figures need
+       (design note 4.8). No step or tolerance was changed. The order of
+       the runs is the sign-off's own, with the tester runs starting
+       about 6 minutes in; the configuration has no key to change it.
+     - The CI run named in the README, with the CPU time of each bench;
+       tests/test_merge.py; the block sign-offs match the merged netlists
+       with the schematics and Magic's capacitance.
    * - R33
      - A full-strength snap would move the light-on trip to about 0.5 V.
      - serious
@@ -389,6 +406,16 @@ master extracted.
        DIR now leaves the pixel through a filter that passes no pulse
        under about 4 ns and keeps a 300 ns pulse within 2 ns.
      - Row global_step_pulses: 0 at every corner, DSET 0 and 3.
+   * - R35
+     - The levers named for the run budget added up to about 210 to 225
+       core-minutes against 200.
+     - serious
+     - Each lever was measured before it was taken (design note 4.8):
+       the merge cut a direction run from 9.9 to 7.9 minutes with the
+       same figures within 0.3 ns, the clock pin's pad 18% of a tester
+       run; a tester copy with trtol 20 stopped, so no truncation-error
+       setting was loosened.
+     - The CI run named in the README.
    * - R36
      - A power-up ramp in every run would add about 50 core-minutes and a
        global settling event.

@@ -164,10 +164,10 @@ item stands in `signoff/pending`, which lists every row and part of the
 specification not met or not built yet.
 
     make typ      # the whole row at typical, prints the direction pulses of all 16 pixels
-    make test     # tests of the delay extractor and of the drawn arrangement
+    make test     # tests of the delay extractor, the finger merge, the step comparison and the drawn arrangement
 
 Both make their own Python environment under build/venv when it is absent.
-`.ci/run` checks the tools, builds every netlist and both layouts, runs
+`.ci/run` checks the tools, builds every netlist, both layouts and their merged netlists, runs
 `signoff run` on each configuration in `signoff/` and prints its verdict
 and the pending list, then runs `make test`.
 
@@ -175,9 +175,10 @@ The other targets are these.
 
 | target | what it runs |
 |---|---|
-| `make` | every netlist and both layouts into build/ |
+| `make` | every netlist, both layouts and their merged netlists into build/ |
+| `make merged` | Magic's extraction of each drawn block (through `signoff extract`) with the parallel fingers of each device merged into one instance with m (scripts/merge.py), the netlist that every configuration simulates |
 | `make corners` | every row and reference bench at tt, ss_cold and ff_hot, without mismatch |
-| `make mc SEED=7 SAMPLES=30` | the mismatch and test pin benches with another draw of samples, and the mismatch bench again with a 5 ns maximum step; `SCHEMATIC=1` runs the drawn blocks from their schematics |
+| `make mc SEED=7 SAMPLES=30` | the mismatch and test pin benches with another draw of samples, the mismatch bench again with a 5 ns maximum step, and the master's leg spread on its merged netlist and on Magic's finger-by-finger netlist; `SCHEMATIC=1` runs the drawn blocks from their schematics |
 | `make robust` | the direction and mismatch benches at tt on 20 stimuli that no row uses (light levels, light edges, sweep speeds) in five groups side by side, at 20 ns maximum step, and each group in which a run stopped again at 5 ns (`JOBS=N` sets the cores of each group), recorded in doc/robust.rst |
 | `make delays` | the mean fall and rise delays of the four delay settings at tt, ss_cold and ff_hot |
 | `make standin` | every row bench of the row configuration at every corner, setting and sample, again with a 5 ns maximum step and tripled time-outs |
@@ -187,7 +188,7 @@ The other targets are these.
 | `make crossings` | each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.rst |
 | `make extract` | both analog configurations and the row benches with the extracted core |
 | `make signoff` | `signoff run signoff/sokbias.toml` |
-| `make tester` | the production sequence on the transistor row at tt, DSET 0, printing the 32 bits read on TDO and the run folder (about 40 minutes) |
+| `make tester` | the production sequence on the transistor row at tt, DSET 0, printing the 32 bits read on TDO and the run folder (about 12 minutes) |
 | `make sequencer` | the sequencer's Icarus testbench and reset test |
 | `make flow` | the kit's OpenROAD flow on the sequencer, with a picture of the routed block |
 | `make falsedir` | the false-direction rate of 1000 mismatched model rows at tt (`SEED=7`), recorded in the datasheet |
@@ -218,6 +219,6 @@ ngspice's transient fallback. The raw file is read with spicelib. Python
 | benches/ | the row, reference, tester, model and sequencer benches, benches/blocks/ with each block's shortest bench, benches/crossings/ with the crossing corners, benches/standin/ with the configuration of the stand-in runs |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | sokbias/ | the delay extractor |
-| scripts/ | the EXTBlock step of the layouts, the layout and datasheet plots, the false-direction run of the model, the writer of the dark-state nodeset of the row benches |
+| scripts/ | the EXTBlock step of the layouts, the finger merge of their extracted netlists, the layout and datasheet plots, the false-direction run of the model, the writer of the dark-state nodeset of the row benches, the comparison of the two step settings |
 | tests/ | the tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | datasheet, design review table, design notes, open rows, crossings, bright-light, mismatch and robustness notes, and the stand-in table (doc/standin.rst, written by scripts/steps.py) |
