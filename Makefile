@@ -140,7 +140,7 @@ STANDIN     := benches/standin/standin.toml
 STANDIN_OUT := build/signoff/standin
 
 standin: all venv
-	signoff sim $(STANDIN) tester direction mismatch flicker supply --at tmax=5n --out $(STANDIN_OUT)
+	signoff sim $(STANDIN) tester direction mismatch flicker supply model --at tmax=5n --out $(STANDIN_OUT)
 	@echo "results in $(STANDIN_OUT)/spec/table.md, recorded in doc/open_rows.rst"
 
 # every figure of the stand-in beside the sign-off's, written to doc/standin.rst

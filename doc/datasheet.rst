@@ -118,30 +118,30 @@ Reference error after trim             5 %             1.72 %         ss_cold, 2
 Reference change, 1.08 V to 1.32 V     3 %             1.32 %         ss_cold
 Start-up after a 1 us ramp             20 us           4.01 us        ss_cold
 Start-up after a 10 ms ramp            20 us           0 us           every corner
-Test pin copy error, 0.2 V to 0.8 V    2 %             0.77 %         ss_cold, 5 samples
+Test pin copy error, 0.2 V to 0.8 V    2 %             0.55 %         ss_cold, 5 samples
 Preferred-direction pulses             16              16             every corner, DSET 0 and 3
 Null-direction pulses                  0               0              every corner, DSET 0 and 3
 Pulses under 100 kHz flicker           0               0              tt, DSET 0 and 3
 Supply current, injector off           12 uA           7.62 uA        tt, DSET 0, lit
 Injector current                       90 to 110 nA    99.5 to 100.1  tt, DSET 0 and 3
 Wrong tester bits                      0               0              5 of 6 runs, 6th at 5 ns
-Model against transistors, fall delay  10 %            6.58 %         ff_hot (model)
+Model against transistors, fall delay  10 %            6.58 %         ff_hot; ss_cold at 5 ns
 Sequencer testbench failures           0               0              RTL in Icarus
 Unknown outputs after reset            0               0              RTL in Icarus
 Routing violations of the sequencer    0               0              OpenROAD flow
 Sequencer slack, slow and fast         0 ns            0.407, 0.168   hold, 5 % derate
 ====================================== =============== ============== ==========================
 
-The figures are those of the CI run of commit b6ce70f (reference and
-master extracted). Mismatch sample 1 at tt, DSET 3 and the tester run at
+The figures are those of the CI run of commit 150b626 (reference and
+master extracted, their parallel fingers merged; design note 4.8). The
+tester run at ss_cold, DSET 0 and the model bench's transistor slice at
 ss_cold, DSET 3 stop with "timestep too small" and give no figure there
-(design notes 4.4 and 4.7); with a 5 ns maximum step both complete and
-meet their rows (3.64%, and 16 ones and 16 zeros; doc/open_rows.rst). The
-fall-delay mismatch misses the 4% aim in two of the nine runs that
-complete (4.25% and 4.11% at DSET 3). The supply bench gives 5.22 uA
-settled dark, 6.60 uA under the bright bar and 7.62 uA settled lit at
-DSET 0, and 3.72 uA, 5.48 uA and 5.54 uA at DSET 3, with the 1 uA of the
-test pin subtracted. The tester and logic rows are described in sections
+(design notes 4.4 and 4.8); with a 5 ns maximum step both complete and
+meet their rows (doc/open_rows.rst). The fall-delay mismatch misses the
+4% aim in two of the ten samples (4.106% and 4.111%, samples 3 and 5 at
+DSET 3). The supply bench gives 5.22 uA settled dark, 6.60 uA under the
+bright bar and 7.62 uA settled lit at DSET 0, and 3.72 uA, 5.48 uA and
+5.54 uA at DSET 3, with the 1 uA of the test pin subtracted. The tester and logic rows are described in sections
 6 and 8, and the model in section 7.
 
 The direction bench prints the timing margins below (limits of the
@@ -161,17 +161,15 @@ End of the run after the last R edge      1 us        1.71 us      ss_cold, DSET
 
 The mismatch bench also takes the fall delay at FBR, the restored edge of
 F that the logic uses, and counts the DIR pulses of its two global light
-steps. In the CI run of commit 25d9e2e (tt, five samples at each setting)
-the sigma at the restored edge is 2.65% to 3.77% at DSET 0 and 3.30% to
-4.04% at DSET 3 over the nine runs that complete, below the sigma at F in
-every sample, and the mean lies 0.27 us (DSET 0) and 1.43 us (DSET 3)
-after F at tt with no mismatch. With no mismatch no pixel's DIR crosses
+steps. In the CI run of commit 150b626 (tt, five samples at each setting)
+the sigma at the restored edge is 2.05% to 3.41% at DSET 0 and 2.44% to
+3.74% at DSET 3, below the sigma at F in every sample, and the mean lies
+0.28 us (DSET 0) and 1.47 us (DSET 3) after F at tt with no mismatch. With no mismatch no pixel's DIR crosses
 VDD/2 on either global step at any corner, DSET 0 or 3 (row
 global_step_pulses, design note 3.10). With mismatch the two S inputs of
 a pixel flip tens of nanoseconds apart and the pulse passes the filter:
-10 to 15 of the 16 pixels pulse on the global light-off at DSET 0, the
-widest for 89.3 ns, and 0 to 2 at DSET 3, the widest for 167.3 ns; the
-sample that stops at 20 ns gives one pulse of 53.0 ns at 5 ns. Such
+10 to 13 of the 16 pixels pulse on the global light-off at DSET 0, the
+widest for 96.2 ns, and 0 to 3 at DSET 3, the widest for 307.8 ns. Such
 pulses are long enough for a capture flop: with mismatch the row reports
 a global light change as motion at some of its pixels.
 
@@ -213,9 +211,8 @@ and 3.958 us and 4.170 us at DSET 3 (``make robust``, doc/robust.rst).
 R falls through its load, whose current follows the setting, once F' has
 fallen and turned the R stage's pMOS off, so the rise delay is 1.6 to 1.9
 times the fall delay (1.7 to 1.8 at tt). With mismatch, the ten samples of
-the sign-off run of section 4 give fall sigmas of 3.05% to 3.96% at DSET 0
-and 3.41% to 4.25% at DSET 3 (the tenth, sample 1 at DSET 3, 3.64% at
-5 ns).
+the sign-off run of section 4 give fall sigmas of 2.24% to 3.82% at DSET 0
+and 2.50% to 4.11% at DSET 3.
 
 The bias settles through the nanoampere legs into the pixbias diodes. The
 settling bench ramps the supply from 0 V in 1 us with every pixel dark,
@@ -294,10 +291,12 @@ unknown output, both run by the sequencer bench (``make sequencer``).
 
 The tester bench runs the same RTL in Icarus through ngspice's d_cosim on
 the transistor row, with the reference and master extracted. TCLK (1 MHz),
-RST_N and TEST_EN come from the tester through 1 kOhm and the 0.5 pF pad
-with 2 ns edges and are read at VDD/2. INJ_EN, INJ0 to INJ16 and TDO leave
-the logic through sg13g2_buf_1 buffers on the row supply, and every DIR
-line keeps the load of its capture flop. The photodiodes are dark and TRIM
+RST_N and TEST_EN come from the tester through 1 kOhm with 2 ns edges and
+are read at VDD/2; RST_N and TEST_EN also carry the 0.5 pF pad, which
+TCLK does not, because its tail cost 18% of the run (design note 4.8).
+INJ_EN, INJ0 to INJ16 and TDO leave the logic through sg13g2_buf_1
+buffers on the row supply, and every DIR line keeps the load of its
+capture flop. The photodiodes are dark and TRIM
 is 1000. TDO is read half a period after each rising edge, and a level
 between 20% and 80% of VDD counts as a wrong bit. The following table
 gives the tester runs at tt (``make tester`` runs DSET 0).
@@ -310,21 +309,21 @@ Null-sweep bits                    0000000000000000   0000000000000000
 Wrong bits (limit 0)               0                  0
 VBPI within 0.4 mV after INJ_EN    15.5 us            13.9 us
 Leg lines within 0.4 mV            8.7 us             26.0 us
-DIR pulse, preferred sweep         621 to 646 ns      762 to 788 ns
+DIR pulse, preferred sweep         617 to 620 ns      772 to 774 ns
 ================================== ================== ==================
 
-In the whole sign-off runs of the CI (commits 356e0d9 and ee00ce5, with
-the same results) the tester bench read 16 ones and 16 zeros at tt, at
-ss_cold, DSET 3 and at ff_hot, DSET 0 and 3, with VBPI settled within
-15.5, 15.7, 13.2 and 11.9 us of INJ_EN. Each run took 26 to 37 minutes on
-one core. The ss_cold run at DSET 0 stopped at 126.3 us in the null sweep,
-after reading 16 ones, with the stop of design note 4.4, so row
-tester_bits stands in the pending list. The same run with a 5 ns maximum
-step (``make standin``) completes and reads 16 ones and 16 zeros, with
-VBPI settled 17.76 us after INJ_EN.
-At ff_hot, DSET 3 the operating point converged only through ngspice's
-transient fallback (300 us of settling). Its PS, PL and NL lines read the
-same at t = 0 and at 3.5 us, and within 0.2 mV at edge 33.
+In the CI run of commit 150b626 (drawn blocks merged) the tester bench
+read 16 ones and 16 zeros at tt, at ss_cold, DSET 3 and at ff_hot, DSET 0
+and 3, with VBPI settled within 15.5, 13.9, 15.7, 13.4 and 12.0 us of
+INJ_EN and every DIR pulse of the preferred sweep 536 ns to 824 ns wide.
+Each run took 11.7 to 12.5 minutes on one core. The ss_cold run at
+DSET 0 stopped at 79.39 us, 1.4 us after every injector went off and
+after the 16 ones had been shifted out, with the stop of design note 4.4,
+so row tester_bits stands in the pending list. The same run with a 5 ns
+maximum step (the stand-in) stops at the same point; with a 10 ns maximum
+step it completes and reads 16 ones and 16 zeros, with VBPI settled
+17.75 us after INJ_EN and DIR pulses of 536 ns to 541 ns (design note
+4.8).
 
 Raising INJ_EN disturbs the leg lines through the master, and at DSET 3 the
 NL line is back within 0.4 mV only 26 us after INJ_EN, which the 32-cycle
@@ -488,7 +487,10 @@ longer than the bench now runs.
 
 The two figures below show the light, F and R of pixels 0 to 15 for one
 light step on every pixel at once, from mismatch sample 1 of the sign-off
-run at tt. The bias is settled before the light comes at 5 us.
+run at tt (CI run of 150b626, drawn blocks merged). The bias is settled
+before the light comes at 5 us. At DSET 3 R has crossed VDD/2 by about
+12 us and is still falling when the light goes off at 15 us; it returns
+to VDD once F' has recovered, about 5 us after light-off.
 
 .. figure:: plots/light_step_dset0.png
 
@@ -522,21 +524,14 @@ The figures are written from the GDS by ``scripts/layout_png.py``.
 ==============
 
 Every row not met stands in ``signoff/pending`` with its reason. The rows
-fall_mismatch, fall_mismatch_logic, op_mismatch_samples, tester_bits and
-op_tester miss a figure only because two row runs stop with "timestep too
-small" (mismatch sample 1 at tt, DSET 3, and the tester at ss_cold,
-DSET 3; design notes 4.4 and 4.7). Every run that completes meets them,
-and both stopped runs complete and meet them with a 5 ns maximum step.
-The planted pixel fault stands there too: its run stops at 20 ns, and at
-5 ns it is caught.
+tester_bits and op_tester miss a figure only because the tester run at
+ss_cold, DSET 0 stops with "timestep too small", and model_fall_agreement
+because the model bench's transistor slice at ss_cold, DSET 3 does
+(design notes 4.4 and 4.8). Every run that completes meets them, and both
+stopped runs complete and meet them with a 5 ns maximum step.
 
-Sections 5 to 10 describe the pixel before its restoring stages and its
-DIR filter: the delay table of ``make delays``, the settling times of
-``make settle``, the tester waveforms, the model's fit and the curves come
-from runs of that earlier pixel and were not repeated on the present one,
-except where a figure names a sign-off or stand-in run. The filter and
-the restoring stages lie after F and R, so the delays and the model's fit
-are not expected to move, but that is not a measured figure. ``make mc
-SEED=7 SAMPLES=30`` was not run on the present pixel (doc/mismatch.rst).
-The run time of the row transient keeps ``make typ`` well above 3 minutes
-and CI above 30 minutes (design notes 4.2 and 4.5).
+The settling times of ``make settle``, the tester waveform plot, the
+model's fit plot and the curves named in section 9 come from runs of
+earlier pixels, as each names; the restoring stages and the DIR filter
+lie after F and R, so the delays and the model's fit are not expected to
+move, but that is not a measured figure. MC_DS TIMES_DS

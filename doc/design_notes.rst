@@ -579,7 +579,9 @@ comparison of its own; the cost is 1.5 to 2 times the run time. What is
 compared is the sign-off's 20 ns step against it: doc/standin.rst,
 written by scripts/steps.py (``make steps``), sets every figure of every
 row run of the stand-in beside the sign-off's and marks each difference
-against 1% of the row's limit. On the pixel with the DIR filter the stand-in ran
+against 1% of the row's limit (the table now holds the runs of the
+merged netlist, design note 4.8; the figures of this note are those of
+its earlier version). On the pixel with the DIR filter the stand-in ran
 through the commands of ``make standin``, a bench or corner at a time
 (mismatch, flicker and supply; the tester at ss_cold; the direction
 bench; the tester at tt and ff_hot, on two to four cores beside other
@@ -691,6 +693,56 @@ with a 50 ns maximum step was stopped by hand after 9.7 minutes, before
 its end, so it has no figure. A copy with trtol 20 (ngspice's default is
 7) stopped at 50.66 us with "timestep too small", with every bit unread,
 so no change of step control was made for the tester either.
+
+**Against the 5 ns reference.** No step or tolerance was changed, but
+the merged netlist and the new spans were judged against a 5 ns reference
+all the same: the direction and mismatch benches at every corner, DSET 0
+and 3 and every sample were run with a 5 ns maximum step on the merged
+netlist (``signoff sim benches/standin/standin.toml direction mismatch
+--at tmax=5n``, beside the tester and model runs below), and
+doc/standin.rst sets them beside the CI run of 150b626. Every figure that
+both give agrees within 1% of its limit: the largest shares are 1.01 ns
+of 2 ns on the T window (ff_hot, DSET 3), 0.58 ns of 1.5 ns on the null
+lead (ss_cold, DSET 3), 0.021 of 0.06 points on the fall sigma at the
+restored edge (tt, DSET 0, sample 2), 3.7 ns of 44 ns on the mean fall
+delay at DSET 3 and 7 ns of 0.2 us on the recovery. The 5 ns step stops
+mismatch sample 1 at tt, DSET 3 (20.84 us) and the nominal mismatch run
+at ff_hot, DSET 0 (10.27 us), which complete at 20 ns and so have no
+reference.
+
+**Result.** In the CI run of 150b626 on a clean clone with 8 cores and
+nothing else running, CI took 26.5 minutes, and the row configuration's
+runs added up to 187.8 core-minutes by the file times of their folders:
+tester 66.4, direction 52.2, mismatch 39.2 (ten samples 3.0 to 3.8 minutes
+each, six nominal runs about 1), supply 17.1, model 4.2, flicker 2.7,
+master 1.9, start-up 1.4, flow 1.2, trim 1.1, and under 0.3 for the test
+pin, line and sequencer benches. Two of them stopped early (the tester at
+ss_cold, DSET 0 after 6.5 minutes, the model bench at ss_cold); run to
+their ends they would add about 6 minutes, so the row comes to about 194
+core-minutes against the 200 of the budget. The tester's runs are still
+the largest share: the 34 pixel events of its two sweeps cost what the
+direction run's do, and the sequence runs 153 us against the direction
+run's 66.5 to 74 us, with two clock edges in every microsecond, each of
+which restarts the step at its breakpoints.
+
+**Stops.** The merged netlist moved the stops of note 4.7, as every
+change to the row has. In the CI run of 150b626 the mismatch samples, the
+tester at ss_cold, DSET 3 and the planted pixel fault's run, which
+stopped before, complete; the tester at ss_cold, DSET 0 stops at
+79.39 us, 1.4 us after every injector goes off, and the model bench's
+transistor slice at ss_cold, DSET 3 stops at 27.10 us. The tester run
+stops at the same point, 79.396 us, with a 5 ns maximum step; a scratch
+copy of its deck with the 0.5 pF pad back on TCLK completes at 20 ns and
+reads 16 ones and 16 zeros, and the deck itself completes with a 10 ns
+maximum step (``--at tmax=10n`` through the stand-in configuration, 14.9
+minutes) and reads the same, with op_fallback 0. So the clock pin's
+change moved the stop onto this run. The pad stays off TCLK: with it the
+six tester runs would add about 12 core-minutes and the row would exceed
+its budget, while the 10 ns run gives the row a figure, though one with
+no 5 ns reference, so the row stays in the pending list. The model bench
+now takes its maximum step from the run's parameter tmax, like the row
+benches, so that the stand-in reaches it; at 5 ns it completes at ss_cold
+with 2.87%. The open-rows note, section 2, lists both.
 
 **Order of the runs.** The sign-off starts its runs in an order of its
 own: in the CI runs of b6ce70f and 150b626 the mismatch samples came first,

@@ -94,8 +94,8 @@ Ten of the 60 mismatch runs with the blocks extracted gave no figure:
   70013 and 70030; DSET 3: samples 70004, 70006, 70012 and 70018);
 - three stopped in the transient with "timestep too small" at 26.1 us to
   26.6 us, about when R rises back after light-off (25 us to 26 us in the
-  light-step plot of the datasheet) (DSET 3: samples 70008, 70010
-  and 70026);
+  light-step plot of the datasheet of that time, whose light went off at
+  20 us) (DSET 3: samples 70008, 70010 and 70026);
 - one (DSET 0, sample 70016) was stopped by the bench's 20-minute limit
   while the machine was loaded, with its operating point done.
 

@@ -64,13 +64,13 @@ lengthened.
 2. Rows whose runs stop
 =======================
 
-Two row runs of the sign-off stop with "timestep too small" and give no
-figure, so the rows they feed stand in the pending list although every
-run that completes meets them. Design notes 4.3 and 4.4 trace the stop to
-a Newton attempt that diverges when many gates flip in one step, and to
-ngspice retrying the kit's OSDI devices from that diverged iterate. On
-the pixel with the DIR filter (CI run of b6ce70f, the same in the two CI
-runs before it) the runs that stop are these:
+One row run of the sign-off and one command bench stop with "timestep
+too small" and give no figure, so the rows they feed stand in the pending
+list although every run that completes meets them. Design notes 4.3 and
+4.4 trace the stop to a Newton attempt that diverges when many gates flip
+in one step, and to ngspice retrying the kit's OSDI devices from that
+diverged iterate. With the drawn blocks' merged netlists (CI run of
+150b626, design note 4.8) the runs that stop are these:
 
 .. list-table::
    :header-rows: 1
@@ -80,25 +80,25 @@ runs before it) the runs that stop are these:
      - Rows
      - Sign-off (20 ns)
      - Stand-in (5 ns)
-   * - mismatch, tt, DSET 3, sample 1
-     - fall_mismatch, fall_mismatch_logic, op_mismatch_samples
-     - stops at 25.70 us, 5.7 us after every light goes off
-     - fall sigma 3.64% at F and 3.19% at the restored edge, op_fallback 0
-   * - tester, ss_cold, DSET 3
+   * - tester, ss_cold, DSET 0
      - tester_bits, op_tester
-     - stops at 48.26 us, in the preferred sweep
-     - reads 1111111111111111 0000000000000000, 0 bit errors,
-       op_fallback 0
-   * - the planted pixel fault, mismatch, tt, DSET 0
-     - the fault check of delay_1us
-     - stops at 12.39 us, 1.4 us after every light goes off
-     - mean fall delay 1.313 us, outside 0.9 to 1.1 us: caught
+     - stops at 79.39 us, 1.4 us after the sequencer turns every
+       injector off
+     - stops at the same point (79.396 us); with a 10 ns maximum step,
+       which has no 5 ns reference for this run, it completes and reads
+       1111111111111111 0000000000000000, 0 bit errors, op_fallback 0
+   * - model bench, ss_cold (transistor slice at DSET 3)
+     - model_fall_agreement
+     - stops at 27.10 us, so the bench exits with no figure at ss_cold
+     - completes; 2.87% at ss_cold (largest of its four settings)
 
-Every run of the sign-off thus has a figure at one of the two steps, and
-every figure meets its row. The stop moves with the circuit and does not
-go away: the pixel before the filter stopped mismatch sample 3 and the
-tester at ss_cold, DSET 0 instead, and the mismatch draw itself changes
-with every device added to the row.
+Every run of the sign-off but the tester at ss_cold, DSET 0 thus has a
+figure at one of the two steps, that one has a figure at 10 ns, and every
+figure meets its row. The stop moves with the circuit and does not
+go away: on the netlist before the merge the sign-off stopped mismatch
+sample 1 at tt, DSET 3, the tester at ss_cold, DSET 3 and the planted
+pixel fault's run, all three of which complete now, and before the DIR
+filter it stopped mismatch sample 3 and the tester at ss_cold, DSET 0.
 
 The stand-in is the whole row configuration with a 5 ns maximum step in
 place of 20 ns, which the benches take from the parameter tmax::
@@ -109,16 +109,16 @@ place of 20 ns, which the benches take from the parameter tmax::
 It runs every row bench at every corner, delay setting and sample of its
 rows through benches/standin/standin.toml, the row configuration with
 every time-out tripled. The 5 ns step is also the reference against which
-the sign-off's 20 ns step is judged (design note 4.7). On the present pixel it was run through
-its own commands a bench or corner at a time, beside other runs; its
-figures stand in doc/standin.rst beside the sign-off's. Every run that
-completes at both steps agrees within 1% of its limit (the largest share
-is 1.04 ns of the 2 ns allowed on the T window at ff_hot, DSET 3), the
-stand-in stops three runs that complete at 20 ns (mismatch sample 3 at
-tt, DSET 0; the direction run at ff_hot, DSET 0; the tester at tt,
-DSET 3), and no run stops at both steps. The earlier comparison on the
-pixel before the filter (only the stopped runs and tt, DSET 3) is
-replaced by that table.
+the sign-off's 20 ns step is judged (design note 4.7). On the merged
+netlist the direction and mismatch benches were run whole at 5 ns, and
+the tester at ss_cold, DSET 0 and the model bench at ss_cold, each through
+the commands of the stand-in a bench or corner at a time; doc/standin.rst
+sets those figures beside the sign-off's. Every run that completes at
+both steps agrees within 1% of its limit (the largest share is 1.01 ns of
+the 2 ns allowed on the T window at ff_hot, DSET 3); the 5 ns step stops
+mismatch sample 1 at tt, DSET 3 (20.84 us) and the nominal mismatch run
+at ff_hot, DSET 0 (10.27 us), which complete at 20 ns and so have no
+reference, and the tester at ss_cold, DSET 0 stops at both.
 
 
 3. DIR on a global light step

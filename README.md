@@ -37,43 +37,43 @@ the delays from the bias.
 ## 1 Results
 
 Every figure below comes from one whole run of `signoff run
-signoff/sokbias.toml` with Gear integration (the CI run of commit b6ce70f
-on a clean clone; the CI runs before and after it on the same pixel gave
-the same figures), in which every row bench and the trim search simulate
-the reference and the master extracted from their layouts (build/layout)
+signoff/sokbias.toml` with Gear integration (the CI run of commit CI2_COMMIT
+on a clean clone; the CI run of 150b626 gave the same figures row for
+row), in which every row bench and the trim search simulate the reference
+and the master extracted from their layouts (build/layout), with the
+parallel fingers of each device merged into one instance (build/merged),
 and the pixel, pixbias, injector and test mirror from their schematics.
 The view column says which. Each row gives its worst figure over the
 corners, delay settings and mismatch samples that it names.
 
 | Row | Limit | Worst figure | Where | View | Run (bench) | Status |
 |---|---|---|---|---|---|---|
-| fall_mismatch | at most 6 % | 4.25 % over 9 of 10 samples; 3.64 % for the tenth at 5 ns | tt, DSET 3, sample 4 | extracted core | mismatch, 5 samples at DSET 0 and 3 | **open** (tool): sample 1 at DSET 3 stops at 25.7 us |
-| fall_mismatch_stretch | at most 4 % | 4.25 % over 9 of 10 samples | tt, DSET 3, sample 4 | extracted core | mismatch | not met (stretch, gates nothing) |
-| fall_mismatch_logic (project) | at most 6 % | 4.04 % over 9 of 10 samples; 3.19 % for the tenth at 5 ns | tt, DSET 3, sample 4 | extracted core | mismatch | **open** (tool): the same stopped run |
+| fall_mismatch | at most 6 % | 4.11 % | tt, DSET 3, sample 5 | extracted core | mismatch, 5 samples at DSET 0 and 3 | met |
+| fall_mismatch_stretch | at most 4 % | 4.11 % (2 of 10 samples over 4 %) | tt, DSET 3, sample 5 | extracted core | mismatch | not met (stretch, gates nothing) |
+| fall_mismatch_logic (project) | at most 6 % | 3.74 % | tt, DSET 3, sample 5 | extracted core | mismatch | met |
 | iref_trimmed | at most 5 % | 1.72 % | ss_cold, 27 C, 1.08 V | reference and master extracted | trim | met |
 | iref_line | at most 3 % | 1.32 % | ss_cold | reference and master extracted | line | met |
 | startup_ramp_1us | at most 20 us | 4.01 us | ss_cold | reference and master extracted | startup | met |
 | startup_ramp_10ms | at most 20 us | 0 us | every corner | reference and master extracted | startup | met |
-| testpin_copy | at most 2 % | 0.77 % | ss_cold, sample 1 | extracted core | testpin, 5 samples | met |
+| testpin_copy | at most 2 % | 0.55 % | ss_cold, sample 5 | extracted core | testpin, 5 samples | met |
 | direction_typ | 0 errors | 0 | tt, DSET 0 | extracted core | direction | met |
 | direction_preferred | at least 16 | 16 | every corner and DSET | extracted core | direction | met |
 | direction_null | 0 | 0 | every corner and DSET | extracted core | direction | met |
 | flicker_null | 0 | 0 | tt, DSET 0 and 3 | extracted core | flicker | met (stretch) |
 | supply_current | at most 12 uA | 7.62 uA | tt, DSET 0, lit | extracted core | supply, DSET 0 and 3 | met |
-| delay_1us (project) | 0.9 to 1.1 us | 1.031 us | tt, DSET 0 | extracted core | mismatch | met |
-| delay_4us (project) | 3.6 to 4.4 us | 4.066 us | tt, DSET 3 | extracted core | mismatch | met |
+| delay_1us (project) | 0.9 to 1.1 us | 1.029 us | tt, DSET 0 | extracted core | mismatch | met |
+| delay_4us (project) | 3.6 to 4.4 us | 4.065 us | tt, DSET 3 | extracted core | mismatch | met |
 | t_window (project) | at least 200 ns | 524 ns | ff_hot, DSET 0 | extracted core | direction | met |
 | null_lead (project) | at least 150 ns | 212 ns | ff_hot, DSET 3 | extracted core | direction | met |
 | pulse_width (project) | at least 300 ns | 523 ns | ff_hot, DSET 0 | extracted core | direction | met |
-| run_end (project) | at least 1 us | 1.71 us | ss_cold, DSET 3 | extracted core | direction | met |
+| run_end (project) | at least 1 us | 1.70 us | ss_cold, DSET 3 | extracted core | direction | met |
 | recovery (project) | at most 20 us | 5.52 us | ss_cold, DSET 3 | extracted core | direction | met |
 | global_step_pulses (project) | 0 | 0 | every corner, DSET 0 and 3 | extracted core | mismatch, nominal | met |
-| op_direction, op_mismatch, op_flicker, op_supply (project) | 0 | 0 | every run | extracted core | each row bench | met |
-| op_mismatch_samples (project) | 0 | 0 in 9 of 10 runs; 0 for the tenth at 5 ns | tt | extracted core | mismatch | **open** (tool): the stopped sample gives no figure |
-| op_tester (project) | 0 | 0 in 5 of 6 runs; 0 for the sixth at 5 ns | | extracted core | tester | **open** (tool): ss_cold, DSET 3 stops at 48.3 us |
+| op_direction, op_mismatch, op_mismatch_samples, op_flicker, op_supply (project) | 0 | 0 | every run | extracted core | each row bench | met |
+| op_tester (project) | 0 | 0 in 5 of 6 runs; 0 for the sixth at 10 ns | | extracted core | tester | **open** (tool): ss_cold, DSET 0 stops at 79.39 us at 20 ns and at 5 ns |
 | injector_current (project) | 90 to 110 nA | 99.5 to 100.1 nA | tt, DSET 0 and 3 | extracted core | master | met |
-| tester_bits | 0 | 0 in 5 of 6 runs; 0 for the sixth at 5 ns | every corner and DSET but ss_cold, DSET 3 | extracted core, logic in Icarus | tester | **open** (tool): ss_cold, DSET 3 stops at 48.3 us |
-| model_fall_agreement | at most 10 % | 6.58 % | ff_hot | model against a transistor slice with the core extracted | model | met |
+| tester_bits | 0 | 0 in 5 of 6 runs; 0 for the sixth at 10 ns | every corner and DSET but ss_cold, DSET 0 | extracted core, logic in Icarus | tester | **open** (tool): ss_cold, DSET 0 stops at 79.39 us at 20 ns and at 5 ns |
+| model_fall_agreement | at most 10 % | 6.58 % at tt and ff_hot; 2.87 % at ss_cold at 5 ns | ff_hot | model against a transistor slice with the core extracted | model | **open** (tool): the ss_cold slice at DSET 3 stops at 27.10 us |
 | sequencer_bench | 0 failures | 0 | | RTL in Icarus | sequencer | met |
 | sequencer_reset | 0 unknown bits | 0 | | RTL in Icarus | sequencer | met |
 | flow_route | 0 | 0 | | routed sequencer | flow | met |
@@ -86,19 +86,22 @@ such rows as met on the schematic, because part of their netlist is one.
 
 The drawn blocks are signed off on their own, each end SIGNOFF PASS with
 zero DRC errors, LVS matched and its row met on the extraction at tt,
-ss_cold and ff_hot:
+ss_cold and ff_hot. Each configuration simulates, and matches against the
+schematic and Magic's capacitance, the merged netlist (the master: 186
+devices and 58 ports match, 5,167 fF of wiring):
 
 | Configuration | Row | Limit | Worst figure | Where |
 |---|---|---|---|---|
 | signoff/sokbias_ref.toml | ref_line | at most 3 % | 1.32 % | ss_cold |
-| signoff/sokbias_master.toml | leg_mismatch | at most 6 % | 1.52 % | tt, DSET 3, sample 2 |
+| signoff/sokbias_master.toml | leg_mismatch | at most 6 % | 1.21 % | tt, DSET 3, sample 5 |
 
 The planted layout fault (tests/faults/gate_via.patch, a missing via on
 the master's gate line) is caught by LVS of the master's configuration.
 The planted start-up fault (tests/faults/no_startup.patch, the kick device
 of the reference disabled in the schematic and the layout alike) is caught
-by startup_ramp_1us at ss_cold; the pixel fault below is caught by
-delay_1us only at the 5 ns step.
+by startup_ramp_1us at ss_cold, its build making the merged netlists
+anew from the patched layout; the pixel fault below is caught by
+delay_1us.
 
 The pixel passes F, F', R and its neighbour's F' to the logic through a
 starved inverter and a restoring stage of two plain inverters, so every
@@ -108,50 +111,39 @@ filter that passes no pulse under about 4 ns, so that no pixel pulses on
 a global light step at nominal (design note 3.10). Every row bench starts
 from a dark-state nodeset (benches/row_nodeset.spice, written by
 scripts/nodeset.py), and no run of the sign-off needed ngspice's transient
-fallback for its operating point (design note 4.6). Two of the 32 row
-transients stop with "timestep too small": mismatch sample 1 at tt,
-DSET 3 (25.70 us) and the tester at ss_cold, DSET 3 (48.26 us). Design
+fallback for its operating point (design note 4.6). One of the 32 row
+transients stops with "timestep too small": the tester at ss_cold,
+DSET 0 (79.39 us, 1.4 us after every injector goes off), and so does the
+model bench's transistor slice at ss_cold, DSET 3 (27.10 us). Design
 note 4.4 traces such stops to ngspice retrying the kit's OSDI devices
 from a diverged Newton iterate, so their rows stand in `signoff/pending`
-with reasons that start with "tool:". Both runs complete with a 5 ns
-maximum step through the stand-in configuration (`make standin`) and meet
-their rows (3.64% and 3.19% for the sample, 16 ones and 16 zeros for the
-tester). doc/standin.rst sets every figure of the stand-in beside the
-sign-off's (design note 4.7). The whole stand-in ran on the
-present pixel: every run that completes at both steps agrees within 1% of
-its row's limit, three runs that complete at 20 ns stop at 5 ns, and no
-run stops at both. `make robust` and `make bright` are recorded in
-doc/robust.rst and doc/bright_light.rst. `make mc SEED=7 SAMPLES=30` was
-not run on the present pixel: its record in doc/mismatch.rst (mean fall
-sigma 3.05% and 3.40%, worst 4.43% and 5.10% at DSET 0 and 3, 56 of 60
-runs at 20 ns) is of the pixel before the DIR filter, whose device list,
-and so whose draw, differs.
+with reasons that start with "tool:". The model bench completes with a
+5 ns maximum step through the stand-in configuration and meets its row
+(2.87% at ss_cold). The tester run stops at the same point with a 5 ns
+step and completes with 10 ns, reading 16 ones and 16 zeros; 10 ns has no
+5 ns reference for that run, so its row stays open. The merged netlist
+moved the stops: the two runs that stopped before (mismatch sample 1 at
+tt, DSET 3 and the tester at ss_cold, DSET 3) complete now, and so does
+the planted pixel fault's run. doc/standin.rst sets every figure of the
+5 ns reference runs of the direction and mismatch benches, of the tester
+at ss_cold, DSET 0 and of the model bench at ss_cold beside the
+sign-off's (design notes 4.7 and 4.8): every run that completes at both
+steps agrees within 1% of its row's limit (the largest share is 1.01 ns
+of the 2 ns allowed on the T window at ff_hot, DSET 3), and the 5 ns step
+stops mismatch sample 1 at tt, DSET 3 and the nominal mismatch run at
+ff_hot, DSET 0, which complete at 20 ns and so have no reference. `make
+robust` and `make bright` are recorded in doc/robust.rst and
+doc/bright_light.rst, on the netlist before the merge. MC_SUMMARY
 
-On a clean clone beside nothing but the tools, `.ci/run` passed with an
-empty HOME in 38.3 minutes on 8 cores with nothing else running (commit
-a1d7b86, whose figures equal those of b6ce70f row for row): the row
-configuration ends SIGNOFF OPEN with only the pending rows open (its rows
-took 35.1 minutes and its planted faults 2.3 minutes), both drawn blocks
-end SIGNOFF PASS, and `make test` passes 61 tests. The whole CI run took
-264 core-minutes of user time, builds and planted faults included. Taken
-from the file times of each run folder, the row runs add up to about 258
-core-minutes (tester 97, direction 65, mismatch 53, supply 23, the command
-benches 10, the rest 11), over the 200 core-minutes of the architecture's
-run budget, so a 2-core machine would not finish CI within its 120
-minutes. CI and
-`make typ` stay over their aims of 30 and 3 minutes (design notes 4.2
-and 4.5); `make typ` was not timed on the present pixel. `make settle`,
-whose deck now also takes the dark-state nodeset while its supply ramps
-from 0 V, was not run on the present pixel.
+CI_SUMMARY
 
-Four faults are planted. Three are caught by the sign-off: the start-up
-fault above, the layout fault of the master, and a slip in the sequencer
+Four faults are planted, and the sign-off catches each: the start-up and
+layout faults above, a slip in the sequencer
 (tests/faults/seq_early_shift.patch, the shift one cycle early, caught by
-sequencer_bench). The fourth, a slip in the pixel (tests/faults/pixel_f_ratio.patch,
-the F stage drawn twice as wide), makes its mismatch run stop at 12.39 us
-at the 20 ns step, so the sign-off cannot see delay_1us fail; it stands in
-`signoff/pending` as a 'tool:' row, and at the 5 ns step the patched deck
-gives a mean fall delay of 1.313 us, outside delay_1us (design note 4.7).
+sequencer_bench), and a slip in the pixel (tests/faults/pixel_f_ratio.patch,
+the F stage drawn twice as wide), whose mismatch run now completes at the
+20 ns step with a mean fall delay of 1.310 us, outside the 0.9 to 1.1 us
+of delay_1us.
 
 ## 2 Set-up and runs
 
@@ -181,7 +173,7 @@ The other targets are these.
 | `make mc SEED=7 SAMPLES=30` | the mismatch and test pin benches with another draw of samples, the mismatch bench again with a 5 ns maximum step, and the master's leg spread on its merged netlist and on Magic's finger-by-finger netlist; `SCHEMATIC=1` runs the drawn blocks from their schematics |
 | `make robust` | the direction and mismatch benches at tt on 20 stimuli that no row uses (light levels, light edges, sweep speeds) in five groups side by side, at 20 ns maximum step, and each group in which a run stopped again at 5 ns (`JOBS=N` sets the cores of each group), recorded in doc/robust.rst |
 | `make delays` | the mean fall and rise delays of the four delay settings at tt, ss_cold and ff_hot |
-| `make standin` | every row bench of the row configuration at every corner, setting and sample, again with a 5 ns maximum step and tripled time-outs |
+| `make standin` | every row bench of the row configuration and the model bench at every corner, setting and sample, again with a 5 ns maximum step and tripled time-outs |
 | `make steps` | writes doc/standin.rst, every figure of the stand-in beside the sign-off's, with the runs that stop at either step (`SIGNOFF_SPEC` and `STANDIN_SPECS` name the spec folders of the runs) |
 | `make bright` | the direction bench at 1 uA of light at every corner, at 20 ns maximum step and, if a run stopped, again at 5 ns, recorded in doc/bright_light.rst |
 | `make settle` | bias settling after power-up and after a DSET change, recorded in the datasheet |
