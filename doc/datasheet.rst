@@ -189,7 +189,10 @@ runs from light-off to F rising through VDD/2, the rise delay from
 light-on to R falling through VDD/2. The table gives the mean over the 16
 matched pixels with no mismatch at each corner, from ``make delays`` on
 the present pixel (reference and master extracted, Gear, 20 ns maximum
-step; every run completed).
+step; every run completed), made before the drawn blocks' fingers were
+merged and the mismatch bench's spans cut (design note 4.8). The nominal
+runs of the CI run of 150b626, on the merged netlist, give the DSET 0 and
+3 columns again within 2 ns.
 
 ====== ========== ========== ============= ============= ============ ============
 DSET   Fall, tt   Rise, tt   Fall, ss_cold Rise, ss_cold Fall, ff_hot Rise, ff_hot
@@ -203,7 +206,9 @@ DSET   Fall, tt   Rise, tt   Fall, ss_cold Rise, ss_cold Fall, ff_hot Rise, ff_h
 The delay settings are named at tt, and the other corners follow the
 untrimmed reference: ss_cold is 11% to 12% slower and ff_hot 16% to 19%
 faster. The mean fall delay at the restored edge of F lies 0.27 us to
-1.43 us later at tt (1.302, 2.716, 4.101 and 5.501 us for DSET 0 to 3).
+1.47 us later at tt (1.302, 2.716, 4.101 and 5.501 us for DSET 0 to 3 in
+``make delays``; 1.309 us and 5.536 us at DSET 0 and 3 in the CI run of
+150b626, with the shorter lit span and the merged blocks).
 The fall delay moves with the light level as well: at tt with 50 nA and
 300 nA of light in place of 100 nA it is 0.912 us and 1.138 us at DSET 0,
 and 3.958 us and 4.170 us at DSET 3 (``make robust``, doc/robust.rst).
@@ -534,4 +539,8 @@ The settling times of ``make settle``, the tester waveform plot, the
 model's fit plot and the curves named in section 9 come from runs of
 earlier pixels, as each names; the restoring stages and the DIR filter
 lie after F and R, so the delays and the model's fit are not expected to
-move, but that is not a measured figure. MC_DS TIMES_DS
+move, but that is not a measured figure. MC_DS CI took 28.1 minutes on 8 cores
+and the row configuration's runs 197.1 core-minutes (CI run of 6c76128),
+within the run budget of 200 with no margin; ``make typ`` took 8.7
+minutes on a fresh clone, over its aim of 3 minutes (README, design note
+4.8).

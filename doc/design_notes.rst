@@ -682,17 +682,42 @@ direction run with no event takes 50 at the 20 ns maximum step: each
 TCLK edge restarts the step at the two breakpoints of its ramp, and the
 0.5 pF pad behind the 1 kOhm (a 0.5 ns tail) holds it short through the
 truncation-error test on the pad's charge, about 22 more accepted steps
-on each of the run's 300 edges. A pixel event of the
-sweeps added about 140 to 200 steps to its cycle. Without the pad
+on each of the run's 300 edges. A pixel event of the sweeps added about
+140 to 200 steps to its cycle. Without the pad
 capacitance on TCLK the same run took 655 s, 17,058 accepted and 3,210
 rejected steps and 73,869 iterations (18% less), and read the same 32
 bits. TCLK now reaches the input bridge through its 1 kOhm with the
 source's 2 ns edges; RST_N, TEST_EN and TDO keep their pads. The sequence,
-the RTL and the strobes of TDO are unchanged. A scratch copy of the deck
-with a 50 ns maximum step was stopped by hand after 9.7 minutes, before
-its end, so it has no figure. A copy with trtol 20 (ngspice's default is
-7) stopped at 50.66 us with "timestep too small", with every bit unread,
-so no change of step control was made for the tester either.
+the RTL and the strobes of TDO are unchanged. Two scratch copies of the
+deck with a 50 ns maximum step, with and without the pad, were stopped by
+hand after 9.7 minutes, before their ends, so they have no figure. A copy with trtol 20 (ngspice's default is
+7) stopped at 50.66 us with "timestep too small" after 307 s, with every
+bit unread, so no change of step control was made for the tester either.
+The settings tried on the tester at tt, DSET 0, each a scratch copy of
+the run's own deck on one core beside four to six other runs:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Setting
+     - Run time
+     - Result
+   * - sign-off's (20 ns, trtol 7), pad on TCLK
+     - 800 s
+     - 32 bits right; 23,821 accepted steps
+   * - no pad capacitance on TCLK
+     - 655 s
+     - 32 bits right; 17,058 accepted steps; taken
+   * - trtol 20, pad on TCLK
+     - 307 s to its stop
+     - stops at 50.66 us, no bit read
+   * - 50 ns maximum step, pad on TCLK
+     - stopped by hand at 9.7 minutes
+     - no figure
+   * - 50 ns maximum step, no pad on TCLK
+     - stopped by hand at 9.7 minutes
+     - no figure
 
 **Against the 5 ns reference.** No step or tolerance was changed, but
 the merged netlist and the new spans were judged against a 5 ns reference
@@ -710,16 +735,20 @@ mismatch sample 1 at tt, DSET 3 (20.84 us) and the nominal mismatch run
 at ff_hot, DSET 0 (10.27 us), which complete at 20 ns and so have no
 reference.
 
-**Result.** In the CI run of 150b626 on a clean clone with 8 cores and
-nothing else running, CI took 26.5 minutes, and the row configuration's
-runs added up to 187.8 core-minutes by the file times of their folders:
+**Result.** In the CI run of 6c76128 on a clean clone with 8 cores and
+nothing else running, CI took 28.1 minutes and the row configuration's
+runs added up to 197.1 core-minutes by the file times of their folders
+(the README gives each bench). In the CI run of 150b626, with the same
+runs and the same figures row for row, CI took 26.5 minutes and the runs
+added up to 187.8 core-minutes:
 tester 66.4, direction 52.2, mismatch 39.2 (ten samples 3.0 to 3.8 minutes
 each, six nominal runs about 1), supply 17.1, model 4.2, flicker 2.7,
 master 1.9, start-up 1.4, flow 1.2, trim 1.1, and under 0.3 for the test
 pin, line and sequencer benches. Two of them stopped early (the tester at
 ss_cold, DSET 0 after 6.5 minutes, the model bench at ss_cold); run to
-their ends they would add about 6 minutes, so the row comes to about 194
-core-minutes against the 200 of the budget. The tester's runs are still
+their ends they would add about 6 minutes, so the row comes to 194 to
+203 core-minutes against the 200 of the budget: within it as measured in
+both CI runs, but with no margin. The tester's runs are still
 the largest share: the 34 pixel events of its two sweeps cost what the
 direction run's do, and the sequence runs 153 us against the direction
 run's 66.5 to 74 us, with two clock edges in every microsecond, each of

@@ -381,6 +381,9 @@ master extracted.
        (design note 4.8). No step or tolerance was changed. The order of
        the runs is the sign-off's own, with the tester runs starting
        about 6 minutes in; the configuration has no key to change it.
+       CI then took 28.1 minutes and the row's runs 197.1 core-minutes
+       (187.8 in an earlier CI run of the same runs); ``make typ`` took
+       8.7 minutes on a fresh clone, over its aim of 3.
      - The CI run named in the README, with the CPU time of each bench;
        tests/test_merge.py; the block sign-offs match the merged netlists
        with the schematics and Magic's capacitance.
@@ -435,13 +438,15 @@ master extracted.
      - serious
      - The rows whose runs stop stand in the pending list with reasons
        that start with 'tool:' and name each stopped run. ``make
-       standin`` runs every row bench of the row configuration at the
-       5 ns reference step, and doc/standin.rst (written by
-       scripts/steps.py) sets each of its figures beside the sign-off's,
-       against 1% of the row's limit (design note 4.7). ``make robust``
-       and ``make bright`` run at 20 ns and repeat at 5 ns each group in
-       which a run stopped; ``make mc`` runs both steps. Every run of the
-       sign-off has a figure at one of the two steps and meets its row.
-       ``make mc SEED=7 SAMPLES=30`` was not run on the pixel with the DIR
-       filter (mismatch note).
+       standin`` runs every row bench of the row configuration and the
+       model bench at the 5 ns reference step, and doc/standin.rst
+       (written by scripts/steps.py) sets each of its figures beside the
+       sign-off's, against 1% of the row's limit (design note 4.7). On
+       the merged netlist (design note 4.8) the sign-off stops the tester
+       at ss_cold, DSET 0 and the model bench's slice at ss_cold; the
+       model completes at 5 ns, the tester stops there too and completes
+       at 10 ns, a setting with no 5 ns reference for that run. ``make
+       robust`` and ``make bright`` run at 20 ns and repeat at 5 ns each
+       group in which a run stopped; ``make mc`` runs both steps.
+       MC_R38
      - The open-rows note, section 2.

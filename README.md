@@ -37,7 +37,7 @@ the delays from the bias.
 ## 1 Results
 
 Every figure below comes from one whole run of `signoff run
-signoff/sokbias.toml` with Gear integration (the CI run of commit CI2_COMMIT
+signoff/sokbias.toml` with Gear integration (the CI run of commit 6c76128
 on a clean clone; the CI run of 150b626 gave the same figures row for
 row), in which every row bench and the trim search simulate the reference
 and the master extracted from their layouts (build/layout), with the
@@ -135,7 +135,45 @@ ff_hot, DSET 0, which complete at 20 ns and so have no reference. `make
 robust` and `make bright` are recorded in doc/robust.rst and
 doc/bright_light.rst, on the netlist before the merge. MC_SUMMARY
 
-CI_SUMMARY
+On a clean clone beside nothing but the tools, `.ci/run` passed with an
+empty HOME in 28.1 minutes on 8 cores with nothing else running (commit
+6c76128): the row configuration ends SIGNOFF OPEN with only the pending
+rows open (its rows took 26.0 minutes and its planted faults 1.1
+minutes), both drawn blocks end SIGNOFF PASS, and `make test` passes 68
+tests. The CPU time of each bench of the row configuration, taken from
+the file times of its run folders in that sign-off run (each run is one
+ngspice or command process on one core), is:
+
+| bench | runs | core-minutes |
+|---|---|---|
+| tester | 6 | 69.3 |
+| direction | 6 | 52.3 |
+| mismatch | 16 | 43.3 |
+| supply | 2 | 18.6 |
+| model | 3 | 4.6 |
+| flicker | 2 | 3.1 |
+| master | 2 | 1.9 |
+| startup | 3 | 1.4 |
+| trim | 9 | 1.2 |
+| flow | 1 | 1.2 |
+| testpin, line, sequencer | 19 | 0.2 |
+| **sum** | 69 | **197.1** |
+
+That is within the 200 core-minutes of the architecture's run budget, but
+only just: the CI run of 150b626, with the same runs and figures, took
+26.5 minutes and 187.8 core-minutes, so the same work varies by about 5%
+with the machine, and the two runs that stop (the tester at ss_cold,
+DSET 0 after about 7 minutes, the model bench at ss_cold) would add about
+6 core-minutes if they ran to their ends. The tester's six runs are the
+largest share (design note 4.8). `make typ` took 8.7 minutes on a fresh clone with an empty HOME on the
+idle machine (commit 6c76128), over its aim of 3 minutes: the build of
+the netlists, both layouts, their merged netlists, the model and the
+Python environment took 0.7 minutes, and the one direction run at tt,
+DSET 0 took 8.0, the cost of its 34 pixel events on the row's 1,597 PSP
+devices (design notes 4.5 and 4.8). CI stays under its aim of 30 minutes
+on 8 cores. `make settle`, whose deck
+also takes the dark-state nodeset while its supply ramps from 0 V, was
+not run on the present pixel.
 
 Four faults are planted, and the sign-off catches each: the start-up and
 layout faults above, a slip in the sequencer
