@@ -539,7 +539,9 @@ The settling times of ``make settle``, the tester waveform plot, the
 model's fit plot and the curves named in section 9 come from runs of
 earlier pixels, as each names; the restoring stages and the DIR filter
 lie after F and R, so the delays and the model's fit are not expected to
-move, but that is not a measured figure. MC_DS CI took 28.1 minutes on 8 cores
+move, but that is not a measured figure. ``make mc SEED=7 SAMPLES=30`` on the present
+pixel gives a worst fall sigma of 4.60% and 5.16% at DSET 0 and 3 over 30
+samples each (doc/mismatch.rst). CI took 28.1 minutes on 8 cores
 and the row configuration's runs 197.1 core-minutes (CI run of 6c76128),
 within the run budget of 200 with no margin; ``make typ`` took 8.7
 minutes on a fresh clone, over its aim of 3 minutes (README, design note

@@ -665,6 +665,14 @@ figure is that of the present spans), and its spread over the pixels by
 under 0.01 points in the nominal runs. A mismatch sample took 3.0 to 3.8
 minutes and a nominal run about 1 minute, with the merged netlist.
 
+**Direction bench.** Its waits were left as they are. The 5 us before
+the first light edge are quiet 20 ns steps of two iterations each, about
+4 s of an 8-minute run; the 24 us between the sweeps are the bench of the
+architecture, which the recovery row is judged in; and the run ends 1.70
+to 6.1 us after the slowest restored R edge, where the row run_end asks
+for 1 us, so at most a few quiet microseconds could go. The run's cost is
+its 34 pixel events.
+
 **Supply bench.** The supply bench waited 20 us in the dark before its
 bright bar. From the dark-state operating point the dark current is the
 same to six digits 5 us to 10 us after the start as 15 us to 20 us after
@@ -683,16 +691,17 @@ TCLK edge restarts the step at the two breakpoints of its ramp, and the
 0.5 pF pad behind the 1 kOhm (a 0.5 ns tail) holds it short through the
 truncation-error test on the pad's charge, about 22 more accepted steps
 on each of the run's 300 edges. A pixel event of the sweeps added about
-140 to 200 steps to its cycle. Without the pad
-capacitance on TCLK the same run took 655 s, 17,058 accepted and 3,210
-rejected steps and 73,869 iterations (18% less), and read the same 32
-bits. TCLK now reaches the input bridge through its 1 kOhm with the
-source's 2 ns edges; RST_N, TEST_EN and TDO keep their pads. The sequence,
-the RTL and the strobes of TDO are unchanged. Two scratch copies of the
-deck with a 50 ns maximum step, with and without the pad, were stopped by
-hand after 9.7 minutes, before their ends, so they have no figure. A copy with trtol 20 (ngspice's default is
-7) stopped at 50.66 us with "timestep too small" after 307 s, with every
-bit unread, so no change of step control was made for the tester either.
+140 to 200 steps to its cycle. Without the pad capacitance on TCLK the
+same run took 655 s, 17,058 accepted and 3,210 rejected steps and 73,869
+iterations (18% less), and read the same 32 bits. TCLK now reaches the
+input bridge through its 1 kOhm with the source's 2 ns edges; RST_N,
+TEST_EN and TDO keep their pads. The sequence, the RTL and the strobes of
+TDO are unchanged. Two scratch copies of the deck with a 50 ns maximum
+step, with and without the pad, were stopped by hand after 9.7 minutes,
+before their ends, so they have no figure. A copy with trtol 20
+(ngspice's default is 7) stopped at 50.66 us with "timestep too small"
+after 307 s, with every bit unread, so no change of step control was
+made for the tester either.
 The settings tried on the tester at tt, DSET 0, each a scratch copy of
 the run's own deck on one core beside four to six other runs:
 
@@ -740,16 +749,15 @@ nothing else running, CI took 28.1 minutes and the row configuration's
 runs added up to 197.1 core-minutes by the file times of their folders
 (the README gives each bench). In the CI run of 150b626, with the same
 runs and the same figures row for row, CI took 26.5 minutes and the runs
-added up to 187.8 core-minutes:
-tester 66.4, direction 52.2, mismatch 39.2 (ten samples 3.0 to 3.8 minutes
-each, six nominal runs about 1), supply 17.1, model 4.2, flicker 2.7,
-master 1.9, start-up 1.4, flow 1.2, trim 1.1, and under 0.3 for the test
-pin, line and sequencer benches. Two of them stopped early (the tester at
-ss_cold, DSET 0 after 6.5 minutes, the model bench at ss_cold); run to
-their ends they would add about 6 minutes, so the row comes to 194 to
-203 core-minutes against the 200 of the budget: within it as measured in
-both CI runs, but with no margin. The tester's runs are still
-the largest share: the 34 pixel events of its two sweeps cost what the
+added up to 187.8 core-minutes: tester 66.4, direction 52.2, mismatch
+39.2 (ten samples 3.0 to 3.8 minutes each, six nominal runs about 1),
+supply 17.1, model 4.2, flicker 2.7, master 1.9, start-up 1.4, flow 1.2,
+trim 1.1, and under 0.3 for the test pin, line and sequencer benches. Two
+runs stop early in both (the tester at ss_cold, DSET 0 after 6.5 to 6.7
+minutes, the model bench at ss_cold); run to their ends they would add
+about 6 minutes, so the row comes to 194 to 203 core-minutes against the
+200 of the budget: within it as measured in both CI runs, but with no
+margin. The tester's runs are still the largest share: the 34 pixel events of its two sweeps cost what the
 direction run's do, and the sequence runs 153 us against the direction
 run's 66.5 to 74 us, with two clock edges in every microsecond, each of
 which restarts the step at its breakpoints.
@@ -774,12 +782,12 @@ benches, so that the stand-in reaches it; at 5 ns it completes at ss_cold
 with 2.87%. The open-rows note, section 2, lists both.
 
 **Order of the runs.** The sign-off starts its runs in an order of its
-own: in the CI runs of b6ce70f and 150b626 the mismatch samples came first,
-then the benches of the specification's rows in the order of the locked
-limits (trim, line, start-up, test pin, direction, tester, flicker,
-supply), then those of the project's rows, whatever the order of the
-benches in the configuration. The tester runs, the longest, started 6 to
-11 minutes in. The configuration has no key for the order, and a scratch
+own: in the CI runs of b6ce70f, 150b626 and 6c76128 the mismatch samples
+came first, then the benches of the specification's rows in the order of
+the locked limits (trim, line, start-up, test pin, direction, tester,
+flicker, supply), then those of the project's rows, whatever the order of
+the benches in the configuration. The tester runs, the longest, started
+6 to 11 minutes in. The configuration has no key for the order, and a scratch
 configuration of three one-line decks showed that an included file of
 rows listed before the limits moves its rows' runs forward; the CI run of
 150b626 carried the project's operating-point rows, longest bench first,

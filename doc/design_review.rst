@@ -448,5 +448,6 @@ master extracted.
        at 10 ns, a setting with no 5 ns reference for that run. ``make
        robust`` and ``make bright`` run at 20 ns and repeat at 5 ns each
        group in which a run stopped; ``make mc`` runs both steps.
-       MC_R38
+       ``make mc SEED=7 SAMPLES=30`` ran whole on the present pixel:
+       every sample has a figure at one step, none stops at both.
      - The open-rows note, section 2.

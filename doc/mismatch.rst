@@ -24,12 +24,42 @@ made later, after the drawing, with::
 
 on the same row, tools and settings; every other part of the netlist is
 the same. It took 43 minutes on six of the machine's eight cores, while
-two other runs shared it.
+two other runs shared it. Both are of earlier pixels.
 
 2. Results
 ==========
 
-The 20 ns half of ``make mc SEED=7 SAMPLES=30`` was run on the pixel with
+``make mc SEED=7 SAMPLES=30`` was run whole on the present pixel (DIR
+filter, FP0 copy) with the drawn blocks merged, at commit 6c76128, on the
+idle machine's eight cores, on 2026-12-22: the mismatch and test pin
+benches at 20 ns, the mismatch bench again at 5 ns, and the master's leg
+spread on both netlists (section 3); 61 minutes in all. The 62 mismatch
+runs at 20 ns took 224 core-minutes. Every sample has a figure at one step at
+least, and none stops at both. Figures are those at 20 ns, and at 5 ns
+for a sample that stopped at 20 ns.
+
+===== ============ ========= ========= ========= ============ =========== ========== ============
+DSET  Samples with Mean      Worst     Least     Over the 4%  Mean at     Worst at   Widest DIR
+      a figure     sigma     sigma     sigma     stretch      FBR         FBR        excursion
+===== ============ ========= ========= ========= ============ =========== ========== ============
+0     30 of 30     3.00 %    4.60 %    1.89 %    3 of 30      2.62 %      3.82 %     113.6 ns
+3     30 of 30     3.34 %    5.16 %    2.20 %    4 of 30      2.91 %      4.44 %     348.0 ns
+===== ============ ========= ========= ========= ============ =========== ========== ============
+
+At 20 ns three runs stopped with "timestep too small" (DSET 0: sample
+70012 at 10.49 us; DSET 3: samples 70019 and 70030 at 20.60 us and
+20.96 us, while the pixels recover after light-off); each completes at
+5 ns. At 5 ns four others stopped (DSET 3: samples 70001, 70012, 70020
+and 70024, at 20.08 us to 20.88 us), each of which completes at 20 ns.
+Where both steps complete (29 samples at DSET 0, 24 at DSET 3) the fall
+sigma differs by at most 0.0044 points and the sigma at FBR by at most
+0.028 points, within the 0.06 points of the accuracy rule. No run needed
+the transient fallback for its operating point. Every sample meets the
+6% limit; seven of the 60 miss the 4% stretch limit. The test pin copy
+error over its 30 samples is at most 1.75% (sample 70006), against 2%.
+The means lie within 0.06 points of the earlier draw below.
+
+The earlier record follows. The 20 ns half of ``make mc SEED=7 SAMPLES=30`` was run on the pixel with
 its restoring stages and the dark-state nodeset (design notes 3.9 and
 4.6), blocks extracted, as ``signoff sim signoff/sokbias.toml mismatch
 --samples 30 --seed 7 --corner tt`` on all eight cores, at commit 97e92a1,
@@ -148,6 +178,6 @@ DSET  Netlist           Mean sigma  RMS sigma   Worst sigma
 The two netlists draw different samples from the same seed, because the
 device list differs. The means differ by 3% and 2% of their value, less
 than the sampling error of a mean over 30 samples of a sigma taken from 16
-legs (about 3%), so the merge keeps the leg statistics. The 5 ns half and
-the row half of the target were not run on the merged netlist in this
-comparison.
+legs (about 3%), so the merge keeps the leg statistics. The row half of
+the target on the merged netlist is in section 2; the same draw on
+Magic's netlist was not made for the row.

@@ -133,7 +133,12 @@ of the 2 ns allowed on the T window at ff_hot, DSET 3), and the 5 ns step
 stops mismatch sample 1 at tt, DSET 3 and the nominal mismatch run at
 ff_hot, DSET 0, which complete at 20 ns and so have no reference. `make
 robust` and `make bright` are recorded in doc/robust.rst and
-doc/bright_light.rst, on the netlist before the merge. MC_SUMMARY
+doc/bright_light.rst, on the netlist before the merge. `make mc SEED=7 SAMPLES=30` ran whole on the present pixel with the
+merged blocks (doc/mismatch.rst): every one of the 60 samples has a
+figure at one step, the fall sigma has a mean of 3.00% and 3.34% and a
+worst of 4.60% and 5.16% at DSET 0 and 3, seven samples miss the 4%
+stretch limit and none the 6% limit; three runs stop at 20 ns and four
+others at 5 ns, none at both.
 
 On a clean clone beside nothing but the tools, `.ci/run` passed with an
 empty HOME in 28.1 minutes on 8 cores with nothing else running (commit
@@ -165,7 +170,8 @@ only just: the CI run of 150b626, with the same runs and figures, took
 with the machine, and the two runs that stop (the tester at ss_cold,
 DSET 0 after about 7 minutes, the model bench at ss_cold) would add about
 6 core-minutes if they ran to their ends. The tester's six runs are the
-largest share (design note 4.8). `make typ` took 8.7 minutes on a fresh clone with an empty HOME on the
+largest share (design note 4.8). The stand-in and the 5 ns reference runs
+are made outside CI and are not in that sum. `make typ` took 8.7 minutes on a fresh clone with an empty HOME on the
 idle machine (commit 6c76128), over its aim of 3 minutes: the build of
 the netlists, both layouts, their merged netlists, the model and the
 Python environment took 0.7 minutes, and the one direction run at tt,
