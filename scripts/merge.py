@@ -64,7 +64,8 @@ def logical_lines(text):
 
 
 def parse_mos(number_, line):
-    """A MOS instance as (name, d, g, s, b, model, {param: text}), or None for another line."""
+    """A MOS instance as (name, d, g, s, b, model, {param: text}, m, {area: value or None}),
+    or None for another line."""
     tokens = line.split()
     if not tokens[0][:1].lower() == "x":
         return None
@@ -87,11 +88,10 @@ def parse_mos(number_, line):
         if key not in values:
             raise NetlistError("%s: the instance has no %s" % (where, key))
         value(values[key], where)
-    for key in AREAS + ("m",):
-        if key in values:
-            value(values[key], where)
+    m = value(values.get("m", "1"), where)
+    area = {k: value(values[k], where) * m if k in values else None for k in AREAS}
     name, d, g, s, b, model = positional
-    return name, d, g, s, b, model, values
+    return name, d, g, s, b, model, values, m, area
 
 
 def merge(text):
@@ -114,15 +114,12 @@ def merge(text):
             order.append(line)
             continue
         fingers += 1
-        name, d, g, s, b, model, values = mos
+        name, d, g, s, b, model, values, m, area = mos
         if d == g == s == b:
             dropped += 1
             continue
         fixed = tuple(sorted((k, v) for k, v in values.items() if k not in AREAS + ("m",)))
         key = (model.lower(), g, b, tuple(sorted((d, s))), fixed)
-        where = "line %d" % number_
-        m = value(values.get("m", "1"), where)
-        area = {k: value(values[k], where) * m if k in values else None for k in AREAS}
         if key not in groups:
             groups[key] = {"name": name, "d": d, "s": s, "g": g, "b": b, "model": model,
                            "params": values, "m": 0.0, "area": {k: 0.0 for k in AREAS},
@@ -131,8 +128,8 @@ def merge(text):
         group = groups[key]
         for k in AREAS:
             if (k in values) != group["given"][k]:
-                raise NetlistError("%s: %s is given on some fingers of %s and not on others"
-                                   % (where, k, group["name"]))
+                raise NetlistError("line %d: %s is given on some fingers of %s and not on others"
+                                   % (number_, k, group["name"]))
         # a finger drawn the other way round gives its drain side to the source
         swapped = d != group["d"]
         side = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"} if swapped else {k: k for k in AREAS}
