@@ -20,7 +20,7 @@ MODEL_OSDI := build/model/sokbias_pixel.osdi
 KLAYOUT_PY := $(or $(PYTHON_EXE),$(shell command -v python3))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlist venv typ corners mc robust delays test bright standin steps settle crossings extract tester sequencer flow falsedir plots signoff clean
+.PHONY: all netlist venv typ corners mc robust delays test bright standin standin10 steps settle crossings extract tester sequencer flow falsedir plots signoff clean
 
 all: netlist layout merged $(MODEL_OSDI)
 
@@ -88,16 +88,21 @@ mc: all venv
 # Stimuli of the row that no sign-off row uses, at tt: other light levels,
 # light edges and sweep speeds on the direction bench, other light levels on
 # the mismatch bench. Each group runs at the sign-off's 20 ns maximum step;
-# a group in which any run stopped (a run folder with no post.log, since the
-# post step runs only after a whole transient) runs again at the 5 ns step
-# of the stand-in, so that every run has a figure at one of the two.
+# a group in which any run stopped runs again at the 5 ns step of the
+# stand-in, so that every run has a figure at one of the two. A run has
+# stopped when its log says that ngspice aborted the transient or lacks
+# the line that ngspice writes at the end of the run's control section; a
+# run that completed with no response (no post.log, because a measure found
+# no edge) has its figures in its log and is not run again.
 ROBUST_OUT := build/signoff/robust
 JOBS_ARG   := $(if $(JOBS),-j $(JOBS))
 
 # $(call twostep,OUT,ARGS): ARGS at 20 ns into OUT_20n, and again at 5 ns
 # into OUT_5n when a run of the first stopped; JOBS=N limits the cores
 twostep = signoff sim $(CONFIG) $(2) --at tmax=20n $(JOBS_ARG) --out $(1)_20n || status=$$?; \
-	if ls -d $(1)_20n/spec/*/*/ | while read d; do [ -f $$d/post.log ] || echo $$d; done | grep -q .; then \
+	if ls -d $(1)_20n/spec/*/*/ | while read d; do \
+	    grep -q 'Simulation executed' $$d/run.log 2>/dev/null && ! grep -q 'simulation(s) aborted' $$d/run.log || echo $$d; \
+	done | grep -q .; then \
 	    signoff sim $(STANDIN) $(2) --at tmax=5n $(JOBS_ARG) --out $(1)_5n || status=$$?; \
 	else rm -rf $(1)_5n; fi
 
@@ -142,6 +147,26 @@ STANDIN_OUT := build/signoff/standin
 standin: all venv
 	signoff sim $(STANDIN) tester direction mismatch flicker supply model --at tmax=5n --out $(STANDIN_OUT)
 	@echo "results in $(STANDIN_OUT)/spec/table.md, recorded in doc/open_rows.rst"
+
+# The 10 ns stand-in, for a run that stops at both 20 ns and 5 ns. The
+# direction and mismatch benches run whole at 5 ns, the reference, and at
+# 10 ns, and scripts/steps.py judges every figure of the 10 ns runs against
+# the reference; the runs that stop at both (STOPPED_BOTH, the tester at
+# ss_cold, DSET 0) then take their figures at 10 ns. All of it is written
+# to doc/standin_10ns.rst.
+REF_OUT      := build/signoff/ref_5n
+STEP10_OUT   := build/signoff/step_10n
+TESTER10_OUT := build/signoff/tester_10n
+STOPPED_BOTH ?= tester --corner ss_cold --at dset=0
+
+standin10: all venv
+	@status=0; \
+	signoff sim $(STANDIN) direction mismatch --at tmax=5n --out $(REF_OUT) || status=$$?; \
+	signoff sim $(STANDIN) direction mismatch --at tmax=10n --out $(STEP10_OUT) || status=$$?; \
+	signoff sim $(STANDIN) $(STOPPED_BOTH) --at tmax=10n --out $(TESTER10_OUT) || status=$$?; \
+	$(PYTHON) scripts/steps.py $(REF_OUT)/spec $(STEP10_OUT)/spec $(TESTER10_OUT)/spec \
+	    --labels "5 ns,10 ns" --against "the 5 ns reference" --out doc/standin_10ns.rst || status=$$?; \
+	exit $$status
 
 # every figure of the stand-in beside the sign-off's, written to doc/standin.rst
 # (STANDIN_SPECS may list several spec folders, when the stand-in ran a bench at a time)

@@ -188,30 +188,28 @@ The mismatch bench steps the light of every pixel at once. The fall delay
 runs from light-off to F rising through VDD/2, the rise delay from
 light-on to R falling through VDD/2. The table gives the mean over the 16
 matched pixels with no mismatch at each corner, from ``make delays`` on
-the present pixel (reference and master extracted, Gear, 20 ns maximum
-step; every run completed), made before the drawn blocks' fingers were
-merged and the mismatch bench's spans cut (design note 4.8). The nominal
-runs of the CI run of 150b626, on the merged netlist, give the DSET 0 and
-3 columns again within 2 ns.
+the present pixel with the drawn blocks merged (reference and master
+extracted, Gear, 20 ns maximum step; its command on one core, run on
+2026-12-22 at commit c0fc1e6; every run completed, none needed the
+transient fallback).
 
 ====== ========== ========== ============= ============= ============ ============
 DSET   Fall, tt   Rise, tt   Fall, ss_cold Rise, ss_cold Fall, ff_hot Rise, ff_hot
 ====== ========== ========== ============= ============= ============ ============
-0      1.031 us   1.893 us   1.149 us      2.174 us      0.863 us     1.554 us
-1      2.077 us   3.583 us   2.309 us      4.242 us      1.729 us     2.818 us
-2      3.077 us   5.253 us   3.433 us      6.269 us      2.525 us     4.043 us
-3      4.066 us   6.902 us   4.556 us      8.277 us      3.291 us     5.223 us
+0      1.029 us   1.893 us   1.147 us      2.173 us      0.861 us     1.554 us
+1      2.075 us   3.583 us   2.307 us      4.242 us      1.727 us     2.818 us
+2      3.076 us   5.253 us   3.431 us      6.269 us      2.524 us     4.044 us
+3      4.065 us   6.903 us   4.555 us      8.277 us      3.290 us     5.223 us
 ====== ========== ========== ============= ============= ============ ============
 
 The delay settings are named at tt, and the other corners follow the
 untrimmed reference: ss_cold is 11% to 12% slower and ff_hot 16% to 19%
-faster. The mean fall delay at the restored edge of F lies 0.27 us to
-1.47 us later at tt (1.302, 2.716, 4.101 and 5.501 us for DSET 0 to 3 in
-``make delays``; 1.309 us and 5.536 us at DSET 0 and 3 in the CI run of
-150b626, with the shorter lit span and the merged blocks).
+faster. The mean fall delay at the restored edge of F lies 0.28 us to
+1.47 us later at tt (1.309, 2.728, 4.124 and 5.536 us for DSET 0 to 3).
 The fall delay moves with the light level as well: at tt with 50 nA and
-300 nA of light in place of 100 nA it is 0.912 us and 1.138 us at DSET 0,
-and 3.958 us and 4.170 us at DSET 3 (``make robust``, doc/robust.rst).
+300 nA of light in place of 100 nA it is 0.907 us and 1.136 us at DSET 0,
+and 3.957 us and 4.175 us at DSET 3 (``make robust`` on the merged
+netlist, doc/robust.rst).
 
 R falls through its load, whose current follows the setting, once F' has
 fallen and turned the R stage's pMOS off, so the rise delay is 1.6 to 1.9
@@ -223,16 +221,20 @@ The bias settles through the nanoampere legs into the pixbias diodes. The
 settling bench ramps the supply from 0 V in 1 us with every pixel dark,
 moves DSET from 0 to 3 at 80 us and back at 160 us, and reports the last
 moment at which any of the 51 diode voltages is outside 0.4 mV of its
-final value (about 1% of its current), from ``make settle`` (reference and
-master extracted, Gear):
+final value (about 1% of its current), from ``make settle`` on the present
+pixel with the drawn blocks merged (its command, run on 2026-12-22 at
+commit c0fc1e6, Gear):
 
 =========== ========================= ================ ================
 Corner      After power-up (1.08 V)   DSET 0 to 3      DSET 3 to 0
 =========== ========================= ================ ================
-tt          48.9 us                   42.3 us          41.6 us
-ss_cold     57.0 us                   41.1 us          42.6 us
-ff_hot      45.0 us                   43.2 us          41.4 us
+tt          52.0 us                   47.5 us          43.6 us
+ss_cold     60.6 us                   45.6 us          44.5 us
+ff_hot      47.8 us                   49.3 us          43.6 us
 =========== ========================= ================ ================
+
+An earlier pixel gave 3 to 7 us less
+(48.9 us after power-up at tt, 57.0 us at ss_cold).
 
 The row benches hold every pin at its level from t = 0, so their
 operating point is the settled bias and the light comes 5 us later.
@@ -442,8 +444,7 @@ Light step                signoff run, mismatch sample 1, tt           extracted
 
 .. figure:: plots/delay_dset.png
 
-   Mean fall and rise delay of the 16 pixels against DSET. The hollow
-   ff_hot points come from a shorter maximum step (section 5).
+   Mean fall and rise delay of the 16 pixels against DSET (section 5).
 
 At trim code 1000 the reference rises with temperature, from 0.899 uA at
 0 C to 0.996 uA at 27 C and 1.158 uA at 70 C (tt, 1.2 V). From 1.08 V to
@@ -532,8 +533,11 @@ Every row not met stands in ``signoff/pending`` with its reason. The rows
 tester_bits and op_tester miss a figure only because the tester run at
 ss_cold, DSET 0 stops with "timestep too small", and model_fall_agreement
 because the model bench's transistor slice at ss_cold, DSET 3 does
-(design notes 4.4 and 4.8). Every run that completes meets them, and both
-stopped runs complete and meet them with a 5 ns maximum step.
+(design notes 4.4 and 4.8). Every run that completes meets them. The
+model bench completes at ss_cold with a 5 ns maximum step and meets its
+row (2.87%); the tester run stops at 5 ns as well, and completes with a
+10 ns maximum step, judged against the 5 ns reference, reading 16 ones
+and 16 zeros (design note 4.9).
 
 The settling times of ``make settle``, the tester waveform plot, the
 model's fit plot and the curves named in section 9 come from runs of

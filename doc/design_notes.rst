@@ -794,6 +794,43 @@ rows listed before the limits moves its rows' runs forward; the CI run of
 in such a file, and its runs started in the same order as before, so the
 file was taken out again. The order stays the sign-off's.
 
+4.9 A third step for the run that stops at both
+------------------------------------------------
+
+The tester run at ss_cold, DSET 0 stops at 79.39 us with the sign-off's
+20 ns maximum step and at 79.396 us with the stand-in's 5 ns (note 4.8),
+so neither gives its rows a figure. A 10 ns step completes it, but a
+setting only stands in once its figures agree with the 5 ns reference
+(architecture section 3.3), so the 10 ns step was judged like the 20 ns
+step of note 4.7. ``make standin10`` runs the direction and mismatch
+benches whole through the stand-in configuration at 5 ns and at 10 ns
+(every corner, DSET 0 and 3, the five samples at tt) and the tester at
+ss_cold, DSET 0 at 10 ns, and scripts/steps.py writes doc/standin_10ns.rst
+from the three spec folders. Its targets were run by their commands on
+2026-12-22, each on three or four of the eight cores, at commit c0fc1e6
+with the merged netlists of the sign-off.
+
+The 5 ns runs gave every figure of doc/standin.rst again to the digit,
+and stopped the same two runs (mismatch sample 1 at tt, DSET 3 at
+20.84 us; the nominal mismatch run at ff_hot, DSET 0 at 10.27 us). Of the
+102 runs of the table, every figure that both steps give agrees within
+1% of its limit. The largest shares of the allowance are 0.83 ns of the
+2 ns on the T window (ff_hot, DSET 3), 0.17 ns of 1.5 ns on the null lead
+(tt, DSET 0), 0.21 ns of 3 ns on the narrowest pulse and 0.93 ns of 44 ns
+on the mean fall delay at DSET 3; every count is equal. The 10 ns step
+stops three runs that complete at 5 ns: the direction run at ss_cold,
+DSET 3 (32.08 us) and mismatch samples 4 at DSET 0 (10.45 us) and 3 at
+DSET 3 (20.28 us). So the 10 ns step, like the 20 ns one, stands against
+the reference wherever both complete, and stops other runs.
+
+The tester at ss_cold, DSET 0 completes at 10 ns in 14.5 minutes and
+reads 16 ones and 16 zeros with bit_errors 0, inj_errors 0 and
+op_fallback 0, and VBPI settles 17.75 us after INJ_EN. Its rows
+tester_bits and op_tester stay 'tool:' rows in the pending list, since
+the sign-off's run stops, and name this figure. A run that stops at both
+the sign-off's step and the stand-in's is still a failed check of the
+stand-in, and the open-rows note, section 2, keeps it as one.
+
 5. Layout
 =========
 

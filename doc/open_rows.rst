@@ -84,17 +84,20 @@ diverged iterate. With the drawn blocks' merged netlists (CI run of
      - tester_bits, op_tester
      - stops at 79.39 us, 1.4 us after the sequencer turns every
        injector off
-     - stops at the same point (79.396 us); with a 10 ns maximum step,
-       which has no 5 ns reference for this run, it completes and reads
-       1111111111111111 0000000000000000, 0 bit errors, op_fallback 0
+     - stops at the same point (79.396 us); with a 10 ns maximum step
+       (``make standin10``) it completes and reads 16 ones and 16 zeros,
+       0 bit errors, op_fallback 0
    * - model bench, ss_cold (transistor slice at DSET 3)
      - model_fall_agreement
      - stops at 27.10 us, so the bench exits with no figure at ss_cold
      - completes; 2.87% at ss_cold (largest of its four settings)
 
 Every run of the sign-off but the tester at ss_cold, DSET 0 thus has a
-figure at one of the two steps, that one has a figure at 10 ns, and every
-figure meets its row. The stop moves with the circuit and does not
+figure at one of the two steps. That one stops at both, a failed check
+that stays in this record; it has a figure at a third setting, 10 ns,
+which was judged against the 5 ns reference on the direction and
+mismatch benches (below and design note 4.9), and every figure meets its
+row. The stop moves with the circuit and does not
 go away: on the netlist before the merge the sign-off stopped mismatch
 sample 1 at tt, DSET 3, the tester at ss_cold, DSET 3 and the planted
 pixel fault's run, all three of which complete now, and before the DIR
@@ -119,6 +122,13 @@ the 2 ns allowed on the T window at ff_hot, DSET 3); the 5 ns step stops
 mismatch sample 1 at tt, DSET 3 (20.84 us) and the nominal mismatch run
 at ff_hot, DSET 0 (10.27 us), which complete at 20 ns and so have no
 reference, and the tester at ss_cold, DSET 0 stops at both.
+
+For that run ``make standin10`` runs the direction and mismatch benches
+whole at 5 ns and at 10 ns, and the tester at ss_cold, DSET 0 at 10 ns,
+and writes doc/standin_10ns.rst with scripts/steps.py. Of the 102 row
+runs in that table, every figure that both steps give agrees within 1%
+of its limit, the 10 ns tester run reads 16 ones and 16 zeros, and the
+10 ns step stops three runs that complete at 5 ns (design note 4.9).
 
 
 3. DIR on a global light step

@@ -26,16 +26,20 @@ run that stops at both steps is a failed check and stays in the table.
 ==========
 
 The record below is of ``make robust JOBS=1`` on the present pixel
-(restoring stages, DIR filter, copy of a neighbour's FPN input on FP0),
-beside other runs. Its recipe shell was stopped by mistake part-way, by a
-process search that matched the recipe's own command line; the signoff
-runs it had started went on to the end, and the rest was finished by hand
-with the target's own commands. The dim group's 5 ns pass (one of its
-20 ns runs had stopped) ran on four cores. Its 20 ns pass was stopped by
-hand after two runs, to free a core; its third run (DSET 3, 30 nA) was
-then made again on its own at 20 ns, because its 5 ns run stopped, and
-its fourth (DSET 3, 50 nA) has its 5 ns figure only. The bright, edge,
-step and mismatch groups had no stop at 20 ns, so they have no 5 ns pass.
+(restoring stages, DIR filter, copy of a neighbour's FPN input on FP0)
+with the drawn blocks' merged netlists, at commit c0fc1e6, on
+2026-12-22, with the five groups on five cores and three other runs on
+the machine. All 20 runs were made at 20 ns. The target then took a run
+folder with no post.log for a stopped run, and the dim run at DSET 0 and
+30 nA has none although its transient completed: the row does not
+respond there, so a measure finds no edge and the sign-off skips the post
+step. The dim group's 5 ns pass that this started was stopped by hand
+before its first run ended, and the rule was corrected: a run has stopped
+when its log says that ngspice aborted the transient or lacks the line
+that ngspice writes at the end of the control section. The figures of
+that run are in its log, and the oplog step run on it by hand gives
+op_fallback 0. The mismatch group's 5 ns pass ran whole, because one of
+its 20 ns runs stopped.
 
 3. Results
 ==========
@@ -43,46 +47,52 @@ step and mismatch groups had no stop at 20 ns, so they have no 5 ns pass.
 Direction bench at tt. The preferred and null columns count pixels, the
 null lead is S falling ahead of T rising in the null sweep, the narrowest
 pulse is the area over VDD of the narrowest preferred DIR pulse, and the
-recovery runs from all-dark until the last R is back.
+recovery runs from all-dark until the last R is back. "none" marks a
+figure whose measure found no edge.
 
 ======== ======== ===== ====== ========= ==== ========= ========= ========= ========
 Group    Stimulus DSET  Step   Preferred Null Null lead T window  Narrowest Recovery
 ======== ======== ===== ====== ========= ==== ========= ========= ========= ========
-dim      30 nA    0     5 ns   0         0    none      none      0         1.10 us
+dim      30 nA    0     20 ns  0         0    none      none      0         1.10 us
 dim      30 nA    3     20 ns  16        0    638.5 ns  4042 ns   360.0 ns  4.95 us
-dim      50 nA    0     20 ns  0         0    1128.1 ns 322 ns    0         1.21 us
-dim      50 nA    3     5 ns   16        0    393.1 ns  4305 ns   605.4 ns  5.07 us
-bright   300 nA   0     20 ns  16        0    126.5 ns  1334 ns   871.9 ns  1.43 us
-bright   300 nA   3     20 ns  16        0    99.7 ns   4622 ns   898.8 ns  5.27 us
+dim      50 nA    0     20 ns  0         0    1128.5 ns 322 ns    0         1.21 us
+dim      50 nA    3     20 ns  16        0    392.7 ns  4305 ns   605.8 ns  5.06 us
+bright   300 nA   0     20 ns  16        0    126.5 ns  1335 ns   871.9 ns  1.43 us
+bright   300 nA   3     20 ns  16        0    99.7 ns   4622 ns   898.9 ns  5.27 us
 bright   1 uA     0     20 ns  16        0    50.9 ns   1415 ns   947.6 ns  1.50 us
 bright   1 uA     3     20 ns  16        0    44.4 ns   4690 ns   954.1 ns  5.33 us
-edge     3 ns     0     20 ns  16        0    372.3 ns  1078 ns   626.1 ns  1.32 us
+edge     3 ns     0     20 ns  16        0    372.2 ns  1078 ns   626.1 ns  1.32 us
 edge     3 ns     3     20 ns  16        0    221.9 ns  4488 ns   776.7 ns  5.16 us
-edge     30 ns    0     20 ns  16        0    372.2 ns  1078 ns   626.1 ns  1.34 us
-edge     30 ns    3     20 ns  16        0    221.9 ns  4488 ns   776.6 ns  5.18 us
-step     0.5 us   0     20 ns  16        0    372.0 ns  1078 ns   126.6 ns  1.33 us
-step     0.5 us   3     20 ns  16        0    222.0 ns  4487 ns   276.5 ns  5.17 us
-step     2 us     0     20 ns  16        0    372.2 ns  1082 ns   1080.5 ns 1.33 us
-step     2 us     3     20 ns  16        0    221.9 ns  4486 ns   1776.7 ns 5.17 us
+edge     30 ns    0     20 ns  16        0    372.3 ns  1078 ns   626.1 ns  1.34 us
+edge     30 ns    3     20 ns  16        0    221.9 ns  4488 ns   776.7 ns  5.18 us
+step     0.5 us   0     20 ns  16        0    372.0 ns  1078 ns   126.5 ns  1.33 us
+step     0.5 us   3     20 ns  16        0    222.0 ns  4488 ns   276.6 ns  5.17 us
+step     2 us     0     20 ns  16        0    372.3 ns  1081 ns   1080.1 ns 1.33 us
+step     2 us     3     20 ns  16        0    221.9 ns  4486 ns   1776.6 ns 5.17 us
 ======== ======== ===== ====== ========= ==== ========= ========= ========= ========
 
-Runs that stopped: the dim run at DSET 0 and 30 nA at 20 ns (13.83 us;
-its 5 ns run completes), the dim run at DSET 3 and 30 nA at 5 ns
-(31.30 us; its 20 ns run completes). The run at DSET 0 and 50 nA
-completed at both steps, within 1% of each limit (null lead 1128.1 ns
-against 1128.7 ns at 5 ns, T window 322.0 ns against 321.3 ns). No run
-stopped at both steps, so every stimulus has a figure.
+No direction run stopped, and none needed the transient fallback for its
+operating point. Every run ends at least 2.19 us after its last restored
+R edge. On the netlist before the merge (same stimuli, earlier record)
+the dim run at DSET 0 and 30 nA stopped at 20 ns (13.83 us) and the dim
+run at DSET 3 and 30 nA at 5 ns (31.30 us); each figure of this table
+lies within 0.4 ns of that record on the null lead and the narrowest
+pulse, 1 ns on the T window and 0.01 us on the recovery.
 
-Mismatch bench at tt, no mismatch, 20 ns (no run stopped):
+Mismatch bench at tt, no mismatch. The run at DSET 3 and 300 nA stopped
+at 20 ns (20.68 us, "timestep too small") and completed at 5 ns; the
+others give the 20 ns figure, and their 5 ns runs agree within 3.5 ns
+on the fall delay and 4.0 ns at FBR. No run stopped at both steps, and none
+needed the transient fallback.
 
-====== ===== ========= ========= =========== ==========
-Light  DSET  Fall      Rise      Fall at FBR DIR pulses
-====== ===== ========= ========= =========== ==========
-50 nA  0     0.912 us  2.109 us  1.185 us    0
-300 nA 0     1.138 us  1.752 us  1.408 us    0
-50 nA  3     3.958 us  7.032 us  5.395 us    0
-300 nA 3     4.170 us  6.800 us  5.603 us    0
-====== ===== ========= ========= =========== ==========
+====== ===== ====== ========= ========= =========== ==========
+Light  DSET  Step   Fall      Rise      Fall at FBR DIR pulses
+====== ===== ====== ========= ========= =========== ==========
+50 nA  0     20 ns  0.907 us  2.109 us  1.188 us    0
+300 nA 0     20 ns  1.136 us  1.752 us  1.415 us    0
+50 nA  3     20 ns  3.957 us  7.033 us  5.429 us    0
+300 nA 3     5 ns   4.175 us  6.802 us  5.646 us    0
+====== ===== ====== ========= ========= =========== ==========
 
 4. What the stimuli show
 ========================
@@ -100,7 +110,7 @@ Light  DSET  Fall      Rise      Fall at FBR DIR pulses
 - The light edge's rise time (3 ns to 30 ns) moves no figure by more than
   0.02 us.
 - A faster sweep shortens the preferred pulse: at 0.5 us per pixel the
-  narrowest is 126.6 ns at DSET 0 and 276.5 ns at DSET 3, under the
+  narrowest is 126.5 ns at DSET 0 and 276.6 ns at DSET 3, under the
   300 ns of the project row pulse_width, which is set at one pixel per
   microsecond.
 - With no mismatch no DIR pulse came on the global steps at 50 nA or

@@ -83,12 +83,14 @@ def transient(path):
 
 
 def pixel_falls(folder):
-    """Fall delays in us of the matched pixels, from the table in post.log."""
+    """Fall delays in us at F of the matched pixels, from the table in
+    post.log: pixel, rise_us, fall_us, and fall_logic_us where the bench
+    takes the restored edge too."""
     path = os.path.join(folder, "post.log")
     falls = {}
     for line in read_text(path).splitlines():
         fields = line.split()
-        if len(fields) == 3 and fields[0].isdigit():
+        if len(fields) in (3, 4) and fields[0].isdigit():
             falls[int(fields[0])] = float(fields[2])
     missing = [pixel for pixel in range(MATCHED)
                if pixel not in falls or not numpy.isfinite(falls[pixel])]

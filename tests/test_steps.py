@@ -55,3 +55,20 @@ def test_folder_names_give_the_place():
 
 def test_a_garbled_values_file_fails():
     assert steps.main([str(CASES / "garbled"), str(CASES / "standin")]) == 1
+
+
+def test_other_settings_are_named_by_their_labels():
+    rows, corners = steps.limits(ROOT / "signoff" / "sokbias.toml")
+    first = steps.read(CASES / "signoff", rows, corners)
+    second = steps.read(CASES / "standin", rows, corners)
+    lines = steps.compare(first, second, rows, ("5 ns", "10 ns"))
+    verdicts = {(row, place): verdict for row, place, *_, verdict in lines}
+    assert verdicts[("fall_mismatch", "tt dset=3 sample 3")] == "stopped at 10 ns"
+    assert verdicts[("fall_mismatch", "tt dset=3 sample 1")] == "stopped at 5 ns, meets"
+    text = steps.table(lines, "a", "b", ("5 ns", "10 ns"), "the 5 ns reference")
+    assert "sokbias stand-in (10 ns) against the 5 ns reference" in text
+    assert "10 ns figure" in text
+
+
+def test_labels_must_be_two():
+    assert steps.main([str(CASES / "signoff"), str(CASES / "standin"), "--labels", "5 ns"]) == 1

@@ -120,8 +120,12 @@ from a diverged Newton iterate, so their rows stand in `signoff/pending`
 with reasons that start with "tool:". The model bench completes with a
 5 ns maximum step through the stand-in configuration and meets its row
 (2.87% at ss_cold). The tester run stops at the same point with a 5 ns
-step and completes with 10 ns, reading 16 ones and 16 zeros; 10 ns has no
-5 ns reference for that run, so its row stays open. The merged netlist
+step, a failed check of the stand-in, and completes with 10 ns, reading
+16 ones and 16 zeros; `make standin10` judged the 10 ns step against the
+5 ns reference on the direction and mismatch benches, and every figure
+that both give agrees within 1% of its limit (doc/standin_10ns.rst,
+design note 4.9). Its rows stay open as 'tool:' rows, since the
+sign-off's run stops. The merged netlist
 moved the stops: the two runs that stopped before (mismatch sample 1 at
 tt, DSET 3 and the tester at ss_cold, DSET 3) complete now, and so does
 the planted pixel fault's run. doc/standin.rst sets every figure of the
@@ -132,8 +136,9 @@ steps agrees within 1% of its row's limit (the largest share is 1.01 ns
 of the 2 ns allowed on the T window at ff_hot, DSET 3), and the 5 ns step
 stops mismatch sample 1 at tt, DSET 3 and the nominal mismatch run at
 ff_hot, DSET 0, which complete at 20 ns and so have no reference. `make
-robust` and `make bright` are recorded in doc/robust.rst and
-doc/bright_light.rst, on the netlist before the merge. `make mc SEED=7 SAMPLES=30` ran whole on the present pixel with the
+robust` and `make bright` ran on the merged netlist and are recorded in
+doc/robust.rst and doc/bright_light.rst: every run has a figure at one
+step, and none stops at both. `make mc SEED=7 SAMPLES=30` ran whole on the present pixel with the
 merged blocks (doc/mismatch.rst): every one of the 60 samples has a
 figure at one step, the fall sigma has a mean of 3.00% and 3.34% and a
 worst of 4.60% and 5.16% at DSET 0 and 3, seven samples miss the 4%
@@ -179,7 +184,10 @@ DSET 0 took 8.0, the cost of its 34 pixel events on the row's 1,597 PSP
 devices (design notes 4.5 and 4.8). CI stays under its aim of 30 minutes
 on 8 cores. `make settle`, whose deck
 also takes the dark-state nodeset while its supply ramps from 0 V, was
-not run on the present pixel.
+run on the present pixel with the merged blocks (2026-12-22, commit
+c0fc1e6): the bias settles 47.8 us to 60.6 us after power-up and 43.6 us
+to 49.3 us after a DSET change (datasheet, section 5); each run's
+operating point came from gmin stepping, with no transient fallback.
 
 Four faults are planted, and the sign-off catches each: the start-up and
 layout faults above, a slip in the sequencer
@@ -218,6 +226,7 @@ The other targets are these.
 | `make robust` | the direction and mismatch benches at tt on 20 stimuli that no row uses (light levels, light edges, sweep speeds) in five groups side by side, at 20 ns maximum step, and each group in which a run stopped again at 5 ns (`JOBS=N` sets the cores of each group), recorded in doc/robust.rst |
 | `make delays` | the mean fall and rise delays of the four delay settings at tt, ss_cold and ff_hot |
 | `make standin` | every row bench of the row configuration and the model bench at every corner, setting and sample, again with a 5 ns maximum step and tripled time-outs |
+| `make standin10` | the direction and mismatch benches at 5 ns and 10 ns, and the runs that stop at both 20 ns and 5 ns (`STOPPED_BOTH`, the tester at ss_cold, DSET 0) at 10 ns; writes doc/standin_10ns.rst, the 10 ns figures against the 5 ns reference |
 | `make steps` | writes doc/standin.rst, every figure of the stand-in beside the sign-off's, with the runs that stop at either step (`SIGNOFF_SPEC` and `STANDIN_SPECS` name the spec folders of the runs) |
 | `make bright` | the direction bench at 1 uA of light at every corner, at 20 ns maximum step and, if a run stopped, again at 5 ns, recorded in doc/bright_light.rst |
 | `make settle` | bias settling after power-up and after a DSET change, recorded in the datasheet |
@@ -257,4 +266,4 @@ ngspice's transient fallback. The raw file is read with spicelib. Python
 | sokbias/ | the delay extractor |
 | scripts/ | the EXTBlock step of the layouts, the finger merge of their extracted netlists, the layout and datasheet plots, the false-direction run of the model, the writer of the dark-state nodeset of the row benches, the comparison of the two step settings |
 | tests/ | the tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | datasheet, design review table, design notes, open rows, crossings, bright-light, mismatch and robustness notes, and the stand-in table (doc/standin.rst, written by scripts/steps.py) |
+| doc/ | datasheet, design review table, design notes, open rows, crossings, bright-light, mismatch and robustness notes, and the stand-in tables (doc/standin.rst and doc/standin_10ns.rst, written by scripts/steps.py) |
