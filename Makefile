@@ -305,13 +305,16 @@ tester: all venv
 # Datasheet curves
 # ------------------------------------------------------------------------------
 # Drawn from the records of earlier runs, which this target does not make:
-# make delays, make mc SEED=7 SAMPLES=30, make tester, make signoff, and these two.
+# make delays, the 20 ns half of make mc SEED=7 SAMPLES=30, make tester, and these three
+# (the third gives mismatch samples 1 and 2 at tt, the draw of the sign-off; --samples takes 2 or more).
 #   signoff sim signoff/sokbias.toml line --corner tt --at temp=0,27,70 --out build/signoff/line_temps
 #   signoff sim signoff/sokbias.toml startup --corner ss_cold --out build/signoff/startup_ss
+#   signoff sim signoff/sokbias.toml mismatch --corner tt --samples 2 --out build/signoff/sample1
 
 PLOTS      ?= doc/plots
 DELAY_RUNS ?= build/signoff/delays
 LINE_RUN   ?= build/signoff/line_temps/spec/line
+STEP_RUN   ?= build/signoff/sample1/spec/mismatch
 
 plots: venv
 	$(PYTHON) scripts/plots.py delays $(PLOTS)/delay_dset.png \
@@ -326,10 +329,10 @@ plots: venv
 	$(PYTHON) scripts/plots.py tester $(PLOTS)/tester_sequence.png \
 	    "extracted core, tt, DSET 0, tester bench (sequencer in Icarus)" \
 	    $(TESTER_OUT)/spec/tester/tt_dset_0.0/run.raw
-	$(PYTHON) scripts/plots.py step build/signoff/sokbias/spec/mismatch/tt_dset_0_sample_1/run.raw \
-	    $(PLOTS)/light_step_dset0.png "extracted core, tt, DSET 0, mismatch sample 1 of signoff run"
-	$(PYTHON) scripts/plots.py step build/signoff/sokbias/spec/mismatch/tt_dset_3_sample_1/run.raw \
-	    $(PLOTS)/light_step_dset3.png "extracted core, tt, DSET 3, mismatch sample 1 of signoff run"
+	$(PYTHON) scripts/plots.py step $(STEP_RUN)/tt_dset_0_sample_1/run.raw \
+	    $(PLOTS)/light_step_dset0.png "extracted core, tt, DSET 0, mismatch sample 1 of the row configuration"
+	$(PYTHON) scripts/plots.py step $(STEP_RUN)/tt_dset_3_sample_1/run.raw \
+	    $(PLOTS)/light_step_dset3.png "extracted core, tt, DSET 3, mismatch sample 1 of the row configuration"
 
 # ------------------------------------------------------------------------------
 # Tests

@@ -16,12 +16,16 @@ rising in the null sweep shrinks. The run recorded here was made once.
 2. Results
 ==========
 
-``make bright`` was run on the present pixel (restoring stages, DIR
+``make bright JOBS=5`` was run on the present pixel (restoring stages, DIR
 filter and the copy of a neighbour's FPN input on FP0; design notes 3.9
-and 3.10), as ``make bright JOBS=2`` beside other runs, at the 20 ns step
-of the sign-off. All six runs completed, so the 5 ns step was not needed.
-The target ends with an error because the project row null_lead (at least
-150 ns, set at 100 nA) is missed at this light level, as before.
+and 3.10) with the drawn blocks' merged netlists, at commit c0fc1e6 on
+2026-12-22, beside three other runs, at the 20 ns step of the sign-off.
+All six runs completed and none needed the transient fallback, so the
+5 ns step was not needed. The target ends with an error because the
+project row null_lead (at least 150 ns, set at 100 nA) is missed at this
+light level, as before. Every figure equals that of the same target on
+the netlist before the merge to the digits below, but for the T window
+at ss_cold, DSET 3 (7058 ns before).
 
 =========== ===== ========= ===== ============ ========= ========= ==========
 Corner      DSET  Preferred Null  Null lead    T window  Narrowest Recovery
@@ -29,7 +33,7 @@ Corner      DSET  Preferred Null  Null lead    T window  Narrowest Recovery
 tt          0     16        0     50.9 ns      1415 ns   948 ns    1.50 us
 tt          3     16        0     44.4 ns      4690 ns   954 ns    5.33 us
 ss_cold     0     16        0     48.6 ns      2006 ns   950 ns    1.54 us
-ss_cold     3     16        0     44.7 ns      7058 ns   953 ns    5.67 us
+ss_cold     3     16        0     44.7 ns      7059 ns   953 ns    5.67 us
 ff_hot      0     16        0     54.1 ns      926 ns    924 ns    1.41 us
 ff_hot      3     16        0     44.4 ns      2636 ns   954 ns    4.67 us
 =========== ===== ========= ===== ============ ========= ========= ==========

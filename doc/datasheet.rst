@@ -124,7 +124,7 @@ Null-direction pulses                  0               0              every corn
 Pulses under 100 kHz flicker           0               0              tt, DSET 0 and 3
 Supply current, injector off           12 uA           7.62 uA        tt, DSET 0, lit
 Injector current                       90 to 110 nA    99.5 to 100.1  tt, DSET 0 and 3
-Wrong tester bits                      0               0              5 of 6 runs, 6th at 5 ns
+Wrong tester bits                      0               0              5 of 6 runs, 6th at 10 ns
 Model against transistors, fall delay  10 %            6.58 %         ff_hot; ss_cold at 5 ns
 Sequencer testbench failures           0               0              RTL in Icarus
 Unknown outputs after reset            0               0              RTL in Icarus
@@ -136,8 +136,10 @@ The figures are those of the CI run of commit 150b626 (reference and
 master extracted, their parallel fingers merged; design note 4.8). The
 tester run at ss_cold, DSET 0 and the model bench's transistor slice at
 ss_cold, DSET 3 stop with "timestep too small" and give no figure there
-(design notes 4.4 and 4.8); with a 5 ns maximum step both complete and
-meet their rows (doc/open_rows.rst). The fall-delay mismatch misses the
+(design notes 4.4 and 4.8). With a 5 ns maximum step the model bench
+completes and meets its row; the tester run stops at 5 ns too, and
+completes and meets its row with a 10 ns step, which agrees with the 5 ns
+reference wherever both complete (doc/open_rows.rst, design note 4.9). The fall-delay mismatch misses the
 4% aim in two of the ten samples (4.106% and 4.111%, samples 3 and 5 at
 DSET 3). The supply bench gives 5.22 uA settled dark, 6.60 uA under the
 bright bar and 7.62 uA settled lit at DSET 0, and 3.72 uA, 5.48 uA and
@@ -328,9 +330,10 @@ DSET 0 stopped at 79.39 us, 1.4 us after every injector went off and
 after the 16 ones had been shifted out, with the stop of design note 4.4,
 so row tester_bits stands in the pending list. The same run with a 5 ns
 maximum step (the stand-in) stops at the same point; with a 10 ns maximum
-step it completes and reads 16 ones and 16 zeros, with VBPI settled
-17.75 us after INJ_EN and DIR pulses of 536 ns to 541 ns (design note
-4.8).
+step, which agrees with the 5 ns reference on the direction and mismatch
+benches wherever both complete, it completes and reads 16 ones and 16
+zeros, with VBPI settled 17.75 us after INJ_EN and DIR pulses of 578 ns
+to 584 ns (``make standin10``, design note 4.9).
 
 Raising INJ_EN disturbs the leg lines through the master, and at DSET 3 the
 NL line is back within 0.4 mV only 26 us after INJ_EN, which the 32-cycle
@@ -362,22 +365,26 @@ No parameter is taken from a delay. The bench then compares the model's
 fall delay with a transistor slice of the row (reference and master
 extracted, wire loads, a pixbias on every leg and pixel 0), whose fall
 delays at tt lie within 0.2% of the row means of section 5. The following
-table gives both, from runs of the model bench at each corner.
+table gives both, from runs of the model bench on the present pixel with
+the drawn blocks merged (commit c0fc1e6, 2026-12-22): tt and ff_hot as
+``signoff sim signoff/sokbias.toml model``, and ss_cold through the
+stand-in configuration with a 5 ns maximum step, since its transistor
+slice stops at DSET 3 with the 20 ns step (design note 4.8).
 
 ========= ========= ========= ========= ========= ===========
 Corner    DSET 0    DSET 1    DSET 2    DSET 3    Worst error
 ========= ========= ========= ========= ========= ===========
-tt        0.988     2.009     2.983     3.941     3.7%
-          1.026     2.072     3.072     4.062
-ss_cold   1.109     2.251     3.357     4.460     2.9%
-          1.142     2.300     3.421     4.541
-ff_hot    0.845     1.721     2.516     3.250     6.3%
-          0.875     1.779     2.631     3.468
+tt        0.992     2.011     2.985     3.942     3.6%
+          1.029     2.074     3.075     4.064
+ss_cold   1.117     2.258     3.363     4.465     2.9% (5 ns)
+          1.149     2.307     3.428     4.548
+ff_hot    0.847     1.721     2.512     3.242     6.6%
+          0.878     1.781     2.632     3.470
 ========= ========= ========= ========= ========= ===========
 
 The first line of each corner is the model and the second the transistor
-slice, in us. The limit of the specification is 10%. The model is 2% to
-6% short of the transistors everywhere. Just after light-off the falling
+slice, in us. The limit of the specification is 10%. The model is 1.8%
+to 6.6% short of the transistors everywhere. Just after light-off the falling
 PD pulls F down by about 3 mV through the stage's gate-drain capacitance,
 which the model leaves out.
 
@@ -439,7 +446,7 @@ Reference against supply  line bench at tt, 0 C, 27 C and 70 C         reference
 Start-up                  start-up bench at ss_cold, 1 us ramp         reference and master extracted
 Fall-delay spread         make mc SEED=7 SAMPLES=30, tt                extracted core
 Tester sequence           make tester, tt, DSET 0                      extracted core, sequencer in Icarus
-Light step                signoff run, mismatch sample 1, tt           extracted core
+Light step                mismatch sample 1 of the sign-off's draw, tt extracted core
 ========================= ============================================ ==================================
 
 .. figure:: plots/delay_dset.png
@@ -463,37 +470,46 @@ records only the current, so the supply trace is the ramp of its source.
 
    Reference current after the 1 us supply ramp at ss_cold.
 
-Over the 27 samples at DSET 0 that went through, the fall delays of the
-432 pixels have a sigma of 3.09% about their row means (2.55% to 4.16%
-per sample). Over the 23 samples at DSET 3 it is 3.42% (2.69% to 4.60%).
-The furthest pixel lies 9.7% from its row mean. The runs that stopped are
-left out (doc/mismatch.rst). The same command with the reference and
-master on their schematics (``make mc SEED=7 SAMPLES=30 SCHEMATIC=1``) gives a
-mean per-sample sigma of 3.18% at DSET 0 (29 samples) and 3.60% at DSET 3
-(24 samples), against 3.16% and 3.49% extracted.
+``make mc SEED=7 SAMPLES=30`` on the present pixel with the drawn blocks
+merged gives every one of the 60 samples a fall sigma at one of its two
+steps: 1.89% to 4.60% (mean 3.00%) at DSET 0 and 2.20% to 5.16% (mean
+3.34%) at DSET 3 (doc/mismatch.rst). The figure below is drawn from the
+20 ns half of that target, repeated on 2026-12-22 at commit c0fc1e6 with
+the same samples stopped and the same mean, worst and least sigma at
+DSET 0 as the record: over the 29 samples at DSET 0 that
+completed at 20 ns the fall delays of the 464 pixels have a sigma of
+2.99% about their row means, and over the 28 at DSET 3 it is 3.31%. The
+furthest pixel lies 9.8% from its row mean. The samples that stopped at
+20 ns (70012 at DSET 0; 70019 and 70030 at DSET 3) complete at 5 ns and
+are left out of the figure. The same command with the reference and
+master on their schematics (``make mc SEED=7 SAMPLES=30 SCHEMATIC=1``)
+was run only on an earlier pixel, whose draw differs.
 
 .. figure:: plots/fall_spread.png
 
-   Fall delay of each pixel against its row mean, 30 mismatch samples.
+   Fall delay of each pixel against its row mean, 30 mismatch samples at
+   each setting (those that stopped at 20 ns left out).
 
-In the tester sequence TEST_EN rises at 3.75 us and INJ_EN at 4 us. The
-preferred sweep turns on INJ0 to INJ16 one per microsecond from 37 us,
-and each DIRn pulses 0.65 us after INJn for about 0.62 us. TDO carries
-the 16 preferred bits (ones) from 62 us to 78 us and the 16 null bits
-(zeros) from 136 us to 152 us. The null sweep, from INJ16 at 111 us to
-INJ0 at 127 us, gives no DIR pulse. When every injector turns off at once
-(78 us and 152 us), every DIR line pulses for 20 ns to 150 ns about
-1.5 us later. The first of these falls before the capture flops are
-cleared for the null sweep. The record runs to 156 us, three cycles
-longer than the bench now runs.
+In the tester sequence TEST_EN rises at 3.75 us and INJ_EN at 4 us.
+The preferred sweep turns on INJ0 to INJ16 one per microsecond from 37 us,
+and each DIRn pulses 0.67 us after INJn for 617 ns to 620 ns. TDO
+carries the 16 preferred bits (ones) from 62 us to 78 us and the 16 null
+bits (zeros) from 136 us to 152 us. The null sweep, from INJ16 at 111 us
+to INJ0 at 127 us, gives no DIR pulse. When every injector turns off at
+once (78 us and 152 us), no DIR line rises above 4 mV at nominal (no
+mismatch). The record is of ``make tester`` on the present pixel with the
+drawn blocks merged (commit c0fc1e6, 2026-12-22), which read
+1111111111111111 0000000000000000, and runs to 153 us.
 
 .. figure:: plots/tester_sequence.png
 
    Tester pins over the self-test sequence at tt, DSET 0.
 
 The two figures below show the light, F and R of pixels 0 to 15 for one
-light step on every pixel at once, from mismatch sample 1 of the sign-off
-run at tt (CI run of 150b626, drawn blocks merged). The bias is settled
+light step on every pixel at once, from mismatch sample 1 at tt, the
+draw of the sign-off (``signoff sim signoff/sokbias.toml mismatch --corner
+tt --samples 2``, drawn blocks merged, commit c0fc1e6; fall sigma 2.24%
+and 2.50%, as in the CI runs). The bias is settled
 before the light comes at 5 us. At DSET 3 R has crossed VDD/2 by about
 12 us and is still falling when the light goes off at 15 us; it returns
 to VDD once F' has recovered, about 5 us after light-off.
@@ -539,14 +555,13 @@ row (2.87%); the tester run stops at 5 ns as well, and completes with a
 10 ns maximum step, judged against the 5 ns reference, reading 16 ones
 and 16 zeros (design note 4.9).
 
-The settling times of ``make settle``, the tester waveform plot, the
-model's fit plot and the curves named in section 9 come from runs of
-earlier pixels, as each names; the restoring stages and the DIR filter
-lie after F and R, so the delays and the model's fit are not expected to
-move, but that is not a measured figure. ``make mc SEED=7 SAMPLES=30`` on the present
-pixel gives a worst fall sigma of 4.60% and 5.16% at DSET 0 and 3 over 30
-samples each (doc/mismatch.rst). CI took 28.1 minutes on 8 cores
-and the row configuration's runs 197.1 core-minutes (CI run of 6c76128),
-within the run budget of 200 with no margin; ``make typ`` took 8.7
-minutes on a fresh clone, over its aim of 3 minutes (README, design note
-4.8).
+The settling times of ``make settle``, the delays of ``make delays``, the
+light levels of ``make robust`` and ``make bright``, and every curve of
+section 9 come from runs of the present pixel with the drawn blocks
+merged, made on 2026-12-22 at commit c0fc1e6, as each names.
+``make mc SEED=7 SAMPLES=30`` on the present pixel gives a worst fall
+sigma of 4.60% and 5.16% at DSET 0 and 3 over 30 samples each
+(doc/mismatch.rst). CI took 28.1 minutes on 8 cores and the row
+configuration's runs 197.1 core-minutes (CI run of 6c76128), within the
+run budget of 200 with no margin; ``make typ`` took 8.7 minutes on a
+fresh clone, over its aim of 3 minutes (README, design note 4.8).
