@@ -561,7 +561,10 @@ section 9 come from runs of the present pixel with the drawn blocks
 merged, made on 2026-12-22 at commit c0fc1e6, as each names.
 ``make mc SEED=7 SAMPLES=30`` on the present pixel gives a worst fall
 sigma of 4.60% and 5.16% at DSET 0 and 3 over 30 samples each
-(doc/mismatch.rst). CI took 28.1 minutes on 8 cores and the row
-configuration's runs 197.1 core-minutes (CI run of 6c76128), within the
-run budget of 200 with no margin; ``make typ`` took 8.7 minutes on a
-fresh clone, over its aim of 3 minutes (README, design note 4.8).
+(doc/mismatch.rst). CI took 31.4 minutes on 8 cores and the row
+configuration's runs 220.0 core-minutes in the CI run of 428b771, over
+the run budget of 200 and the aim of 30 minutes, where the same runs with
+the same figures took 197.1 core-minutes and 28.1 minutes in that of
+6c76128, on a day when the machine ran them about 19% faster; ``make
+typ`` took 8.7 minutes on a fresh clone, over its aim of 3 minutes
+(README, design notes 4.8 and 4.10).

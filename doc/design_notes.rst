@@ -757,7 +757,8 @@ runs stop early in both (the tester at ss_cold, DSET 0 after 6.5 to 6.7
 minutes, the model bench at ss_cold); run to their ends they would add
 about 6 minutes, so the row comes to 194 to 203 core-minutes against the
 200 of the budget: within it as measured in both CI runs, but with no
-margin. The tester's runs are still the largest share: the 34 pixel events of its two sweeps cost what the
+margin. A third CI run, of 428b771, measured 220.0 core-minutes for the
+same runs on a slower day (note 4.10). The tester's runs are still the largest share: the 34 pixel events of its two sweeps cost what the
 direction run's do, and the sequence runs 153 us against the direction
 run's 66.5 to 74 us, with two clock edges in every microsecond, each of
 which restarts the step at its breakpoints.
@@ -830,6 +831,67 @@ tester_bits and op_tester stay 'tool:' rows in the pending list, since
 the sign-off's run stops, and name this figure. A run that stops at both
 the sign-off's step and the stand-in's is still a failed check of the
 stand-in, and the open-rows note, section 2, keeps it as one.
+
+4.10 The run budget on a slower day
+----------------------------------
+
+The CI run of 428b771 (2026-12-22, clean clone, empty HOME, 8 cores and
+nothing else running) passed in 31.4 minutes, and the row configuration's
+runs added up to 220.0 core-minutes by the file times of their folders:
+tester 79.8, direction 58.6, mismatch 47.0, supply 19.7 and 14.9 for the
+rest. Its figures equal those of the CI runs of 150b626 and 6c76128 row
+for row, which took 187.8 and 197.1 core-minutes and 26.5 and 28.1
+minutes. The work is the same: a copy of the tester's deck at tt, DSET 0,
+run on one core beside one other run on the same day, took 73,798 Newton
+iterations and 17,058 accepted steps in 784.6 s of CPU time (10.6 ms an
+iteration), where note 4.8 counted 73,869 iterations and 17,058 accepted
+steps in 655 s (8.9 ms) beside four to six other runs. The machine ran
+the same decks about 19% slower, while the kernel counted under 20 s of
+steal time from the machine's start that day to the end of these runs,
+so the cause lies outside what this machine can see.
+The budget of 200 core-minutes is therefore met in two of the three CI
+runs and missed in the third; the row has no margin against the speed of
+the machine.
+
+Two levers were measured on scratch copies of the CI run's own decks on
+that day, two or three runs side by side:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 44
+
+   * - Change
+     - CPU time
+     - Result
+   * - tester at tt, DSET 0, as signed off
+     - 784.6 s
+     - 32 bits right; 17,058 accepted steps, 73,798 iterations
+   * - TCLK from a digital oscillator (XSPICE d_osc, edges at the same
+       moments) straight into the sequencer, no analog clock source
+     - 709.5 s (-9.6%)
+     - 32 bits right; 14,292 accepted steps, 67,100 iterations; the
+       co-simulation printed "XSPICE time is behind vtime" eight times,
+       where the row's step was rejected after Icarus had taken a clock
+       edge, so the sequencer may run ahead of the analog solution; not
+       taken
+   * - direction at ss_cold, DSET 0, as signed off (trtol 7)
+     - 497.4 s
+     - null lead 348.61 ns, T window 1,693.93 ns (5 ns reference 348.89
+       and 1,693.81 ns)
+   * - the same with trtol 10
+     - 488.9 s (-1.7%)
+     - null lead 348.42 ns, T window 1,694.23 ns; not taken
+   * - the same with trtol 12
+     - 484.7 s (-2.6%)
+     - null lead 348.40 ns, T window 1,693.90 ns; not taken
+
+Neither lever is worth its risk: the clock saves about 8 core-minutes of
+the tester's 80 and brings a co-simulation warning into the production
+test, and a truncation-error setting between ngspice's 7 and the 20 of
+note 4.5 saves under 3%. What remains is the cost of the pixel events
+themselves (about 80 steps of five iterations each, note 4.5) on the
+row's 1,597 PSP devices, which only a change of the row's device count or
+of its Newton work could lower.
 
 5. Layout
 =========

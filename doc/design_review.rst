@@ -383,7 +383,11 @@ master extracted.
        about 6 minutes in; the configuration has no key to change it.
        CI then took 28.1 minutes and the row's runs 197.1 core-minutes
        (187.8 in an earlier CI run of the same runs); ``make typ`` took
-       8.7 minutes on a fresh clone, over its aim of 3.
+       8.7 minutes on a fresh clone, over its aim of 3. A later CI run of
+       the same runs with the same figures, on a day when the machine ran
+       the same decks about 19% slower, took 31.4 minutes and 220.0
+       core-minutes, over the budget and the aim (design note 4.10), so
+       this finding is not closed.
      - The CI run named in the README, with the CPU time of each bench;
        tests/test_merge.py; the block sign-offs match the merged netlists
        with the schematics and Magic's capacitance.
@@ -417,7 +421,9 @@ master extracted.
        the merge cut a direction run from 9.9 to 7.9 minutes with the
        same figures within 0.3 ns, the clock pin's pad 18% of a tester
        run; a tester copy with trtol 20 stopped, so no truncation-error
-       setting was loosened.
+       setting was loosened. A digital TCLK saved 9.6% of a tester run
+       with a co-simulation warning, and trtol 10 and 12 under 3% of a
+       direction run; neither was taken (design note 4.10).
      - The CI run named in the README.
    * - R36
      - A power-up ramp in every run would add about 50 core-minutes and a
@@ -445,9 +451,15 @@ master extracted.
        the merged netlist (design note 4.8) the sign-off stops the tester
        at ss_cold, DSET 0 and the model bench's slice at ss_cold; the
        model completes at 5 ns, the tester stops there too and completes
-       at 10 ns, a setting with no 5 ns reference for that run. ``make
-       robust`` and ``make bright`` run at 20 ns and repeat at 5 ns each
-       group in which a run stopped; ``make mc`` runs both steps.
-       ``make mc SEED=7 SAMPLES=30`` ran whole on the present pixel:
-       every sample has a figure at one step, none stops at both.
-     - The open-rows note, section 2.
+       at 10 ns; ``make standin10`` judged the 10 ns step against the
+       5 ns reference on the direction and mismatch benches, and every
+       figure that both give agrees within 1% of its limit
+       (doc/standin_10ns.rst, design note 4.9). That run still stops at
+       both the sign-off's step and the stand-in's, a failed check that
+       the record keeps. ``make robust`` and ``make bright`` run at 20 ns
+       and repeat at 5 ns each group in which a run stopped; ``make mc``
+       runs both steps. ``make mc SEED=7 SAMPLES=30``, ``make robust``
+       and ``make bright`` ran on the present pixel with the merged
+       blocks: every run has a figure at one step, none stops at both.
+     - The open-rows note, section 2; doc/robust.rst,
+       doc/bright_light.rst, doc/mismatch.rst.

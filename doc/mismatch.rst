@@ -59,6 +59,16 @@ the transient fallback for its operating point. Every sample meets the
 error over its 30 samples is at most 1.75% (sample 70006), against 2%.
 The means lie within 0.06 points of the earlier draw below.
 
+The 20 ns half of the mismatch bench was run again on 2026-12-22 at
+commit c0fc1e6 (``signoff sim signoff/sokbias.toml mismatch --samples 30
+--seed 7 --corner tt``, on three cores) to draw the datasheet's spread
+figure (``make plots``): the same samples stopped (70012 at DSET 0,
+70019 and 70030 at DSET 3) at the same times, and the 29 samples of DSET 0
+gave the same mean, worst and least sigma (3.00%, 4.60%, 1.89%). Over
+the samples that completed at 20 ns the pooled sigma of the pixels about
+their row means is 2.99% at DSET 0 (464 pixels) and 3.31% at DSET 3
+(448), and the furthest pixel lies 9.8% from its row mean.
+
 The earlier record follows. The 20 ns half of ``make mc SEED=7 SAMPLES=30`` was run on the pixel with
 its restoring stages and the dark-state nodeset (design notes 3.9 and
 4.6), blocks extracted, as ``signoff sim signoff/sokbias.toml mismatch

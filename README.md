@@ -37,9 +37,9 @@ the delays from the bias.
 ## 1 Results
 
 Every figure below comes from one whole run of `signoff run
-signoff/sokbias.toml` with Gear integration (the CI run of commit 6c76128
-on a clean clone; the CI run of 150b626 gave the same figures row for
-row), in which every row bench and the trim search simulate the reference
+signoff/sokbias.toml` with Gear integration (the CI run of commit 428b771
+on a clean clone; the CI runs of 6c76128 and 150b626 gave the same figures
+row for row), in which every row bench and the trim search simulate the reference
 and the master extracted from their layouts (build/layout), with the
 parallel fingers of each device merged into one instance (build/merged),
 and the pixel, pixbias, injector and test mirror from their schematics.
@@ -146,43 +146,51 @@ stretch limit and none the 6% limit; three runs stop at 20 ns and four
 others at 5 ns, none at both.
 
 On a clean clone beside nothing but the tools, `.ci/run` passed with an
-empty HOME in 28.1 minutes on 8 cores with nothing else running (commit
-6c76128): the row configuration ends SIGNOFF OPEN with only the pending
-rows open (its rows took 26.0 minutes and its planted faults 1.1
-minutes), both drawn blocks end SIGNOFF PASS, and `make test` passes 68
-tests. The CPU time of each bench of the row configuration, taken from
-the file times of its run folders in that sign-off run (each run is one
-ngspice or command process on one core), is:
+empty HOME in 31.4 minutes on 8 cores with nothing else running (commit
+428b771, 2026-12-22): the row configuration ends SIGNOFF OPEN with only
+the pending rows open (its rows took 29.0 minutes and its planted faults
+1.2 minutes), both drawn blocks end SIGNOFF PASS, and `make test` passes
+70 tests. Its figures are those of the CI runs of 6c76128 and 150b626
+row for row. The CPU time of each bench of the row configuration, taken
+from the file times of its run folders in the sign-off run (each run is
+one ngspice or command process on one core), is:
 
-| bench | runs | core-minutes |
-|---|---|---|
-| tester | 6 | 69.3 |
-| direction | 6 | 52.3 |
-| mismatch | 16 | 43.3 |
-| supply | 2 | 18.6 |
-| model | 3 | 4.6 |
-| flicker | 2 | 3.1 |
-| master | 2 | 1.9 |
-| startup | 3 | 1.4 |
-| trim | 9 | 1.2 |
-| flow | 1 | 1.2 |
-| testpin, line, sequencer | 19 | 0.2 |
-| **sum** | 69 | **197.1** |
+| bench | runs | core-minutes, CI of 428b771 | core-minutes, CI of 6c76128 |
+|---|---|---|---|
+| tester | 6 | 79.8 | 69.3 |
+| direction | 6 | 58.6 | 52.3 |
+| mismatch | 16 | 47.0 | 43.3 |
+| supply | 2 | 19.7 | 18.6 |
+| model | 3 | 4.4 | 4.6 |
+| flicker | 2 | 3.9 | 3.1 |
+| master | 2 | 2.1 | 1.9 |
+| startup | 3 | 1.5 | 1.4 |
+| trim | 9 | 1.3 | 1.2 |
+| flow | 1 | 1.2 | 1.2 |
+| testpin, line, sequencer | 19 | 0.3 | 0.2 |
+| **sum** | 69 | **220.0** | **197.1** |
 
-That is within the 200 core-minutes of the architecture's run budget, but
-only just: the CI run of 150b626, with the same runs and figures, took
-26.5 minutes and 187.8 core-minutes, so the same work varies by about 5%
-with the machine, and the two runs that stop (the tester at ss_cold,
-DSET 0 after about 7 minutes, the model bench at ss_cold) would add about
-6 core-minutes if they ran to their ends. The tester's six runs are the
-largest share (design note 4.8). The stand-in and the 5 ns reference runs
-are made outside CI and are not in that sum. `make typ` took 8.7 minutes on a fresh clone with an empty HOME on the
+**The run budget of 200 core-minutes is not met in the latest run.** The
+same runs with the same figures took 187.8 core-minutes in the CI run of
+150b626, 197.1 in that of 6c76128 and 220.0 in that of 428b771, and CI
+took 26.5, 28.1 and 31.4 minutes. The work did not change: the tester
+deck at tt, DSET 0, repeated on 2026-12-22 beside one other run, took
+73,798 Newton iterations in 784.6 s (10.6 ms each), where design note
+4.8 measured 73,869 iterations in 655 s (8.9 ms each), so the machine ran
+the same decks about 19% slower that day. The row has no margin against
+the speed of the machine, and the two runs that stop (the tester at
+ss_cold, DSET 0 after about 8 minutes, the model bench at ss_cold) would
+add about 6 core-minutes if they ran to their ends. The tester's six runs
+are the largest share (design notes 4.8 and 4.10). The stand-in and the
+5 ns reference runs are made outside CI and are not in that sum. CI's
+aim of 30 minutes on 8 cores was met in the first two runs and missed in
+the third, by 1.4 minutes.
+`make typ` took 8.7 minutes on a fresh clone with an empty HOME on the
 idle machine (commit 6c76128), over its aim of 3 minutes: the build of
 the netlists, both layouts, their merged netlists, the model and the
 Python environment took 0.7 minutes, and the one direction run at tt,
 DSET 0 took 8.0, the cost of its 34 pixel events on the row's 1,597 PSP
-devices (design notes 4.5 and 4.8). CI stays under its aim of 30 minutes
-on 8 cores. `make settle`, whose deck
+devices (design notes 4.5 and 4.8). `make settle`, whose deck
 also takes the dark-state nodeset while its supply ramps from 0 V, was
 run on the present pixel with the merged blocks (2026-12-22, commit
 c0fc1e6): the bias settles 47.8 us to 60.6 us after power-up and 43.6 us
