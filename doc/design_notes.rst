@@ -833,7 +833,7 @@ the sign-off's step and the stand-in's is still a failed check of the
 stand-in, and the open-rows note, section 2, keeps it as one.
 
 4.10 The run budget on a slower day
-----------------------------------
+-----------------------------------
 
 The CI run of 428b771 (2026-12-22, clean clone, empty HOME, 8 cores and
 nothing else running) passed in 31.4 minutes, and the row configuration's
@@ -853,8 +853,8 @@ The budget of 200 core-minutes is therefore met in two of the three CI
 runs and missed in the third; the row has no margin against the speed of
 the machine.
 
-Two levers were measured on scratch copies of the CI run's own decks on
-that day, two or three runs side by side:
+Three levers were measured on scratch copies of the CI run's own decks
+on that day, two or three runs side by side:
 
 .. list-table::
    :header-rows: 1
@@ -884,11 +884,23 @@ that day, two or three runs side by side:
    * - the same with trtol 12
      - 484.7 s (-2.6%)
      - null lead 348.40 ns, T window 1,693.90 ns; not taken
+   * - direction at ss_cold, DSET 0, as signed off, run again beside the
+       two below
+     - 512.5 s
+     - null lead 348.61 ns, as before
+   * - the same with reltol 3e-4 (the sign-off's is 1e-4)
+     - 429.0 s (-16%)
+     - null lead 343.56 ns, 5.3 ns from the reference against the
+       1.5 ns allowed; T window 1,690.97 ns; not taken
+   * - the same with reltol 1e-3 (ngspice's default)
+     - 121.2 s
+     - no preferred pulse at all; not taken
 
-Neither lever is worth its risk: the clock saves about 8 core-minutes of
+None of them is worth its risk: the clock saves about 8 core-minutes of
 the tester's 80 and brings a co-simulation warning into the production
-test, and a truncation-error setting between ngspice's 7 and the 20 of
-note 4.5 saves under 3%. What remains is the cost of the pixel events
+test, a truncation-error setting between ngspice's 7 and the 20 of
+note 4.5 saves under 3%, and a looser reltol moves the null lead out of
+the accuracy rule (3e-4) or loses the function (1e-3). What remains is the cost of the pixel events
 themselves (about 80 steps of five iterations each, note 4.5) on the
 row's 1,597 PSP devices, which only a change of the row's device count or
 of its Newton work could lower.

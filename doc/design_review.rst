@@ -422,8 +422,9 @@ master extracted.
        same figures within 0.3 ns, the clock pin's pad 18% of a tester
        run; a tester copy with trtol 20 stopped, so no truncation-error
        setting was loosened. A digital TCLK saved 9.6% of a tester run
-       with a co-simulation warning, and trtol 10 and 12 under 3% of a
-       direction run; neither was taken (design note 4.10).
+       with a co-simulation warning, trtol 10 and 12 under 3% of a
+       direction run, and reltol 3e-4 saved 16% but moved the null lead
+       by 5.3 ns; none was taken (design note 4.10).
      - The CI run named in the README.
    * - R36
      - A power-up ramp in every run would add about 50 core-minutes and a
