@@ -379,7 +379,7 @@ tt        0.992     2.011     2.985     3.942     3.6%
 ss_cold   1.117     2.258     3.363     4.465     2.9% (5 ns)
           1.149     2.307     3.428     4.548
 ff_hot    0.847     1.721     2.512     3.242     6.6%
-          0.878     1.781     2.632     3.470
+          0.878     1.780     2.632     3.470
 ========= ========= ========= ========= ========= ===========
 
 The first line of each corner is the model and the second the transistor
