@@ -858,8 +858,8 @@ beside one or two others on the same day, the same decks took less: the
 tester at tt, DSET 0 784.6 s of CPU time against 873 s (14.56 minutes)
 in the CI run, and the direction run at ss_cold, DSET 0 497 s and 513 s
 against 542 s (9.04 minutes), 6% to 10% less. A 2-core machine runs two
-at a time, so on that day the row would have cost it about 200 to
-205 core-minutes, some 100 to 103 minutes on two cores before the build,
+at a time, so on that day the row would have cost it about 198 to
+207 core-minutes, some 99 to 104 minutes on two cores before the build,
 the block sign-offs and the planted faults. That is an estimate from
 these two decks, not a run on two cores, which was not made.
 
