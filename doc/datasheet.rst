@@ -565,6 +565,7 @@ sigma of 4.60% and 5.16% at DSET 0 and 3 over 30 samples each
 configuration's runs 220.0 core-minutes in the CI run of 428b771, over
 the run budget of 200 and the aim of 30 minutes, where the same runs with
 the same figures took 197.1 core-minutes and 28.1 minutes in that of
-6c76128, on a day when the machine ran them about 19% faster; ``make
+6c76128, on a day when the machine ran them about 19% faster, and 204.2
+core-minutes and 29.2 minutes in that of d7354c0; ``make
 typ`` took 8.7 minutes on a fresh clone, over its aim of 3 minutes
 (README, design notes 4.8 and 4.10).

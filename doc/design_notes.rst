@@ -851,7 +851,9 @@ steal time from the machine's start that day to the end of these runs,
 so the cause lies outside what this machine can see.
 The budget of 200 core-minutes is therefore met in two of the three CI
 runs and missed in the third; the row has no margin against the speed of
-the machine.
+the machine. A fourth CI run, of d7354c0 on the same day after these
+trials (its later commits touch only the README and doc/), gave the same
+figures in 29.2 minutes and 204.2 core-minutes.
 
 The file times count a run's wall time with seven others beside it. Run
 beside one or two others on the same day, the same decks took less: the

@@ -170,10 +170,12 @@ one ngspice or command process on one core), is:
 | testpin, line, sequencer | 19 | 0.3 | 0.2 |
 | **sum** | 69 | **220.0** | **197.1** |
 
-**The run budget of 200 core-minutes is not met in the latest run.** The
+**The run budget of 200 core-minutes is not met in the latest runs.** The
 same runs with the same figures took 187.8 core-minutes in the CI run of
-150b626, 197.1 in that of 6c76128 and 220.0 in that of 428b771, and CI
-took 26.5, 28.1 and 31.4 minutes. The work did not change: the tester
+150b626, 197.1 in that of 6c76128, 220.0 in that of 428b771 and 204.2 in
+that of d7354c0 (whose later commits touch only README.md and doc/; tester
+76.0, direction 50.8, mismatch 42.2, supply 20.3), and CI took 26.5,
+28.1, 31.4 and 29.2 minutes. The work did not change: the tester
 deck at tt, DSET 0, repeated on 2026-12-22 beside one other run, took
 73,798 Newton iterations in 784.6 s (10.6 ms each), where design note
 4.8 measured 73,869 iterations in 655 s (8.9 ms each), so the machine ran
@@ -183,8 +185,8 @@ ss_cold, DSET 0 after about 8 minutes, the model bench at ss_cold) would
 add about 6 core-minutes if they ran to their ends. The tester's six runs
 are the largest share (design notes 4.8 and 4.10). The stand-in and the
 5 ns reference runs are made outside CI and are not in that sum. CI's
-aim of 30 minutes on 8 cores was met in the first two runs and missed in
-the third, by 1.4 minutes.
+aim of 30 minutes on 8 cores was met in three of the four runs and
+missed in the third, by 1.4 minutes.
 `make typ` took 8.7 minutes on a fresh clone with an empty HOME on the
 idle machine (commit 6c76128), over its aim of 3 minutes: the build of
 the netlists, both layouts, their merged netlists, the model and the
