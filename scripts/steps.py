@@ -33,6 +33,8 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 STEP = re.compile(r"\s*tmax=\S+")
+LABELS = ("20 ns", "5 ns")      # the sign-off's step and the stand-in's
+AGAINST = "the sign-off"        # the first setting, as the title names it
 WHOLE = re.compile(r"=(-?\d+)\.0\b")
 
 
@@ -150,7 +152,7 @@ def meets(value, bounds):
     return (low is None or value >= low) and (high is None or value <= high)
 
 
-def compare(signoff, standin, rows, labels=("20 ns", "5 ns")):
+def compare(signoff, standin, rows, labels=LABELS):
     """One line per run of either setting of a row that the stand-in ran:
     (row, place, 20 ns, 5 ns, difference, tolerance, verdict), with the
     two settings named by labels."""
@@ -184,7 +186,7 @@ def number(value):
     return "" if value is None else "%.6g" % value
 
 
-def table(lines, signoff_name, standin_name, labels=("20 ns", "5 ns"), against="the sign-off"):
+def table(lines, signoff_name, standin_name, labels=LABELS, against=AGAINST):
     first, second = labels
     head = ("Row", "Run", first, second, "Difference", "1% of limit", second + " figure")
     cells = [head] + [(row, place, number(a), number(b), number(d), number(t), v)
@@ -220,9 +222,9 @@ def main(argv=None):
     parser.add_argument("signoff", help="spec folder of the sign-off run")
     parser.add_argument("standin", nargs="+", help="spec folders of the stand-in")
     parser.add_argument("--config", default=str(ROOT / "signoff" / "sokbias.toml"))
-    parser.add_argument("--labels", default="20 ns,5 ns",
+    parser.add_argument("--labels", default=",".join(LABELS),
                         help="names of the first and second setting, with a comma between them")
-    parser.add_argument("--against", default="the sign-off", help="the first setting, as the title names it")
+    parser.add_argument("--against", default=AGAINST, help="the first setting, as the title names it")
     parser.add_argument("--out")
     args = parser.parse_args(argv)
     labels = tuple(part.strip() for part in args.labels.split(","))
