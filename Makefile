@@ -192,7 +192,7 @@ signoff: all venv
 # when a script fails, so the rule looks for its outputs.
 
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS    := sokbias_ref sokbias_master
+LAYOUTS    := sokbias_ref sokbias_master sokbias_pixbias
 
 .PHONY: layout
 
@@ -316,7 +316,7 @@ DELAY_RUNS ?= build/signoff/delays
 LINE_RUN   ?= build/signoff/line_temps/spec/line
 STEP_RUN   ?= build/signoff/sample1/spec/mismatch
 
-plots: venv
+plots: venv $(LAYOUTS:%=build/layout/%.gds)
 	$(PYTHON) scripts/plots.py delays $(PLOTS)/delay_dset.png \
 	    "extracted core, no mismatch, mismatch bench (make delays)" $(DELAY_RUNS)
 	$(PYTHON) scripts/plots.py line $(PLOTS)/iref_vdd.png \
@@ -333,6 +333,9 @@ plots: venv
 	    $(PLOTS)/light_step_dset0.png "extracted core, tt, DSET 0, mismatch sample 1 of the row configuration"
 	$(PYTHON) scripts/plots.py step $(STEP_RUN)/tt_dset_3_sample_1/run.raw \
 	    $(PLOTS)/light_step_dset3.png "extracted core, tt, DSET 3, mismatch sample 1 of the row configuration"
+	$(KLAYOUT_PY) scripts/layout_png.py build/layout/sokbias_ref.gds $(PLOTS)/sokbias_ref_layout.png
+	$(KLAYOUT_PY) scripts/layout_png.py build/layout/sokbias_master.gds $(PLOTS)/sokbias_master_layout.png
+	$(KLAYOUT_PY) scripts/layout_png.py build/layout/sokbias_pixbias.gds $(PLOTS)/sokbias_pixbias_layout.png --width 260
 
 # ------------------------------------------------------------------------------
 # Tests

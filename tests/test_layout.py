@@ -11,8 +11,9 @@ CASES = pathlib.Path(__file__).parent / "cases"
 
 # arrays of whole units in each drawn block, held within half a pitch
 UNIT_ARRAYS = {
-    "sokbias_ref":    {"CORE"},
-    "sokbias_master": set(),
+    "sokbias_ref":     {"CORE"},
+    "sokbias_master":  set(),
+    "sokbias_pixbias": set(),
 }
 
 
