@@ -20,7 +20,7 @@ MODEL_OSDI := build/model/sokbias_pixel.osdi
 KLAYOUT_PY := $(or $(PYTHON_EXE),$(shell command -v python3))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlist venv typ corners mc robust delays test bright standin standin10 steps settle crossings extract tester sequencer flow falsedir plots signoff clean
+.PHONY: all netlist venv typ corners mc budget robust delays test bright standin standin10 steps settle crossings extract tester sequencer flow falsedir plots signoff clean
 
 all: netlist layout merged $(MODEL_OSDI)
 
@@ -83,6 +83,30 @@ mc: all venv
 	grep -H 'fall_sigma_pct\|fall_logic_sigma_pct' $(MC_OUT)/spec/mismatch/*/post.log $(MC_OUT)_5ns/spec/mismatch/*/post.log; \
 	echo "results in $(MC_OUT)/spec/table.md and $(MC_OUT)_5ns/spec/table.md, recorded in doc/mismatch.rst"; \
 	echo "leg spread of the master, merged fingers and Magic's netlist: build/signoff/mc_legs_merged and mc_legs_magic"; \
+	exit $$status
+
+# Mismatch budget by device group: the mismatch bench at tt, DSET 0 and 3,
+# with the same seed, once with every device drawing mismatch and once for
+# each group alone (scripts/budget.py writes the block netlists with mm_ok=0
+# on every other device). Runs at the sign-off's 20 ns step; a sample that
+# stops is left out of its group's variance and named in the table. Then
+# scripts/mismatch_terms.py gives the spread that each device's area and
+# the kit's coefficients lead to, for comparison.
+BUDGET_OUT    := build/signoff/budget
+BUDGET_GROUPS := all pd_pair ps_pair ps_leg f_cap f_inverter rest
+
+budget: all venv
+	@status=0; \
+	for group in $(BUDGET_GROUPS); do \
+	    rm -rf build/budget/$$group; \
+	    python3 scripts/budget.py $$group --out build/budget/$$group > /dev/null || exit 1; \
+	    signoff sim $(CONFIG) mismatch --samples $(SAMPLES) --seed $(SEED) --corner tt --at dset=0,3 \
+	        -D netlist=build/budget/$$group/netlist -D merged=build/budget/$$group/merged \
+	        $(JOBS_ARG) --out $(BUDGET_OUT)/$$group || status=$$?; \
+	done; \
+	python3 scripts/budget.py --table $(BUDGET_OUT) | tee $(BUDGET_OUT)/shares.txt || status=$$?; \
+	python3 scripts/mismatch_terms.py --out build/budget/terms | tee $(BUDGET_OUT)/terms.txt || status=$$?; \
+	echo "shares in $(BUDGET_OUT)/shares.txt, expected terms in $(BUDGET_OUT)/terms.txt, recorded in doc/mismatch.rst"; \
 	exit $$status
 
 # Stimuli of the row that no sign-off row uses, at tt: other light levels,
