@@ -16,42 +16,42 @@ C {iopin.sym} -400 -550 0 0 {name=p6 lab=VN}
 C {iopin.sym} -400 -520 0 0 {name=p7 lab=FPN}
 C {iopin.sym} -400 -490 0 0 {name=p8 lab=FP}
 C {iopin.sym} -400 -460 0 0 {name=p9 lab=DIR}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=10u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=16u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=PD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=PD}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {photodiode load, W/L=1/40 lifts dark PD, 2.5 um2 keeps the PD edge fast} 90 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2 l=10u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {photodiode load, W/L=1/40 lifts dark PD, 6.4 um2 for the k_F threshold spread, more would close the T window} 90 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2 l=16u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=F}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=PD}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=VSS}
-T {F stage, ratio 1} 490 -10 0 0 0.2 0.2 {}
+T {F stage, ratio 1, same unit as M1} 490 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M3 l=10u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=FP}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=PD}
 C {lab_pin.sym} 820 30 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=VSS}
-T {F' stage, ratio 2 with M4} 890 -10 0 0 0.2 0.2 {}
+T {F' stage, ratio 2 with M4, small to keep the gate off PD} 890 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M4 l=10u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l13 lab=FP}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=PD}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=VSS}
 T {F' stage, separate unit} 1290 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=M5 l=20u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=M5 l=20u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -170 0 1 {name=l17 lab=F}
 C {lab_pin.sym} 380 -200 0 0 {name=l18 lab=VPS}
 C {lab_pin.sym} 420 -230 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 420 -200 0 1 {name=l20 lab=VDD}
-T {F load, matched to the PS diode} 490 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=M6 l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {F load, 1.2 times the PS diode, centres the 1 us and 4 us delays} 490 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=M6 l=10u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -170 0 1 {name=l21 lab=FP}
 C {lab_pin.sym} 780 -200 0 0 {name=l22 lab=VPL}
 C {lab_pin.sym} 820 -230 0 1 {name=l23 lab=VDD}
 C {lab_pin.sym} 820 -200 0 1 {name=l24 lab=VDD}
-T {F' load, matched to the PL diode, I_pl = I_ps} 890 -210 0 0 0.2 0.2 {}
+T {F' load, 1.2 times the PL diode, keeps I_pl = I_ps} 890 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -200 0 0 {name=M7 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -170 0 1 {name=l25 lab=R}
 C {lab_pin.sym} 1580 -200 0 0 {name=l26 lab=SWG}
