@@ -362,6 +362,15 @@ def fit_gate(v, capacitance):
                 gate_fit_rms_ff=1e15 * numpy.sqrt(error / len(v)))
 
 
+def load_current(v, current, v_ref):
+    """Current of a load at the drain voltage of its diode."""
+    order = numpy.argsort(v)
+    value = float(numpy.interp(v_ref, v[order], current[order]))
+    if value <= 0:
+        raise BenchError("pixel_loads: no load current at %.3f V" % v_ref)
+    return value
+
+
 def early_voltage(v, current, v_ref, v_far):
     """Early voltage of a saturated device from its current at two drain voltages."""
     order = numpy.argsort(v)
@@ -457,10 +466,14 @@ def setting_parameters(spice, legs, vdd, dset):
     spice.run("pixel_ramps_dset%d" % dset, RAMP_BLOCK % settings, RAMP_CONTROL % dict(settings, tmax=TMAX))
     p = {}
 
-    # pMOS loads, current at the drain voltage of their diode and at full swing
+    # pMOS loads, current at the drain voltage of their diode and at full
+    # swing. The loads are wider than their pixbias diodes, so the model
+    # takes their own current in place of the leg's.
     v, currents = spice.table("load_f.txt")
+    p["i_ps"] = load_current(vdd - v, currents[:, 0], legs["v_sg_ps"])
     p["v_early_ps"] = early_voltage(vdd - v, currents[:, 0], legs["v_sg_ps"], vdd)
     v, currents = spice.table("load_fp.txt")
+    p["i_pl"] = load_current(vdd - v, currents[:, 0], legs["v_sg_pl"])
     p["v_early_pl"] = early_voltage(vdd - v, currents[:, 0], legs["v_sg_pl"], vdd)
     v, currents = spice.table("load_r.txt")
     p["v_early_r"] = early_voltage(v, -currents[:, 0], legs["v_gs_n"], vdd)

@@ -289,12 +289,12 @@ C {lab_pin.sym} 1580 1520 0 0 {name=l286 lab=DA}
 C {lab_pin.sym} 1620 1550 0 1 {name=l287 lab=VSS}
 C {lab_pin.sym} 1620 1520 0 1 {name=l288 lab=VSS}
 T {L=8u pull-down, matched to the pull-up so a wide pulse keeps its width} 1690 1510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1520 0 0 {name=MGC l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1520 0 0 {name=MGC l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 1490 0 1 {name=l289 lab=VSS}
 C {lab_pin.sym} 1980 1520 0 0 {name=l290 lab=DG}
 C {lab_pin.sym} 2020 1550 0 1 {name=l291 lab=VSS}
 C {lab_pin.sym} 2020 1520 0 1 {name=l292 lab=VSS}
-T {gate capacitor on DG, sets the filter time with MG1} 2090 1510 0 0 0.2 0.2 {}
+T {gate capacitor on DG, 2 um2 sets the filter time with MG1} 2090 1510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1400 0 0 {name=MG2P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 1370 0 1 {name=l293 lab=VDD}
 C {lab_pin.sym} 2380 1400 0 0 {name=l294 lab=DG}

@@ -1,6 +1,6 @@
-================================
-sokbias mismatch over 30 samples
-================================
+===========================
+sokbias fall-delay mismatch
+===========================
 
 1. Run
 ======
@@ -26,14 +26,128 @@ on the same row, tools and settings; every other part of the netlist is
 the same. It took 43 minutes on six of the machine's eight cores, while
 two other runs shared it. Both are of earlier pixels.
 
-2. Results
+2. Sources of the spread
+========================
+
+2.1 Budget by device group
+--------------------------
+
+The kit draws a device's threshold, mobility and size mismatch only where
+its instance parameter mm_ok is 1. ``make budget`` runs the mismatch bench
+at tt, DSET 0 and 3, with seed 7 and 5 samples, once with every device
+drawing mismatch and once for each group below alone, the block netlists
+of every other device being written with mm_ok=0 (scripts/budget.py).
+The kit's standard cells (the XOR and AND gates of each pixel and the
+capture-flop loads of the bench) and the devices written in the row
+netlist itself (the copy of a neighbour's FPN input on FP0) keep their
+mismatch in every run. Each share is the pooled variance of the 16 fall
+delays about their row mean, over the samples that completed, divided by
+that of the run with every device drawing.
+
+The budget was run on 2026-12-22 on the pixel before the retune of
+section 2.3 (commit f3d5895 with the reference and master merged, the
+pixbias on its schematic), 84 runs at the sign-off's 20 ns step in 44
+minutes on six cores. The following table gives the result.
+
+========== =========================================== ===== ======= ======= =======
+Group      Devices                                     DSET  Samples Sigma   Share
+========== =========================================== ===== ======= ======= =======
+all        every device                                0     5       2.79 %  100 %
+pd_pair    photodiode load M1 and F stage M2           0     5       2.70 %  94 %
+ps_pair    F load M5 and the PS diode of pixbias       0     5       0.87 %  10 %
+ps_leg     PS leg of the master, sink and cascode      0     5       0.78 %  8 %
+f_cap      F node capacitor C1                         0     5       0.09 %  0.1 %
+f_inverter starved inverter and restoring stage on F   0     5       0.39 %  2 %
+rest       every other device of the blocks            0     5       0.23 %  0.7 %
+sum        the six groups alone                        0             2.98 %  114 %
+all        every device                                3     5       3.07 %  100 %
+pd_pair    photodiode load M1 and F stage M2           3     5       2.91 %  90 %
+ps_pair    F load M5 and the PS diode of pixbias       3     5       1.19 %  15 %
+ps_leg     PS leg of the master, sink and cascode      3     4       1.01 %  11 %
+f_cap      F node capacitor C1                         3     4       0.10 %  0.1 %
+f_inverter starved inverter and restoring stage on F   3     5       0.42 %  2 %
+rest       every other device of the blocks            3     4       0.24 %  0.6 %
+sum        the six groups alone                        3             3.34 %  118 %
+========== =========================================== ===== ======= ======= =======
+
+Three runs stopped with "timestep too small" at 20.60 us to 20.69 us, while
+the pixels recover after light-off (DSET 3: sample 70003 of ps_leg, 70002
+of f_cap, 70004 of rest), and are left out of their groups. The run with
+every device drawing reproduces the first five samples of ``make mc SEED=7
+SAMPLES=30`` (section 3) to the printed digit.
+
+The shares add up to 114% and 118%, not to 100%. A group alone draws
+other random numbers than in the run with every device, because a device
+with mm_ok=0 draws none, so each share is a ratio of two independent
+estimates. Each variance rests on 60 to 75 degrees of freedom, about 16%
+one sigma, and the sum of the shares lies within that of 100%. The
+photodiode pair dominates at both settings.
+
+2.2 Expected terms from device areas
+------------------------------------
+
+The fall delay at F follows from the light-off integral of design note
+3.6: F starts to rise once the F stage's copy of the decaying photodiode
+current falls below the F load current, and then charges C_F to VDD/2.
+A device moves the delay through the current that it sets. The kit gives
+each lv MOS a threshold sigma of A_VT/sqrt(WL) (3.9 mV um for nMOS, 2.2
+mV um for pMOS), a current-factor sigma of 0.5% um (nMOS) or 0.33% um
+(pMOS) over sqrt(WL), and a width sigma of 4 nm, and the cmim an area
+sigma of 1% um over sqrt(WL). scripts/mismatch_terms.py (run by ``make
+budget``) takes the delay's sensitivity to each term from one pixel with
+its pixbias on ideal legs: a 1 mV source in series with the device's gate
+for the threshold, and the device's width raised by 1% for the current
+factor and width. The master's PS leg enters through the PS leg current,
+with gm/Id read on a diode of the leg's size. Each term's delay sigma is
+its sensitivity times its spread, and the terms add in squares. The
+following table gives the terms of the pixel before the retune at DSET 0
+(first line) and DSET 3 (second line).
+
+======== =================================== ======= ========= ======== ========= ========
+Group    Device                              Area    Vt sigma  Delay    Current   Delay
+                                             (um2)   (mV)      per mV   factor    sigma
+                                                                        sigma
+======== =================================== ======= ========= ======== ========= ========
+pd_pair  photodiode load M1, 0.25/10 um      2.5     2.47      -0.82 %  1.63 %    2.10 %
+                                                               -0.91 %            2.26 %
+pd_pair  F stage M2, 0.25/10 um              2.5     2.47      0.77 %   1.63 %    1.96 %
+                                                               0.83 %             2.07 %
+ps_pair  F load M5, 2/20 um                  40      0.35      1.68 %   0.21 %    0.61 %
+                                                               2.43 %             0.86 %
+ps_pair  PS diode of pixbias, 2/20 um        40      0.35      -1.66 %  0.21 %    0.60 %
+                                                               -2.37 %            0.84 %
+ps_leg   PS leg sink of the master, 2/40 um  80      0.44      -2.00 %  0.21 %    0.89 %
+                                                               -2.61 %            1.16 %
+f_cap    F node capacitor C1, 3 by 3 um      9       \-        \-       0.33 %    0.09 %
+                                                                                  0.10 %
+======== =================================== ======= ========= ======== ========= ========
+
+The expected group sigmas are then 2.87% and 3.06% for the photodiode
+pair, 0.86% and 1.21% for the F load pair, 0.89% and 1.16% for the PS
+leg, and 0.08% and 0.10% for the capacitor, 3.13% and 3.49% in all at
+DSET 0 and 3. The measured group sigmas of section 2.1 lie within 15% of
+these, and the whole within 12%. The analysis has no term for the starved
+inverter and restoring stage on F, whose 0.4% the budget measured. They
+load F only through their gates, and the path by which their mismatch
+reaches the crossing of F was not traced.
+
+The photodiode pair dominates because both of its devices are small
+(2.5 um2, chosen to keep the gate on the photodiode node low, design notes
+3.5 and 3.6) and because a threshold step of the pair changes the
+photodiode current that F must wait for exponentially. A larger pair
+lowers its threshold sigma by the square root of its area, but its gate
+adds to the photodiode node, which both lengthens the part of the delay
+that the photodiode current sets (raising the sensitivity) and slows F's
+fall on light-on, which closes the T window.
+
+3. Results
 ==========
 
 ``make mc SEED=7 SAMPLES=30`` was run whole on the present pixel (DIR
 filter, FP0 copy) with the drawn blocks merged, at commit 6c76128, on the
 idle machine's eight cores, on 2026-12-22: the mismatch and test pin
 benches at 20 ns, the mismatch bench again at 5 ns, and the master's leg
-spread on both netlists (section 3); 61 minutes in all. The 62 mismatch
+spread on both netlists (section 4); 61 minutes in all. The 62 mismatch
 runs at 20 ns took 224 core-minutes. Every sample has a figure at one step at
 least, and none stops at both. Figures are those at 20 ns, and at 5 ns
 for a sample that stopped at 20 ns.
@@ -151,7 +265,7 @@ four stopped in the operating point in the same way (DSET 3: samples
 nominal run at DSET 0 of that draw stopped as well, at 12.55 us; the
 nominal run at DSET 3 gave a mean fall delay of 4.0634 us.
 
-3. Merged fingers of the drawn blocks
+4. Merged fingers of the drawn blocks
 =====================================
 
 Every configuration simulates the reference and the master through
@@ -189,5 +303,5 @@ The two netlists draw different samples from the same seed, because the
 device list differs. The means differ by 3% and 2% of their value, less
 than the sampling error of a mean over 30 samples of a sigma taken from 16
 legs (about 3%), so the merge keeps the leg statistics. The row half of
-the target on the merged netlist is in section 2; the same draw on
+the target on the merged netlist is in section 3; the same draw on
 Magic's netlist was not made for the row.
