@@ -254,14 +254,15 @@ build/merged/%.spice: build/layout/%.gds $(NETLIST)/%.spice scripts/merge.py
 # ------------------------------------------------------------------------------
 # Extracted core
 # ------------------------------------------------------------------------------
-# The row configuration names both layouts, so its benches simulate the
-# extracted reference and master.
+# The row configuration names the three layouts, so its benches simulate
+# the extracted reference, master and pixel bias diodes.
 
 extract: all venv
 	signoff run signoff/sokbias_ref.toml
 	signoff run signoff/sokbias_master.toml
+	signoff run signoff/sokbias_pixbias.toml
 	signoff sim $(CONFIG) $(ROW_BENCH) --samples 0 --out build/signoff/extract
-	@echo "results in build/signoff/sokbias_ref, build/signoff/sokbias_master and build/signoff/extract/spec/table.md"
+	@echo "results in build/signoff/sokbias_ref, build/signoff/sokbias_master, build/signoff/sokbias_pixbias and build/signoff/extract/spec/table.md"
 
 # ------------------------------------------------------------------------------
 # Crossings of the ranges

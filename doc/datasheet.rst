@@ -183,6 +183,33 @@ I_ps; DSET 3 (7.7 nA) responds from 30 nA to 1 uA. 1 uA is the brightest
 level tried, and it responds at every corner at both settings. The null
 lead shrinks with the light, to 44 ns to 54 ns at 1 uA.
 
+The photodiode load M1 and the F stage M2 set most of the fall-delay
+spread (doc/mismatch.rst, section 2), so they were drawn larger than the
+F' stages, with the F and F' loads made 1.2 times their pixbias diodes to
+keep the 1 us and 4 us settings (design note 3.11). The larger pair costs
+gate area and loads the photodiode node. The following table compares the
+pixel before and after, with the node's gate load from the model bench's
+AC run at tt (photodiode load current 0.5 nA dark and 100 nA lit) and the
+spreads from ``make mc SEED=7 SAMPLES=30`` (doc/mismatch.rst, section 3).
+
+====================================== ==================== ====================
+Quantity                               Before               After
+====================================== ==================== ====================
+M1 and M2                              0.25/10 um           0.4/16 um
+F load M5 and F' load M6               2/20 um, 2/10 um     2.4/20 um, 2.4/10 um
+Glitch filter capacitor MGC            1/1 um               1/2 um
+MOS gate area of one pixel             200.6 um2            221.4 um2
+Gate area on the photodiode node       10.0 um2             17.8 um2
+Photodiode node, dark                  71.5 fF              86.6 fF
+Photodiode node, lit                   141.4 fF             199.2 fF
+Mean fall sigma, DSET 0 and 3          3.00 %, 3.34 %       2.29 %, 2.48 %
+Worst fall sigma of 30, DSET 0 and 3   4.60 %, 5.16 %       3.32 %, 3.51 %
+====================================== ==================== ====================
+
+The photodiode node values include the photodiode's 50 fF. The larger
+node slows F's fall on light-on, which narrows the T window at ff_hot,
+DSET 0 from 524 ns to TWIN.
+
 5. Delays and bias settling
 ===========================
 
@@ -364,31 +391,34 @@ current ramps, the gate load on PD from an AC run and the inverter trips.
 No parameter is taken from a delay. The bench then compares the model's
 fall delay with a transistor slice of the row (reference and master
 extracted, wire loads, a pixbias on every leg and pixel 0), whose fall
-delays at tt lie within 0.2% of the row means of section 5. The following
-table gives both, from runs of the model bench on the present pixel with
-the drawn blocks merged (commit c0fc1e6, 2026-12-22): tt and ff_hot as
-``signoff sim signoff/sokbias.toml model``, and ss_cold through the
-stand-in configuration with a 5 ns maximum step, since its transistor
-slice stops at DSET 3 with the 20 ns step (design note 4.8).
+delays at tt lie within 0.3% of the row means. The bench takes the F and
+F' load currents from the loads themselves at their diodes' drain
+voltage, since the loads are 1.2 times their pixbias diodes (design note
+3.12). The following table gives both, from ``signoff sim
+signoff/sokbias.toml model`` on the retuned pixel with the drawn blocks
+merged (commit c7b64d1, 2026-12-22, 20 ns maximum step at every corner).
 
 ========= ========= ========= ========= ========= ===========
 Corner    DSET 0    DSET 1    DSET 2    DSET 3    Worst error
 ========= ========= ========= ========= ========= ===========
-tt        0.992     2.011     2.985     3.942     3.6%
-          1.029     2.074     3.075     4.064
-ss_cold   1.117     2.258     3.363     4.465     2.9% (5 ns)
-          1.149     2.307     3.428     4.548
-ff_hot    0.847     1.721     2.512     3.242     6.6%
-          0.878     1.780     2.632     3.470
+tt        0.972     1.978     2.921     3.839     5.6%
+          1.029     2.063     3.022     3.955
+ss_cold   1.081     2.171     3.201     4.211     4.6%
+          1.134     2.248     3.297     4.327
+ff_hot    0.855     1.819     2.739     3.651     6.4%
+          0.884     1.803     2.635     3.430
 ========= ========= ========= ========= ========= ===========
 
 The first line of each corner is the model and the second the transistor
-slice, in us. The limit of the specification is 10%. The model is 1.8%
-to 6.6% short of the transistors everywhere. Just after light-off the falling
-PD pulls F down by about 3 mV through the stage's gate-drain capacitance,
-which the model leaves out.
+slice, in us. The limit of the specification is 10%. The model is 2.7%
+to 5.6% short of the transistors at tt and ss_cold and at ff_hot, DSET 0,
+and 0.9% to 6.4% long at ff_hot, DSET 1 to 3. Just after light-off the
+falling PD pulls F down by a few millivolts through the stage's
+gate-drain capacitance, which the model leaves out. Before the retune the
+model was 1.8% to 6.6% short everywhere (commit c0fc1e6).
 
-The false-direction rate was taken from 1000 rows drawn from the model at
+The false-direction rate was taken, on an earlier pixel before the retune
+of design note 3.11, from 1000 rows drawn from the model at
 tt (``make falsedir``, seed 7, 12 minutes on two cores). The spreads of
 each pixel's I_ps, I_pl, I_n, k_F and k_F' come from six mismatch runs of
 the schematic master, 17 pixbias loads and 17 pixels with the kit's

@@ -259,6 +259,56 @@ inputs is tens to hundreds of nanoseconds, and such pulses pass the
 filter; their widths are in the datasheet, section 4.
 
 
+3.11 Photodiode pair against the T window
+-----------------------------------------
+
+The mismatch budget (doc/mismatch.rst, section 2) put about 90% of the
+fall-delay variance in the photodiode load M1 and the F stage M2, each
+0.25/10 um. A threshold step of 1 mV in either moves the fall delay by
+0.8% to 0.9%, so their 2.5 mV of threshold sigma gave 2.9% and 3.1% at
+DSET 0 and 3.
+
+The first retune drew both at 0.5/20 um (10 um2, half the threshold
+sigma) and left the F' stages at 0.25/10 um, so that only the pair's gate
+was added to the photodiode node. The larger node lengthened the fall
+delay to 1.35 us at tt, DSET 0, and the F and F' loads went to 1.35 times
+their pixbias diodes (2.7 um wide) to bring it back to 1.04 us. On
+light-on the larger node and the larger F load then delayed F's
+restored edge by 0.45 us in a one-pixel run at ff_hot, DSET 0, and the
+direction run at ff_hot, DSET 0 gave a T window of 189 ns and a narrowest
+preferred pulse of 187 ns, against 200 ns and 300 ns. Six samples of
+``make mc SEED=7`` at DSET 0 that had finished gave 1.63% to 2.55%
+before the run was stopped.
+
+A one-pixel scan at ff_hot, DSET 0 (master legs as current sources,
+light on at 100 nA) set the T window of each pair size against its
+threshold sensitivity, with the F load ratio chosen for a fall delay near
+1.03 us at tt. The pair at 0.4/16 um (6.4 um2) with loads at 1.2 times
+their diodes gave a T window of 372 ns in that scan and is the second
+retune. A larger pair closes the window further (0.45/18 um: 297 ns). A
+larger R node capacitor reopened the window in the scan (the 0.5/20 um
+pair with C3 at 6.6 by 6.6 um: 432 ns), but it lengthens every R edge,
+where the end of the direction run at ss_cold, DSET 3 had only 1.7 us to
+spare, so it was not tried in the row.
+
+The second retune kept every direction margin at every corner (direction
+runs of commit a990551: T window at least 355 ns, null lead at least
+247 ns, narrowest preferred pulse 353 ns, all at ff_hot, DSET 0 or
+ss_cold, DSET 3). Its nominal mismatch run at ff_hot, DSET 3 then let two
+pixels' DIR cross VDD/2 for up to 0.62 ns, about 5 us after the global
+light-off, while F' and R recover. The glitch filter's gate capacitor MGC
+went from 1/1 um to 1/2 um, which doubles the filter time.
+
+3.12 Model load current
+-----------------------
+
+The model bench gave each pixel's F and F' loads the current of their
+master legs. With the loads wider than their pixbias diodes the model's
+fall delay came out 11% to 14% longer than the transistor slice at every
+corner. The bench now reads each load's own current at its diode's drain
+voltage from the DC sweep it already makes.
+
+
 4. Row runs
 ===========
 

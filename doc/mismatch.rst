@@ -140,8 +140,56 @@ adds to the photodiode node, which both lengthens the part of the delay
 that the photodiode current sets (raising the sensitivity) and slows F's
 fall on light-on, which closes the T window.
 
+2.3 Retune
+----------
+
+The photodiode pair went from 0.25/10 um to 0.4/16 um (6.4 um2), which
+cuts its threshold sigma from 2.47 mV to 1.54 mV, and the F and F' loads
+went to 1.2 times their pixbias diodes (2.4 um wide) to hold the mean
+fall delays at 1.03 us and 3.95 us. A larger pair (0.5/20 um) gave less
+spread but closed the T window (design note 3.11, doc/open_rows.rst,
+section 4). The terms of the retuned pixel (scripts/mismatch_terms.py on
+commit c7b64d1) are 2.05% and 2.07% for the photodiode pair, 0.83% and
+1.10% for the F load pair, 0.90% and 1.10% for the PS leg and 0.08% and
+0.09% for the capacitor, 2.39% and 2.59% in all at DSET 0 and 3. The
+photodiode pair still carries 64% to 73% of the expected variance, and
+the F load pair and the master's PS leg 12% to 18% each. Each further halving of the
+pair's threshold sigma costs four times its gate on the photodiode node.
+
 3. Results
 ==========
+
+The 20 ns half of ``make mc SEED=7 SAMPLES=30`` was run on the retuned
+pixel at commit a990551 (``signoff sim signoff/sokbias.toml mismatch
+--samples 30 --seed 7 --corner tt``, on three cores beside other runs,
+2026-12-22), with the reference, master and pixbias merged. The four
+samples that stopped at 20 ns (DSET 3: 70015, 70023, 70025 and 70029, at
+20.15 us to 20.90 us, while the pixels recover after light-off) were run
+again by hand from their run folders with the maximum step set to 5 ns,
+and completed. The 5 ns half of the target, the test pin samples and the
+master's leg spread were not run again: the retune touches only the pixel.
+Commit c7b64d1 later doubled the glitch filter capacitor, which lies after
+F and FBR and moves neither delay. The table gives the result.
+
+===== ============ ========= ========= ========= ============ =========== ========== ============
+DSET  Samples with Mean      Worst     Least     Over the 4%  Mean at     Worst at   Widest DIR
+      a figure     sigma     sigma     sigma     stretch      FBR         FBR        excursion
+===== ============ ========= ========= ========= ============ =========== ========== ============
+0     30 of 30     2.29 %    3.32 %    1.54 %    0 of 30      2.10 %      3.08 %     125.8 ns
+3     30 of 30     2.48 %    3.51 %    1.69 %    0 of 30      2.21 %      3.20 %     365.4 ns
+===== ============ ========= ========= ========= ============ =========== ========== ============
+
+Every sample meets the 4% stretch limit. No run needed the transient
+fallback for its operating point. Over the samples that completed at
+20 ns the pooled sigma of the pixels about their row means is 2.33% at
+DSET 0 (450 degrees of freedom) and 2.58% at DSET 3 (390), and the
+furthest pixel lies 6.7% from its row mean. Against the pixel before the
+retune (below) the mean sigma fell by 24% and 26%, and the worst by 28%
+and 32%. The retune kept the number and order of the row's devices, so the same
+seed gives each pixel device the same random numbers in both tables (the
+drawn pixbias takes its three in another order).
+
+The record of the pixel before the retune follows.
 
 ``make mc SEED=7 SAMPLES=30`` was run whole on the present pixel (DIR
 filter, FP0 copy) with the drawn blocks merged, at commit 6c76128, on the

@@ -148,3 +148,43 @@ were made:
    gate, and DIR taken through a glitch filter that passes no pulse under
    about 4 ns (design note 3.10). Met: no excursion at any corner, DSET 0
    or 3 (nominal mismatch runs of commit a03d857, 20 ns step).
+3. Larger glitch filter capacitor after the retune of section 4 (design
+   note 3.11). The retuned pixel let two pixels' DIR cross VDD/2 for up to
+   0.62 ns at ff_hot, DSET 3 (row run of commit a990551). With MGC at
+   1/2 um the same run stops at 20.26 us with "timestep too small" at
+   20 ns, and at 5 ns it completes with no excursion; every other corner
+   and setting gives none at 20 ns.
+
+4. Fall-delay matching, 4% stretch
+==================================
+
+The stretch limit of the fall-delay mismatch is 4% one-sigma. The pixel
+before this work missed it in 2 of the 10 sign-off samples (4.106% and
+4.111% at DSET 3) and in 7 of the 60 samples of ``make mc SEED=7
+SAMPLES=30`` (worst 4.60% at DSET 0 and 5.16% at DSET 3). The mismatch
+budget (doc/mismatch.rst, section 2) put about 90% of the variance in the
+photodiode load M1 and the F stage M2. The table gives each attempt with
+its runs (tt, reference, master and pixbias merged).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 36 28 28
+
+   * - Attempt
+     - Change
+     - ``make mc SEED=7`` (20 ns half)
+     - Rows of the row configuration
+   * - 1
+     - M1 and M2 0.5/20 um (10 um2), F and F' loads 1.35 times their
+       pixbias diodes (2.7 um wide) for the 1 us delay (design note 3.11)
+     - stopped after 6 samples at DSET 0: 1.63% to 2.55%
+     - T window 189 ns and narrowest preferred pulse 187 ns at ff_hot,
+       DSET 0, against 200 ns and 300 ns (direction run of the attempt)
+   * - 2
+     - M1 and M2 0.4/16 um (6.4 um2), loads 1.2 times their diodes
+       (2.4 um wide), commit a990551; with the glitch filter capacitor of
+       section 3 from commit c7b64d1
+     - DSET 0: 30 of 30, mean 2.29%, worst 3.32%. DSET 3: 26 of 30 at
+       20 ns and the 4 others at 5 ns, mean 2.48%, worst 3.51%. None over 4%
+     - every row met at every corner (CI run below); sign-off samples
+       1.39% to 3.20%

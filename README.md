@@ -28,8 +28,8 @@ fall delay, 6% one-sigma untrimmed.
                                                                    +--> TDO
 ```
 
-The reference and the master are drawn in Magic (layout/); the pixel,
-pixbias, injector and test mirror are schematics. The self-test sequencer
+The reference, the master and the pixel bias diodes are drawn in Magic
+(layout/); the pixel, injector and test mirror are schematics. The self-test sequencer
 sokbias_seq is SystemVerilog (rtl/), placed and routed by the kit's
 OpenROAD flow (flow/), and a Verilog-A model of the pixel (model/) gives
 the delays from the bias.
@@ -218,10 +218,10 @@ item stands in `signoff/pending`, which lists every row and part of the
 specification not met or not built yet.
 
     make typ      # the whole row at typical, prints the direction pulses of all 16 pixels
-    make test     # tests of the delay extractor, the finger merge, the step comparison and the drawn arrangement
+    make test     # tests of the delay extractor, the finger merge, the budget groups, the step comparison and the drawn arrangement
 
 Both make their own Python environment under build/venv when it is absent.
-`.ci/run` checks the tools, builds every netlist, both layouts and their merged netlists, runs
+`.ci/run` checks the tools, builds every netlist, the three layouts and their merged netlists, runs
 `signoff run` on each configuration in `signoff/` and prints its verdict
 and the pending list, then runs `make test`.
 
@@ -229,11 +229,12 @@ The other targets are these.
 
 | target | what it runs |
 |---|---|
-| `make` | every netlist, both layouts and their merged netlists into build/ |
+| `make` | every netlist, the three layouts and their merged netlists into build/ |
 | `make merged` | Magic's extraction of each drawn block (through `signoff extract`) with the parallel fingers of each device merged into one instance with m (scripts/merge.py), the netlist that every configuration simulates |
 | `make corners` | every row and reference bench at tt, ss_cold and ff_hot, without mismatch |
 | `make mc SEED=7 SAMPLES=30` | the mismatch and test pin benches with another draw of samples, the mismatch bench again with a 5 ns maximum step, and the master's leg spread on its merged netlist and on Magic's finger-by-finger netlist; `SCHEMATIC=1` runs the drawn blocks from their schematics |
 | `make robust` | the direction and mismatch benches at tt on 20 stimuli that no row uses (light levels, light edges, sweep speeds) in five groups side by side, at 20 ns maximum step, and each group in which a run stopped again at 5 ns (`JOBS=N` sets the cores of each group), recorded in doc/robust.rst |
+| `make budget` | the mismatch bench at tt, DSET 0 and 3, once with every device drawing mismatch and once with each device group alone (scripts/budget.py), and the spread expected from the devices' areas (scripts/mismatch_terms.py), recorded in doc/mismatch.rst |
 | `make delays` | the mean fall and rise delays of the four delay settings at tt, ss_cold and ff_hot |
 | `make standin` | every row bench of the row configuration and the model bench at every corner, setting and sample, again with a 5 ns maximum step and tripled time-outs |
 | `make standin10` | the direction and mismatch benches at 5 ns and 10 ns, and the runs that stop at both 20 ns and 5 ns (`STOPPED_BOTH`, the tester at ss_cold, DSET 0) at 10 ns; writes doc/standin_10ns.rst, the 10 ns figures against the 5 ns reference |
@@ -241,7 +242,7 @@ The other targets are these.
 | `make bright` | the direction bench at 1 uA of light at every corner, at 20 ns maximum step and, if a run stopped, again at 5 ns, recorded in doc/bright_light.rst |
 | `make settle` | bias settling after power-up and after a DSET change, recorded in the datasheet |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.rst |
-| `make extract` | both analog configurations and the row benches with the extracted core |
+| `make extract` | the drawn blocks' configurations and the row benches with the extracted blocks |
 | `make signoff` | `signoff run signoff/sokbias.toml` |
 | `make tester` | the production sequence on the transistor row at tt, DSET 0, printing the 32 bits read on TDO and the run folder (about 12 minutes) |
 | `make sequencer` | the sequencer's Icarus testbench and reset test |
@@ -265,7 +266,7 @@ ngspice's transient fallback. The raw file is read with spicelib. Python
 | folder | contents |
 |---|---|
 | cells/ | leaf schematics (xschem), the sources of every netlist |
-| layout/ | Magic Tcl scripts that draw the reference and the master |
+| layout/ | Magic Tcl scripts that draw the reference, the master and the pixel bias diodes |
 | rtl/ | the self-test sequencer sokbias_seq (SystemVerilog) |
 | tb/ | its testbench, behavioural row and reset test (Icarus) |
 | flow/ | the OpenROAD flow configuration, constraints and result reader of the sequencer |
@@ -274,6 +275,6 @@ ngspice's transient fallback. The raw file is read with spicelib. Python
 | benches/ | the row, reference, tester, model and sequencer benches, benches/blocks/ with each block's shortest bench, benches/crossings/ with the crossing corners, benches/standin/ with the configuration of the stand-in runs |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | sokbias/ | the delay extractor |
-| scripts/ | the EXTBlock step of the layouts, the finger merge of their extracted netlists, the layout and datasheet plots, the false-direction run of the model, the writer of the dark-state nodeset of the row benches, the comparison of the two step settings |
+| scripts/ | the EXTBlock step of the layouts, the finger merge of their extracted netlists, the layout and datasheet plots, the false-direction run of the model, the mismatch budget and its expected terms, the writer of the dark-state nodeset of the row benches, the comparison of the two step settings |
 | tests/ | the tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | datasheet, design review table, design notes, open rows, crossings, bright-light, mismatch and robustness notes, and the stand-in tables (doc/standin.rst and doc/standin_10ns.rst, written by scripts/steps.py) |
