@@ -223,7 +223,7 @@ LAYOUTS    := sokbias_ref sokbias_master sokbias_pixbias
 layout: $(LAYOUTS:%=build/layout/%.gds)
 	@echo "layouts in build/layout"
 
-build/layout/%.gds: layout/%.tcl scripts/extblock.py
+build/layout/%.gds: layout/%.tcl layout/sokbias_draw.tcl scripts/extblock.py
 	@mkdir -p build/layout
 	@rm -f $@ build/layout/$*.centroids build/layout/$*.mag
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl \
@@ -340,6 +340,7 @@ PLOTS      ?= doc/plots
 DELAY_RUNS ?= build/signoff/delays
 LINE_RUN   ?= build/signoff/line_temps/spec/line
 STEP_RUN   ?= build/signoff/sample1/spec/mismatch
+MC_RUN     ?= build/signoff/mc
 
 plots: venv $(LAYOUTS:%=build/layout/%.gds)
 	$(PYTHON) scripts/plots.py delays $(PLOTS)/delay_dset.png \
@@ -350,7 +351,7 @@ plots: venv $(LAYOUTS:%=build/layout/%.gds)
 	    "reference and master extracted, ss_cold, start-up bench, 1 us ramp" \
 	    build/signoff/startup_ss/spec/startup/ss_cold
 	$(PYTHON) scripts/plots.py spread $(PLOTS)/fall_spread.png \
-	    "extracted core, tt, mismatch bench, make mc SEED=7 SAMPLES=30" build/signoff/mc
+	    "drawn blocks merged, tt, mismatch bench, make mc SEED=7 SAMPLES=30" $(MC_RUN)
 	$(PYTHON) scripts/plots.py tester $(PLOTS)/tester_sequence.png \
 	    "extracted core, tt, DSET 0, tester bench (sequencer in Icarus)" \
 	    $(TESTER_OUT)/spec/tester/tt_dset_0.0/run.raw

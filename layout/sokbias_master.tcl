@@ -41,30 +41,14 @@ set DUMMY   2
 # Drawing helpers
 # ------------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] sokbias_draw.tcl]
+
 set P          3.0
 set LANEP      0.6
 set TRUNKP     0.8
 set lanes      {}
 set spans      {}
 set centroids  {}
-
-proc snap {v} { return [expr {round($v * 200.0) / 200.0}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [snap $x1] [snap $y1] [snap $x2] [snap $y2]
-    paint $layer
-}
-
-proc via {x y} {
-    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect via1   [expr {$x - 0.1}]  [expr {$y - 0.1}]  [expr {$x + 0.1}]  [expr {$y + 0.1}]
-}
-
-# vertical Metal1 at x, 0.26 wide like the contact strips
-proc stub {x y1 y2} {
-    rect metal1 [expr {$x - 0.13}] [expr {min($y1, $y2)}] [expr {$x + 0.13}] [expr {max($y1, $y2)}]
-}
 
 # horizontal Metal1 at y
 proc bar {y x1 x2 {h 0.16}} {
@@ -214,9 +198,6 @@ proc place {kind name x y} {
     }
     return $d
 }
-
-proc tx {d t} { return [lindex [dict get $d $t] 0] }
-proc ty {d t} { return [lindex [dict get $d $t] 1] }
 
 # upright dummy: one Metal1 plate over both strips and the gate contact,
 # with a stub down to y
@@ -376,20 +357,6 @@ proc gaptaps {side x0 n kind supply} {
         }
         hook $side:gap:$supply $x
     }
-}
-
-proc mean {values} { return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}] }
-
-# dummies placed before the first and after the last active position
-proc ends {dummies active} {
-    set first [tcl::mathfunc::min {*}$active]
-    set last [tcl::mathfunc::max {*}$active]
-    set low 0
-    set high 0
-    foreach x $dummies {
-        if {$x < $first} { incr low } elseif {$x > $last} { incr high }
-    }
-    return [list $low $high]
 }
 
 # Array centre over the active columns, the dummy columns placed at its
@@ -776,19 +743,5 @@ foreach net {VDD VSS IIN DSET1 DSET0 INJ_EN VBPI} {
 # Output
 # ------------------------------------------------------------------------------
 
-select top cell
-save $cell
-gds write $cell.gds
-
-set out [open $cell.centroids w]
-foreach c $centroids {
-    if {[lindex $c 0] eq "array"} {
-        lassign $c kind name cx cy pitch low high
-        puts $out [format "array %s %.3f %.3f %.3f %d %d" $name $cx $cy $pitch $low $high]
-    } else {
-        lassign $c kind array name cx cy
-        puts $out [format "group %s %s %.3f %.3f" $array $name $cx $cy]
-    }
-}
-close $out
+write_block $cell $centroids
 quit -noprompt

@@ -33,27 +33,11 @@ set DUMMY 1
 # Drawing helpers
 # ------------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] sokbias_draw.tcl]
+
 set GAP        0.45
 set pins       {}
 set centroids  {}
-
-proc snap {v} { return [expr {round($v * 200.0) / 200.0}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [snap $x1] [snap $y1] [snap $x2] [snap $y2]
-    paint $layer
-}
-
-proc via {x y} {
-    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect via1   [expr {$x - 0.1}]  [expr {$y - 0.1}]  [expr {$x + 0.1}]  [expr {$y + 0.1}]
-}
-
-# vertical Metal1 at x, 0.26 wide like the contact strips
-proc stub {x y1 y2} {
-    rect metal1 [expr {$x - 0.13}] [expr {min($y1, $y2)}] [expr {$x + 0.13}] [expr {max($y1, $y2)}]
-}
 
 # Via and Metal2 pad, large enough for the Metal2 area rule. The pad of a
 # net is kept for its port label, which is written at the end in port order.
@@ -78,20 +62,6 @@ proc tap {type x1 y1 x2 y2} {
         rect $contact [expr {$xc - 0.08}] [expr {$y1 + 0.17}] [expr {$xc + 0.08}] [expr {$y2 - 0.17}]
     }
     rect metal1 $x1 $y1 $x2 $y2
-}
-
-proc mean {values} { return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}] }
-
-# dummies placed before the first and after the last active position
-proc ends {dummies active} {
-    set first [tcl::mathfunc::min {*}$active]
-    set last [tcl::mathfunc::max {*}$active]
-    set low 0
-    set high 0
-    foreach x $dummies {
-        if {$x < $first} { incr low } elseif {$x > $last} { incr high }
-    }
-    return [list $low $high]
 }
 
 # ------------------------------------------------------------------------------
@@ -155,9 +125,6 @@ proc place {kind name x y} {
     }
     return $d
 }
-
-proc tx {d t} { return [lindex [dict get $d $t] 0] }
-proc ty {d t} { return [lindex [dict get $d $t] 1] }
 
 # dummy: one Metal1 plate over both strips and the gate contact, with a
 # stub down to the rail at y
@@ -281,19 +248,5 @@ foreach net {VDD VSS PS PL NL} {
 # Output
 # ------------------------------------------------------------------------------
 
-select top cell
-save $cell
-gds write $cell.gds
-
-set out [open $cell.centroids w]
-foreach c $centroids {
-    if {[lindex $c 0] eq "array"} {
-        lassign $c kind name cx cy pitch low high
-        puts $out [format "array %s %.3f %.3f %.3f %d %d" $name $cx $cy $pitch $low $high]
-    } else {
-        lassign $c kind array name cx cy
-        puts $out [format "group %s %s %.3f %.3f" $array $name $cx $cy]
-    }
-}
-close $out
+write_block $cell $centroids
 quit -noprompt

@@ -16,29 +16,12 @@ box 0 0 0 0
 # Drawing helpers
 # ------------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] sokbias_draw.tcl]
+
 set TRUNK0    0.6
 set TRUNKP    0.8
 set feeds     {}
 set centroids {}
-
-proc snap {v} { return [expr {round($v * 200.0) / 200.0}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [snap $x1] [snap $y1] [snap $x2] [snap $y2]
-    paint $layer
-}
-
-proc via {x y} {
-    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect via1   [expr {$x - 0.1}]  [expr {$y - 0.1}]  [expr {$x + 0.1}]  [expr {$y + 0.1}]
-}
-
-# vertical Metal1 from y1 to y2 at x, 0.26 wide like the device strips
-proc stub {x y1 y2} {
-    if {$y1 > $y2} { set t $y1; set y1 $y2; set y2 $t }
-    rect metal1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
-}
 
 # vertical stub that ends in a via on a lane
 proc drop {x y lane} {
@@ -142,18 +125,6 @@ proc rppd {name x yc} {
 proc centroid {args} {
     global centroids
     lappend centroids $args
-}
-
-# dummies placed before the first and after the last active position
-proc ends {dummies active} {
-    set first [tcl::mathfunc::min {*}$active]
-    set last [tcl::mathfunc::max {*}$active]
-    set low 0
-    set high 0
-    foreach x $dummies {
-        if {$x < $first} { incr low } elseif {$x > $last} { incr high }
-    }
-    return [list $low $high]
 }
 
 # ------------------------------------------------------------------------------
@@ -580,22 +551,5 @@ foreach net {VDD VSS TRIM3 TRIM2 TRIM1 TRIM0 IOUT VBP VBPC} {
 # Output
 # ------------------------------------------------------------------------------
 
-select top cell
-save $cell
-gds write $cell.gds
-
-# An array of whole units (the core) ends its line with the word units, so
-# that its groups are held within half a pitch instead of one.
-set out [open $cell.centroids w]
-foreach c $centroids {
-    if {[lindex $c 0] eq "array"} {
-        lassign $c kind name cx cy pitch low high units
-        puts $out [string trimright [format "array %s %.3f %.3f %.3f %d %d %s" \
-            $name $cx $cy $pitch $low $high $units]]
-    } else {
-        lassign $c kind array name cx cy
-        puts $out [format "group %s %s %.3f %.3f" $array $name $cx $cy]
-    }
-}
-close $out
+write_block $cell $centroids
 quit -noprompt
