@@ -104,79 +104,80 @@ Tester pin hold                    0.2 V to 0.8 V through 100 Ohm
 The following table gives the figures of the specification rows, worst
 over the corners, delay settings and mismatch samples that each row names,
 from one whole ``signoff run signoff/sokbias.toml`` with Gear integration
-(the CI run of commit a3cb037 on a clean clone). The reference and the
-master are extracted from
-their layouts in every bench; the pixel, pixbias, injector and test mirror
-are schematics. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C) and
-ff_hot (1.32 V, 70 C).
+(the CI run of commit d7bbe41 on a clean clone). The reference, the master
+and the pixel bias diodes are extracted from their layouts, with their
+parallel fingers merged, in every bench; the pixel, injector and test
+mirror are schematics. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V,
+0 C) and ff_hot (1.32 V, 70 C).
 
 ====================================== =============== ============== ==========================
 Parameter                              Limit           Worst          Condition
 ====================================== =============== ============== ==========================
-Fall-delay mismatch, sigma/mean        6 % (4 % aim)   4.25 %         tt, DSET 3, 9 of 10 runs
+Fall-delay mismatch, sigma/mean        6 % (4 % aim)   3.20 %         tt, DSET 3, 10 of 10 runs
 Reference error after trim             5 %             1.72 %         ss_cold, 27 C, 1.08 V
 Reference change, 1.08 V to 1.32 V     3 %             1.32 %         ss_cold
 Start-up after a 1 us ramp             20 us           4.01 us        ss_cold
 Start-up after a 10 ms ramp            20 us           0 us           every corner
 Test pin copy error, 0.2 V to 0.8 V    2 %             0.55 %         ss_cold, 5 samples
-Preferred-direction pulses             16              16             every corner, DSET 0 and 3
-Null-direction pulses                  0               0              every corner, DSET 0 and 3
+Preferred-direction pulses             16              16             5 of 6 runs, 6th at 5 ns
+Null-direction pulses                  0               0              5 of 6 runs, 6th at 5 ns
 Pulses under 100 kHz flicker           0               0              tt, DSET 0 and 3
-Supply current, injector off           12 uA           7.62 uA        tt, DSET 0, lit
+Supply current, injector off           12 uA           7.83 uA        tt, DSET 0, lit
 Injector current                       90 to 110 nA    99.5 to 100.1  tt, DSET 0 and 3
-Wrong tester bits                      0               0              5 of 6 runs, 6th at 10 ns
-Model against transistors, fall delay  10 %            6.58 %         ff_hot; ss_cold at 5 ns
+Wrong tester bits                      0               0              every corner, DSET 0 and 3
+Model against transistors, fall delay  10 %            6.45 %         ff_hot
 Sequencer testbench failures           0               0              RTL in Icarus
 Unknown outputs after reset            0               0              RTL in Icarus
 Routing violations of the sequencer    0               0              OpenROAD flow
 Sequencer slack, slow and fast         0 ns            0.407, 0.168   hold, 5 % derate
 ====================================== =============== ============== ==========================
 
-The figures are those of the CI run of commit 150b626 (reference and
-master extracted, their parallel fingers merged; design note 4.8). The
-tester run at ss_cold, DSET 0 and the model bench's transistor slice at
-ss_cold, DSET 3 stop with "timestep too small" and give no figure there
-(design notes 4.4 and 4.8). With a 5 ns maximum step the model bench
-completes and meets its row; the tester run stops at 5 ns too, and
-completes and meets its row with a 10 ns step, which agrees with the 5 ns
-reference wherever both complete (doc/open_rows.rst, design note 4.9). The fall-delay mismatch misses the
-4% aim in two of the ten samples (4.106% and 4.111%, samples 3 and 5 at
-DSET 3). The supply bench gives 5.22 uA settled dark, 6.60 uA under the
-bright bar and 7.62 uA settled lit at DSET 0, and 3.72 uA, 5.48 uA and
-5.54 uA at DSET 3, with the 1 uA of the test pin subtracted. The tester and logic rows are described in sections
-6 and 8, and the model in section 7.
+Two runs stop with "timestep too small" and give no figure: the direction
+run at ff_hot, DSET 3 (31.25 us, while the row recovers from all-dark)
+and the nominal mismatch run at ff_hot, DSET 3 (20.26 us, after the
+global light-off). Both complete with a 5 ns maximum step and meet every
+row they feed (doc/open_rows.rst, section 2). The fall-delay mismatch
+meets the 4% aim in all ten samples (1.39% to 2.99% at DSET 0, 1.47% to
+3.20% at DSET 3). The supply bench gives 5.23 uA settled dark, 6.71 uA
+under the bright bar and 7.83 uA settled lit at DSET 0, and 3.73 uA,
+5.54 uA and 5.59 uA at DSET 3, with the 1 uA of the test pin subtracted.
+The tester and logic rows are described in sections 6 and 8, and the
+model in section 7.
 
 The direction bench prints the timing margins below (limits of the
-project's own). The preferred pulse is taken as its area over VDD, and
-the end margin is the time from the slowest restored R edge of the
-preferred sweep to the end of the run.
+project's own), over the five direction runs that complete at 20 ns and
+the sixth (ff_hot, DSET 3) at 5 ns. The preferred pulse is taken as its
+area over VDD, and the end margin is the time from the slowest restored R
+edge of the preferred sweep to the end of the run.
 
 ========================================= =========== ============ =====================
 Margin                                    Limit       Worst        Condition
 ========================================= =========== ============ =====================
-T window, F's restored edge ahead of R's  200 ns      524 ns       ff_hot, DSET 0
-Null lead, S falling ahead of T rising    150 ns      212 ns       ff_hot, DSET 3
-Recovery after all-dark                   20 us       5.52 us      ss_cold, DSET 3
-Preferred DIR pulse                       300 ns      523 ns       ff_hot, DSET 0
-End of the run after the last R edge      1 us        1.71 us      ss_cold, DSET 3
+T window, F's restored edge ahead of R's  200 ns      354.8 ns     ff_hot, DSET 0
+Null lead, S falling ahead of T rising    150 ns      246.8 ns     ss_cold, DSET 3
+Recovery after all-dark                   20 us       5.13 us      tt, DSET 3
+Preferred DIR pulse                       300 ns      352.8 ns     ff_hot, DSET 0
+End of the run after the last R edge      1 us        1.65 us      ss_cold, DSET 3
 ========================================= =========== ============ =====================
 
 The mismatch bench also takes the fall delay at FBR, the restored edge of
 F that the logic uses, and counts the DIR pulses of its two global light
-steps. In the CI run of commit 150b626 (tt, five samples at each setting)
-the sigma at the restored edge is 2.05% to 3.41% at DSET 0 and 2.44% to
-3.74% at DSET 3, below the sigma at F in every sample, and the mean lies
-0.28 us (DSET 0) and 1.47 us (DSET 3) after F at tt with no mismatch. With no mismatch no pixel's DIR crosses
-VDD/2 on either global step at any corner, DSET 0 or 3 (row
-global_step_pulses, design note 3.10). With mismatch the two S inputs of
-a pixel flip tens of nanoseconds apart and the pulse passes the filter:
-10 to 13 of the 16 pixels pulse on the global light-off at DSET 0, the
-widest for 96.2 ns, and 0 to 3 at DSET 3, the widest for 307.8 ns. Such
-pulses are long enough for a capture flop: with mismatch the row reports
-a global light change as motion at some of its pixels.
+steps. In the same CI run (tt, five samples at each setting) the sigma at
+the restored edge is 1.32% to 2.73% at DSET 0 and 1.40% to 2.92% at
+DSET 3, and the mean lies 0.26 us (DSET 0) and 1.37 us (DSET 3) after F
+at tt with no mismatch. With no mismatch no pixel's DIR crosses VDD/2 on
+either global step at any corner, DSET 0 or 3 (row global_step_pulses,
+design notes 3.10 and 3.11; ff_hot, DSET 3 at 5 ns). With mismatch the
+two S inputs of a pixel flip tens of nanoseconds apart and the pulse
+passes the filter: 14 to 16 of the 16 pixels pulse on the two global
+steps at DSET 0, the widest for 125.2 ns, and 0 to 4 at DSET 3, the
+widest for 365.7 ns. Such pulses are long enough for a capture flop: with
+mismatch the row reports a global light change as motion at some of its
+pixels.
 
-With the light edge moving one pixel per microsecond at tt
-(``make robust``, doc/robust.rst, and ``make bright``), DSET 0 responds
+On the pixel before the retune of design note 3.11, with the light edge
+moving one pixel per microsecond at tt (``make robust``, doc/robust.rst,
+and ``make bright``, neither run again on the retuned pixel), DSET 0 responds
 (16 preferred and no null pulse) from 100 nA to 1 uA of light and not at
 30 nA or 50 nA, where the mirrored light barely exceeds the 33 nA of
 I_ps; DSET 3 (7.7 nA) responds from 30 nA to 1 uA. 1 uA is the brightest
@@ -208,7 +209,7 @@ Worst fall sigma of 30, DSET 0 and 3   4.60 %, 5.16 %       3.32 %, 3.51 %
 
 The photodiode node values include the photodiode's 50 fF. The larger
 node slows F's fall on light-on, which narrows the T window at ff_hot,
-DSET 0 from 524 ns to TWIN.
+DSET 0 from 524 ns to 354.8 ns.
 
 5. Delays and bias settling
 ===========================
@@ -217,10 +218,14 @@ The mismatch bench steps the light of every pixel at once. The fall delay
 runs from light-off to F rising through VDD/2, the rise delay from
 light-on to R falling through VDD/2. The table gives the mean over the 16
 matched pixels with no mismatch at each corner, from ``make delays`` on
-the present pixel with the drawn blocks merged (reference and master
-extracted, Gear, 20 ns maximum step; its command on one core, run on
+the pixel before the retune of design note 3.11 with the reference and
+master merged (Gear, 20 ns maximum step; its command on one core, run on
 2026-12-22 at commit c0fc1e6; every run completed, none needed the
-transient fallback).
+transient fallback). ``make delays`` was not run again on the retuned
+pixel. Its nominal mismatch runs in the CI run of section 4 give a fall
+delay of 1.026 us and 3.954 us at tt, 1.132 us and 4.335 us at ss_cold,
+and 0.866 us at ff_hot for DSET 0 and 3 (ff_hot, DSET 3 stops), and rise
+delays of 1.959 us and 6.945 us at tt.
 
 ====== ========== ========== ============= ============= ============ ============
 DSET   Fall, tt   Rise, tt   Fall, ss_cold Rise, ss_cold Fall, ff_hot Rise, ff_hot
@@ -243,16 +248,17 @@ netlist, doc/robust.rst).
 R falls through its load, whose current follows the setting, once F' has
 fallen and turned the R stage's pMOS off, so the rise delay is 1.6 to 1.9
 times the fall delay (1.7 to 1.8 at tt). With mismatch, the ten samples of
-the sign-off run of section 4 give fall sigmas of 2.24% to 3.82% at DSET 0
-and 2.50% to 4.11% at DSET 3.
+the sign-off run of section 4 give fall sigmas of 1.39% to 2.99% at DSET 0
+and 1.47% to 3.20% at DSET 3.
 
 The bias settles through the nanoampere legs into the pixbias diodes. The
 settling bench ramps the supply from 0 V in 1 us with every pixel dark,
 moves DSET from 0 to 3 at 80 us and back at 160 us, and reports the last
 moment at which any of the 51 diode voltages is outside 0.4 mV of its
-final value (about 1% of its current), from ``make settle`` on the present
-pixel with the drawn blocks merged (its command, run on 2026-12-22 at
-commit c0fc1e6, Gear):
+final value (about 1% of its current), from ``make settle`` on the pixel
+before the retune with the reference and master merged (its command, run
+on 2026-12-22 at commit c0fc1e6, Gear; not run again on the retuned
+pixel, whose wider F and F' loads add gate to the PS and PL lines):
 
 =========== ========================= ================ ================
 Corner      After power-up (1.08 V)   DSET 0 to 3      DSET 3 to 0
@@ -348,19 +354,15 @@ Leg lines within 0.4 mV            8.7 us             26.0 us
 DIR pulse, preferred sweep         617 to 620 ns      772 to 774 ns
 ================================== ================== ==================
 
-In the CI run of commit 150b626 (drawn blocks merged) the tester bench
-read 16 ones and 16 zeros at tt, at ss_cold, DSET 3 and at ff_hot, DSET 0
-and 3, with VBPI settled within 15.5, 13.9, 15.7, 13.4 and 12.0 us of
-INJ_EN and every DIR pulse of the preferred sweep 536 ns to 824 ns wide.
-Each run took 11.7 to 12.5 minutes on one core. The ss_cold run at
-DSET 0 stopped at 79.39 us, 1.4 us after every injector went off and
-after the 16 ones had been shifted out, with the stop of design note 4.4,
-so row tester_bits stands in the pending list. The same run with a 5 ns
-maximum step (the stand-in) stops at the same point; with a 10 ns maximum
-step, which agrees with the 5 ns reference on the direction and mismatch
-benches wherever both complete, it completes and reads 16 ones and 16
-zeros, with VBPI settled 17.75 us after INJ_EN and DIR pulses of 578 ns
-to 584 ns (``make standin10``, design note 4.9).
+In the CI run of commit d7bbe41 (retuned pixel, drawn blocks merged) the
+tester bench read 16 ones and 16 zeros at every corner at DSET 0 and 3,
+with VBPI settled within 12.0 us (ff_hot, DSET 3) to 17.7 us (ss_cold,
+DSET 0) of INJ_EN and every DIR pulse of the preferred sweep 512 ns to
+1004 ns wide. The table above is of the pixel before the retune. Before
+the retune the ss_cold run at DSET 0 stopped at 79.39 us with the stop of
+design note 4.4, and completed only with a 10 ns maximum step (``make
+standin10``, design note 4.9); on the retuned pixel it completes at the
+sign-off's 20 ns.
 
 Raising INJ_EN disturbs the leg lines through the master, and at DSET 3 the
 NL line is back within 0.4 mV only 26 us after INJ_EN, which the 32-cycle
@@ -466,18 +468,20 @@ Hold slack, slow and fast        0.407 ns, 0.168 ns
 The curves are drawn by ``scripts/plots.py`` (``make plots``) from the
 records of the runs below, and nothing is simulated in drawing them.
 Extracted core means the reference and master extracted from their
-layouts, with the pixel, pixbias, injector and test mirror as schematics.
+layouts, with the pixel, pixbias, injector and test mirror as schematics;
+drawn blocks means the pixbias extracted too. The pixel before the retune
+of design note 3.11 is marked as earlier.
 
-========================= ============================================ ==================================
+========================= ============================================ ==========================================
 Figure                    Run                                          View
-========================= ============================================ ==================================
-Delay against DSET        make delays, no mismatch                     extracted core
+========================= ============================================ ==========================================
+Delay against DSET        make delays, no mismatch                     extracted core, earlier pixel
 Reference against supply  line bench at tt, 0 C, 27 C and 70 C         reference and master extracted
 Start-up                  start-up bench at ss_cold, 1 us ramp         reference and master extracted
-Fall-delay spread         make mc SEED=7 SAMPLES=30, tt                extracted core
-Tester sequence           make tester, tt, DSET 0                      extracted core, sequencer in Icarus
-Light step                mismatch sample 1 of the sign-off's draw, tt extracted core
-========================= ============================================ ==================================
+Fall-delay spread         make mc SEED=7 SAMPLES=30, tt, 20 ns half    drawn blocks, retuned pixel
+Tester sequence           make tester, tt, DSET 0                      extracted core, earlier pixel, Icarus
+Light step                mismatch sample 1 of the sign-off's draw, tt drawn blocks, retuned pixel
+========================= ============================================ ==========================================
 
 .. figure:: plots/delay_dset.png
 
@@ -500,20 +504,18 @@ records only the current, so the supply trace is the ramp of its source.
 
    Reference current after the 1 us supply ramp at ss_cold.
 
-``make mc SEED=7 SAMPLES=30`` on the present pixel with the drawn blocks
-merged gives every one of the 60 samples a fall sigma at one of its two
-steps: 1.89% to 4.60% (mean 3.00%) at DSET 0 and 2.20% to 5.16% (mean
-3.34%) at DSET 3 (doc/mismatch.rst). The figure below is drawn from the
-20 ns half of that target, repeated on 2026-12-22 at commit c0fc1e6 with
-the same samples stopped and the same mean, worst and least sigma at
-DSET 0 as the record: over the 29 samples at DSET 0 that
-completed at 20 ns the fall delays of the 464 pixels have a sigma of
-2.99% about their row means, and over the 28 at DSET 3 it is 3.31%. The
-furthest pixel lies 9.8% from its row mean. The samples that stopped at
-20 ns (70012 at DSET 0; 70019 and 70030 at DSET 3) complete at 5 ns and
-are left out of the figure. The same command with the reference and
-master on their schematics (``make mc SEED=7 SAMPLES=30 SCHEMATIC=1``)
-was run only on an earlier pixel, whose draw differs.
+``make mc SEED=7 SAMPLES=30`` (its 20 ns half, with the four samples
+that stopped run again at 5 ns) on the retuned pixel with the drawn blocks
+merged gives every one of the 60 samples a fall sigma: 1.54% to 3.32%
+(mean 2.29%) at DSET 0 and 1.69% to 3.51% (mean 2.48%) at DSET 3
+(doc/mismatch.rst, section 3). Before the retune the same draw gave 1.89%
+to 4.60% and 2.20% to 5.16%. The figure below is drawn from the samples
+that completed at 20 ns: over the 30 at DSET 0 the fall delays of the 480
+pixels have a sigma of 2.26% about their row means, and over the 26 at
+DSET 3 it is 2.50%. The furthest pixel lies 6.7% from its row mean. The
+same command with the reference and master on their schematics (``make
+mc SEED=7 SAMPLES=30 SCHEMATIC=1``) was run only on an earlier pixel,
+whose draw differs.
 
 .. figure:: plots/fall_spread.png
 
@@ -527,8 +529,8 @@ carries the 16 preferred bits (ones) from 62 us to 78 us and the 16 null
 bits (zeros) from 136 us to 152 us. The null sweep, from INJ16 at 111 us
 to INJ0 at 127 us, gives no DIR pulse. When every injector turns off at
 once (78 us and 152 us), no DIR line rises above 4 mV at nominal (no
-mismatch). The record is of ``make tester`` on the present pixel with the
-drawn blocks merged (commit c0fc1e6, 2026-12-22), which read
+mismatch). The record is of ``make tester`` on the pixel before the
+retune with the reference and master merged (commit c0fc1e6, 2026-12-22), which read
 1111111111111111 0000000000000000, and runs to 153 us.
 
 .. figure:: plots/tester_sequence.png
@@ -537,11 +539,10 @@ drawn blocks merged (commit c0fc1e6, 2026-12-22), which read
 
 The two figures below show the light, F and R of pixels 0 to 15 for one
 light step on every pixel at once, from mismatch sample 1 at tt, the
-draw of the sign-off (``signoff sim signoff/sokbias.toml mismatch --corner
-tt --samples 2``, drawn blocks merged, commit c0fc1e6; fall sigma 2.24%
-and 2.50%, as in the CI runs). The bias is settled
+draw of the sign-off (the sign-off run of commit c7b64d1, retuned pixel,
+drawn blocks merged; fall sigma 1.39% and 1.47%). The bias is settled
 before the light comes at 5 us. At DSET 3 R has crossed VDD/2 by about
-12 us and is still falling when the light goes off at 15 us; it returns
+12.5 us and is still falling when the light goes off at 15 us; it returns
 to VDD once F' has recovered, about 5 us after light-off.
 
 .. figure:: plots/light_step_dset0.png
@@ -576,26 +577,21 @@ The figures are written from the GDS by ``scripts/layout_png.py``.
 ==============
 
 Every row not met stands in ``signoff/pending`` with its reason. The rows
-tester_bits and op_tester miss a figure only because the tester run at
-ss_cold, DSET 0 stops with "timestep too small", and model_fall_agreement
-because the model bench's transistor slice at ss_cold, DSET 3 does
-(design notes 4.4 and 4.8). Every run that completes meets them. The
-model bench completes at ss_cold with a 5 ns maximum step and meets its
-row (2.87%); the tester run stops at 5 ns as well, and completes with a
-10 ns maximum step, judged against the 5 ns reference, reading 16 ones
-and 16 zeros (design note 4.9).
+Ten rows miss a figure only because two runs of the sign-off stop with
+"timestep too small" (design note 4.4): the direction run at ff_hot,
+DSET 3 (direction_preferred, direction_null, t_window, null_lead,
+pulse_width, run_end, recovery, op_direction) and the nominal mismatch
+run at ff_hot, DSET 3 (global_step_pulses, op_mismatch). Every run that
+completes meets them, and both runs complete with a 5 ns maximum step and
+meet every row they feed (doc/open_rows.rst, section 2). The tester run
+at ss_cold, DSET 0 and the model bench at ss_cold, which stopped before
+the retune, complete now.
 
 The settling times of ``make settle``, the delays of ``make delays``, the
-light levels of ``make robust`` and ``make bright``, and every curve of
-section 9 come from runs of the present pixel with the drawn blocks
-merged, made on 2026-12-22 at commit c0fc1e6, as each names.
-``make mc SEED=7 SAMPLES=30`` on the present pixel gives a worst fall
-sigma of 4.60% and 5.16% at DSET 0 and 3 over 30 samples each
-(doc/mismatch.rst). CI took 31.4 minutes on 8 cores and the row
-configuration's runs 220.0 core-minutes in the CI run of 428b771, over
-the run budget of 200 and the aim of 30 minutes, where the same runs with
-the same figures took 197.1 core-minutes and 28.1 minutes in that of
-6c76128, on a day when the machine ran them about 19% faster, and 204.2
-core-minutes and 29.2 minutes in that of d7354c0; ``make
-typ`` took 8.7 minutes on a fresh clone, over its aim of 3 minutes
-(README, design notes 4.8 and 4.10).
+light levels of ``make robust`` and ``make bright``, the tester sequence
+curve and the curves of delay, reference and start-up in section 9 come
+from runs of the pixel before the retune, made on 2026-12-22 at commit
+c0fc1e6, as each names; the spread and light-step curves are of the
+retuned pixel. ``make mc SEED=7 SAMPLES=30`` on the retuned pixel gives a
+worst fall sigma of 3.32% and 3.51% at DSET 0 and 3 over 30 samples each
+(doc/mismatch.rst). The run cost of CI is given in the README.

@@ -181,9 +181,10 @@ DSET  Samples with Mean      Worst     Least     Over the 4%  Mean at     Worst 
 
 Every sample meets the 4% stretch limit. No run needed the transient
 fallback for its operating point. Over the samples that completed at
-20 ns the pooled sigma of the pixels about their row means is 2.33% at
-DSET 0 (450 degrees of freedom) and 2.58% at DSET 3 (390), and the
-furthest pixel lies 6.7% from its row mean. Against the pixel before the
+20 ns the pooled sigma of the pixels about their row means is 2.26% at
+DSET 0 (480 pixels) and 2.50% at DSET 3 (416), and the furthest pixel
+lies 6.7% from its row mean (``make plots``, the datasheet's spread
+figure). Against the pixel before the
 retune (below) the mean sigma fell by 24% and 26%, and the worst by 28%
 and 32%. The retune kept the number and order of the row's devices, so the same
 seed gives each pixel device the same random numbers in both tables (the

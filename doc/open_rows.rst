@@ -64,13 +64,13 @@ lengthened.
 2. Rows whose runs stop
 =======================
 
-One row run of the sign-off and one command bench stop with "timestep
-too small" and give no figure, so the rows they feed stand in the pending
-list although every run that completes meets them. Design notes 4.3 and
-4.4 trace the stop to a Newton attempt that diverges when many gates flip
-in one step, and to ngspice retrying the kit's OSDI devices from that
-diverged iterate. With the drawn blocks' merged netlists (CI run of
-150b626, design note 4.8) the runs that stop are these:
+Two row runs of the sign-off stop with "timestep too small" and give no
+figure, so the ten rows they feed stand in the pending list although
+every run that completes meets them. Design notes 4.3 and 4.4 trace the
+stop to a Newton attempt that diverges when many gates flip in one step,
+and to ngspice retrying the kit's OSDI devices from that diverged
+iterate. On the retuned pixel with the three drawn blocks merged (CI run
+of d7bbe41) the runs that stop are these:
 
 .. list-table::
    :header-rows: 1
@@ -80,28 +80,29 @@ diverged iterate. With the drawn blocks' merged netlists (CI run of
      - Rows
      - Sign-off (20 ns)
      - Stand-in (5 ns)
-   * - tester, ss_cold, DSET 0
-     - tester_bits, op_tester
-     - stops at 79.39 us, 1.4 us after the sequencer turns every
-       injector off
-     - stops at the same point (79.396 us); with a 10 ns maximum step
-       (``make standin10``) it completes and reads 16 ones and 16 zeros,
-       0 bit errors, op_fallback 0
-   * - model bench, ss_cold (transistor slice at DSET 3)
-     - model_fall_agreement
-     - stops at 27.10 us, so the bench exits with no figure at ss_cold
-     - completes; 2.87% at ss_cold (largest of its four settings)
+   * - direction, ff_hot, DSET 3
+     - direction_preferred, direction_null, t_window, null_lead,
+       pulse_width, run_end, recovery, op_direction
+     - stops at 31.25 us, 5.25 us after every pixel goes dark
+     - completes: 16 preferred and 0 null pulses, T window 2357.8 ns,
+       null lead 290.8 ns, narrowest pulse 707.1 ns, end margin 6.08 us,
+       recovery 4.99 us, op_fallback 0
+   * - mismatch, nominal, ff_hot, DSET 3
+     - global_step_pulses, op_mismatch
+     - stops at 20.26 us, 5.26 us after the global light-off
+     - completes: no DIR excursion, op_fallback 0
 
-Every run of the sign-off but the tester at ss_cold, DSET 0 thus has a
-figure at one of the two steps. That one stops at both, a failed check
-that stays in this record; it has a figure at a third setting, 10 ns,
-which was judged against the 5 ns reference on the direction and
-mismatch benches (below and design note 4.9), and every figure meets its
-row. The stop moves with the circuit and does not
-go away: on the netlist before the merge the sign-off stopped mismatch
-sample 1 at tt, DSET 3, the tester at ss_cold, DSET 3 and the planted
-pixel fault's run, all three of which complete now, and before the DIR
-filter it stopped mismatch sample 3 and the tester at ss_cold, DSET 0.
+The 5 ns runs were made on commit c7b64d1, whose row netlist is that of
+the CI run, with ``signoff sim benches/standin/standin.toml direction``
+(and ``mismatch``) ``--corner ff_hot --at dset=3 --samples 0 --at
+tmax=5n``. Every run of the sign-off thus has a figure at one of the two
+steps. The stop moves with the circuit and does not go away. Before the
+retune the tester at ss_cold, DSET 0 stopped at both 20 ns and 5 ns and
+the model bench's transistor slice at ss_cold stopped at 20 ns; both
+complete now. The retuned pixel before the larger glitch filter capacitor
+(commit a990551) stopped mismatch sample 1 at tt, DSET 3 and the supply
+run at tt, DSET 3 instead, which complete now. The rest of this section
+is the record of the pixel before the retune.
 
 The stand-in is the whole row configuration with a 5 ns maximum step in
 place of 20 ns, which the benches take from the parameter tmax::
