@@ -37,52 +37,53 @@ the delays from the bias.
 ## 1 Results
 
 Every figure below comes from one whole run of `signoff run
-signoff/sokbias.toml` with Gear integration (the CI run of commit 428b771
-on a clean clone; the CI runs of 6c76128 and 150b626 gave the same figures
-row for row), in which every row bench and the trim search simulate the reference
-and the master extracted from their layouts (build/layout), with the
-parallel fingers of each device merged into one instance (build/merged),
-and the pixel, pixbias, injector and test mirror from their schematics.
-The view column says which. Each row gives its worst figure over the
-corners, delay settings and mismatch samples that it names.
+signoff/sokbias.toml` with Gear integration (the CI run of commit d7bbe41
+on a clean clone), in which every row bench and the trim search simulate
+the reference, the master and the pixel bias diodes extracted from their
+layouts (build/layout), with the parallel fingers of each device merged
+into one instance (build/merged), and the pixel, injector and test mirror
+from their schematics. Each row gives its worst figure over the corners,
+delay settings and mismatch samples that it names. The pixel is the one
+retuned for the fall-delay spread (design note 3.11).
 
 | Row | Limit | Worst figure | Where | View | Run (bench) | Status |
 |---|---|---|---|---|---|---|
-| fall_mismatch | at most 6 % | 4.11 % | tt, DSET 3, sample 5 | extracted core | mismatch, 5 samples at DSET 0 and 3 | met |
-| fall_mismatch_stretch | at most 4 % | 4.11 % (2 of 10 samples over 4 %) | tt, DSET 3, sample 5 | extracted core | mismatch | not met (stretch, gates nothing) |
-| fall_mismatch_logic (project) | at most 6 % | 3.74 % | tt, DSET 3, sample 5 | extracted core | mismatch | met |
+| fall_mismatch | at most 6 % | 3.20 % | tt, DSET 3, sample 3 | drawn blocks | mismatch, 5 samples at DSET 0 and 3 | met |
+| fall_mismatch_stretch | at most 4 % | 3.20 % (10 of 10 samples under 4 %) | tt, DSET 3, sample 3 | drawn blocks | mismatch | met (stretch) |
+| fall_mismatch_logic (project) | at most 6 % | 2.92 % | tt, DSET 3, sample 3 | drawn blocks | mismatch | met |
 | iref_trimmed | at most 5 % | 1.72 % | ss_cold, 27 C, 1.08 V | reference and master extracted | trim | met |
 | iref_line | at most 3 % | 1.32 % | ss_cold | reference and master extracted | line | met |
 | startup_ramp_1us | at most 20 us | 4.01 us | ss_cold | reference and master extracted | startup | met |
 | startup_ramp_10ms | at most 20 us | 0 us | every corner | reference and master extracted | startup | met |
-| testpin_copy | at most 2 % | 0.55 % | ss_cold, sample 5 | extracted core | testpin, 5 samples | met |
-| direction_typ | 0 errors | 0 | tt, DSET 0 | extracted core | direction | met |
-| direction_preferred | at least 16 | 16 | every corner and DSET | extracted core | direction | met |
-| direction_null | 0 | 0 | every corner and DSET | extracted core | direction | met |
-| flicker_null | 0 | 0 | tt, DSET 0 and 3 | extracted core | flicker | met (stretch) |
-| supply_current | at most 12 uA | 7.62 uA | tt, DSET 0, lit | extracted core | supply, DSET 0 and 3 | met |
-| delay_1us (project) | 0.9 to 1.1 us | 1.029 us | tt, DSET 0 | extracted core | mismatch | met |
-| delay_4us (project) | 3.6 to 4.4 us | 4.065 us | tt, DSET 3 | extracted core | mismatch | met |
-| t_window (project) | at least 200 ns | 524 ns | ff_hot, DSET 0 | extracted core | direction | met |
-| null_lead (project) | at least 150 ns | 212 ns | ff_hot, DSET 3 | extracted core | direction | met |
-| pulse_width (project) | at least 300 ns | 523 ns | ff_hot, DSET 0 | extracted core | direction | met |
-| run_end (project) | at least 1 us | 1.70 us | ss_cold, DSET 3 | extracted core | direction | met |
-| recovery (project) | at most 20 us | 5.52 us | ss_cold, DSET 3 | extracted core | direction | met |
-| global_step_pulses (project) | 0 | 0 | every corner, DSET 0 and 3 | extracted core | mismatch, nominal | met |
-| op_direction, op_mismatch, op_mismatch_samples, op_flicker, op_supply (project) | 0 | 0 | every run | extracted core | each row bench | met |
-| op_tester (project) | 0 | 0 in 5 of 6 runs; 0 for the sixth at 10 ns | | extracted core | tester | **open** (tool): ss_cold, DSET 0 stops at 79.39 us at 20 ns and at 5 ns |
-| injector_current (project) | 90 to 110 nA | 99.5 to 100.1 nA | tt, DSET 0 and 3 | extracted core | master | met |
-| tester_bits | 0 | 0 in 5 of 6 runs; 0 for the sixth at 10 ns | every corner and DSET but ss_cold, DSET 0 | extracted core, logic in Icarus | tester | **open** (tool): ss_cold, DSET 0 stops at 79.39 us at 20 ns and at 5 ns |
-| model_fall_agreement | at most 10 % | 6.58 % at tt and ff_hot; 2.87 % at ss_cold at 5 ns | ff_hot | model against a transistor slice with the core extracted | model | **open** (tool): the ss_cold slice at DSET 3 stops at 27.10 us |
+| testpin_copy | at most 2 % | 0.55 % | ss_cold, sample 5 | drawn blocks | testpin, 5 samples | met |
+| direction_typ | 0 errors | 0 | tt, DSET 0 | drawn blocks | direction | met |
+| direction_preferred | at least 16 | 16 | every corner and DSET; ff_hot, DSET 3 at 5 ns | drawn blocks | direction | **open** (tool): ff_hot, DSET 3 stops at 31.25 us at 20 ns |
+| direction_null | 0 | 0 | every corner and DSET; ff_hot, DSET 3 at 5 ns | drawn blocks | direction | **open** (tool), the same run |
+| flicker_null | 0 | 0 | tt, DSET 0 and 3 | drawn blocks | flicker | met (stretch) |
+| supply_current | at most 12 uA | 7.83 uA | tt, DSET 0, lit | drawn blocks | supply, DSET 0 and 3 | met |
+| delay_1us (project) | 0.9 to 1.1 us | 1.026 us | tt, DSET 0 | drawn blocks | mismatch | met |
+| delay_4us (project) | 3.6 to 4.4 us | 3.954 us | tt, DSET 3 | drawn blocks | mismatch | met |
+| t_window (project) | at least 200 ns | 354.8 ns | ff_hot, DSET 0 | drawn blocks | direction | **open** (tool), the same run; 2357.8 ns there at 5 ns |
+| null_lead (project) | at least 150 ns | 246.8 ns | ss_cold, DSET 3 | drawn blocks | direction | **open** (tool), the same run; 290.8 ns there at 5 ns |
+| pulse_width (project) | at least 300 ns | 352.8 ns | ff_hot, DSET 0 | drawn blocks | direction | **open** (tool), the same run; 707.1 ns there at 5 ns |
+| run_end (project) | at least 1 us | 1.65 us | ss_cold, DSET 3 | drawn blocks | direction | **open** (tool), the same run; 6.08 us there at 5 ns |
+| recovery (project) | at most 20 us | 5.13 us | tt, DSET 3 | drawn blocks | direction | **open** (tool), the same run; 4.99 us there at 5 ns |
+| global_step_pulses (project) | 0 | 0 | every corner, DSET 0 and 3; ff_hot, DSET 3 at 5 ns | drawn blocks | mismatch, nominal | **open** (tool): ff_hot, DSET 3 stops at 20.26 us at 20 ns |
+| op_mismatch, op_direction (project) | 0 | 0 | every run that completes; both stopped runs at 5 ns | drawn blocks | mismatch, direction | **open** (tool), the same two runs |
+| op_mismatch_samples, op_flicker, op_supply, op_tester (project) | 0 | 0 | every run | drawn blocks | each row bench | met |
+| injector_current (project) | 90 to 110 nA | 99.5 to 100.1 nA | tt, DSET 0 and 3 | drawn blocks | master | met |
+| tester_bits | 0 | 0 | every corner and DSET | drawn blocks, logic in Icarus | tester | met |
+| model_fall_agreement | at most 10 % | 6.45 % | ff_hot | model against a transistor slice, drawn blocks | model | met |
 | sequencer_bench | 0 failures | 0 | | RTL in Icarus | sequencer | met |
 | sequencer_reset | 0 unknown bits | 0 | | RTL in Icarus | sequencer | met |
 | flow_route | 0 | 0 | | routed sequencer | flow | met |
 | flow_slack_slow | at least 0 ns | 0.407 ns (hold) | slow Liberty corner, 5 % derate | routed sequencer | flow | met |
 | flow_slack_fast | at least 0 ns | 0.168 ns (hold) | fast Liberty corner, 5 % derate | routed sequencer | flow | met |
 
-"Extracted core" means the reference and master extracted with the pixel,
-pixbias, injector and test mirror on the schematic; the sign-off prints
-such rows as met on the schematic, because part of their netlist is one.
+"Drawn blocks" means the reference, master and pixel bias diodes
+extracted with the pixel, injector and test mirror on the schematic; the
+sign-off prints such rows as met on the schematic, because part of their
+netlist is one.
 
 The drawn blocks are signed off on their own, each end SIGNOFF PASS with
 zero DRC errors, LVS matched and its row met on the extraction at tt,
@@ -94,6 +95,18 @@ devices and 58 ports match, 5,167 fF of wiring):
 |---|---|---|---|---|
 | signoff/sokbias_ref.toml | ref_line | at most 3 % | 1.32 % | ss_cold |
 | signoff/sokbias_master.toml | leg_mismatch | at most 6 % | 1.21 % | tt, DSET 3, sample 5 |
+| signoff/sokbias_pixbias.toml | ps_copy_mismatch (project) | at most 1.3 % | 1.14 % | ss_cold, DSET 3, sample 4 |
+
+The pixel bias block (layout/sokbias_pixbias.tcl, 22.2 by 83.8 um) draws
+the PS, PL and NL diodes of one pixel, each one upright finger of the
+size of the pixel device it biases with a dummy at each end. Its own row
+takes sixteen copies at the PS leg current and holds the spread of the
+current that each diode sets in a mismatch-free copy of the F load to
+1.3%, half in variance of the 1.8% that the design budget gives the
+diode against the pixel load (sokbias architecture, section 3.1). There is no
+locked limits file for this block, so its kind, corners and row are in
+its configuration. Every row bench simulates its merged extraction in
+all 17 places.
 
 The planted layout fault (tests/faults/gate_via.patch, a missing via on
 the master's gate line) is caught by LVS of the master's configuration.
@@ -107,105 +120,83 @@ The pixel passes F, F', R and its neighbour's F' to the logic through a
 starved inverter and a restoring stage of two plain inverters, so every
 kit-gate input and the R switch see an edge of at most 9.7 ns from 20% to
 80% of VDD (design note 3.9), and DIR leaves the pixel through a glitch
-filter that passes no pulse under about 4 ns, so that no pixel pulses on
-a global light step at nominal (design note 3.10). Every row bench starts
-from a dark-state nodeset (benches/row_nodeset.spice, written by
-scripts/nodeset.py), and no run of the sign-off needed ngspice's transient
-fallback for its operating point (design note 4.6). One of the 32 row
-transients stops with "timestep too small": the tester at ss_cold,
-DSET 0 (79.39 us, 1.4 us after every injector goes off), and so does the
-model bench's transistor slice at ss_cold, DSET 3 (27.10 us). Design
-note 4.4 traces such stops to ngspice retrying the kit's OSDI devices
-from a diverged Newton iterate, so their rows stand in `signoff/pending`
-with reasons that start with "tool:". The model bench completes with a
-5 ns maximum step through the stand-in configuration and meets its row
-(2.87% at ss_cold). The tester run stops at the same point with a 5 ns
-step, a failed check of the stand-in, and completes with 10 ns, reading
-16 ones and 16 zeros; `make standin10` judged the 10 ns step against the
-5 ns reference on the direction and mismatch benches, and every figure
-that both give agrees within 1% of its limit (doc/standin_10ns.rst,
-design note 4.9). Its rows stay open as 'tool:' rows, since the
-sign-off's run stops. The merged netlist
-moved the stops: the two runs that stopped before (mismatch sample 1 at
-tt, DSET 3 and the tester at ss_cold, DSET 3) complete now, and so does
-the planted pixel fault's run. doc/standin.rst sets every figure of the
-5 ns reference runs of the direction and mismatch benches, of the tester
-at ss_cold, DSET 0 and of the model bench at ss_cold beside the
-sign-off's (design notes 4.7 and 4.8): every run that completes at both
-steps agrees within 1% of its row's limit (the largest share is 1.01 ns
-of the 2 ns allowed on the T window at ff_hot, DSET 3), and the 5 ns step
-stops mismatch sample 1 at tt, DSET 3 and the nominal mismatch run at
-ff_hot, DSET 0, which complete at 20 ns and so have no reference. `make
-robust` and `make bright` ran on the merged netlist and are recorded in
-doc/robust.rst and doc/bright_light.rst: every run has a figure at one
-step, and none stops at both. `make mc SEED=7 SAMPLES=30` ran whole on the present pixel with the
-merged blocks (doc/mismatch.rst): every one of the 60 samples has a
-figure at one step, the fall sigma has a mean of 3.00% and 3.34% and a
-worst of 4.60% and 5.16% at DSET 0 and 3, seven samples miss the 4%
-stretch limit and none the 6% limit; three runs stop at 20 ns and four
-others at 5 ns, none at both.
+filter, so that no pixel pulses on a global light step at nominal (design
+notes 3.10 and 3.11). Every row bench starts from a dark-state nodeset
+(benches/row_nodeset.spice, written by scripts/nodeset.py), and no run of
+the sign-off needed ngspice's transient fallback for its operating point
+(design note 4.6).
+
+The fall-delay spread was traced to its devices with `make budget`
+(doc/mismatch.rst, section 2): on the pixel before the retune the
+photodiode load and the F stage, each 0.25/10 um, carried about 90% of
+the variance. They are now 0.4/16 um, with the F and F' loads 1.2 times
+their pixbias diodes to hold the delay settings (design note 3.11). `make
+mc SEED=7 SAMPLES=30` (its 20 ns half, with the four samples that stopped
+run again at 5 ns) gives a mean fall sigma of 2.29% and 2.48% and a worst
+of 3.32% and 3.51% at DSET 0 and 3, against 3.00%, 3.34%, 4.60% and
+5.16% before, so no sample of the 60 misses the 4% stretch limit. The
+pixel's gate area grew from 200.6 to 221.4 um2 and the photodiode node
+from 71.5 to 86.6 fF dark (datasheet, section 4). A larger pair closed
+the T window (doc/open_rows.rst, section 4).
+
+Two of the 32 row transients stop with "timestep too small": the
+direction run at ff_hot, DSET 3 (31.25 us, while the row recovers from
+all-dark) and the nominal mismatch run at ff_hot, DSET 3 (20.26 us, after
+the global light-off). Design note 4.4 traces such stops to ngspice
+retrying the kit's OSDI devices from a diverged Newton iterate, so the
+ten rows they feed stand in `signoff/pending` with reasons that start
+with "tool:". Both runs complete with a 5 ns maximum step through the
+stand-in configuration (benches/standin/standin.toml) and meet every row
+they feed. The stops move with the circuit: the tester run at ss_cold,
+DSET 0 and the model bench at ss_cold, which stopped on the pixel before
+the retune, complete now. The stand-in tables doc/standin.rst and
+doc/standin_10ns.rst, and `make robust` and `make bright`
+(doc/robust.rst, doc/bright_light.rst), are records of the pixel before
+the retune and were not run again.
 
 On a clean clone beside nothing but the tools, `.ci/run` passed with an
-empty HOME in 31.4 minutes on 8 cores with nothing else running (commit
-428b771, 2026-12-22): the row configuration ends SIGNOFF OPEN with only
-the pending rows open (its rows took 29.0 minutes and its planted faults
-1.2 minutes), both drawn blocks end SIGNOFF PASS, and `make test` passes
-70 tests. Its figures are those of the CI runs of 6c76128 and 150b626
-row for row. The CPU time of each bench of the row configuration, taken
-from the file times of its run folders in the sign-off run (each run is
-one ngspice or command process on one core), is:
+empty HOME in 33.5 minutes on 8 cores with nothing else running (commit
+7e0f481, 2026-12-22): the row configuration ends SIGNOFF OPEN with only
+the ten pending 'tool:' rows open (its rows took 31.0 minutes and its
+planted faults 1.2 minutes), the three drawn blocks end SIGNOFF PASS,
+and `make test` passes 78 tests. The CPU time of each bench of the row
+configuration, taken from the file times of its run folders in that
+sign-off run (each run is one ngspice or command process on one core),
+is:
 
-| bench | runs | core-minutes, CI of 428b771 | core-minutes, CI of 6c76128 |
+| bench | runs | core-minutes, CI of 7e0f481 | core-minutes, CI of 428b771 |
 |---|---|---|---|
-| tester | 6 | 79.8 | 69.3 |
-| direction | 6 | 58.6 | 52.3 |
-| mismatch | 16 | 47.0 | 43.3 |
-| supply | 2 | 19.7 | 18.6 |
-| model | 3 | 4.4 | 4.6 |
-| flicker | 2 | 3.9 | 3.1 |
-| master | 2 | 2.1 | 1.9 |
-| startup | 3 | 1.5 | 1.4 |
-| trim | 9 | 1.3 | 1.2 |
-| flow | 1 | 1.2 | 1.2 |
-| testpin, line, sequencer | 19 | 0.3 | 0.2 |
-| **sum** | 69 | **220.0** | **197.1** |
+| tester | 6 | 90.2 | 79.8 |
+| direction | 6 | 58.1 | 58.6 |
+| mismatch | 16 | 46.8 | 47.0 |
+| supply | 2 | 22.3 | 19.7 |
+| model | 3 | 4.8 | 4.4 |
+| flicker | 2 | 3.7 | 3.9 |
+| master | 2 | 2.2 | 2.1 |
+| startup | 3 | 1.6 | 1.5 |
+| trim | 9 | 1.6 | 1.3 |
+| flow | 1 | 1.3 | 1.2 |
+| testpin, line, sequencer | 19 | 0.4 | 0.3 |
+| **sum** | 69 | **232.9** | **220.0** |
 
-**The run budget of 200 core-minutes is not met in the latest runs.** The
-same runs with the same figures took 187.8 core-minutes in the CI run of
-150b626, 197.1 in that of 6c76128, 220.0 in that of 428b771 and 204.2 in
-that of d7354c0 (whose later commits touch only README.md and doc/; tester
-76.0, direction 50.8, mismatch 42.2, supply 20.3), and CI took 26.5,
-28.1, 31.4 and 29.2 minutes. The work did not change: the tester
-deck at tt, DSET 0, repeated on 2026-12-22 beside one other run, took
-73,798 Newton iterations in 784.6 s (10.6 ms each), where design note
-4.8 measured 73,869 iterations in 655 s (8.9 ms each), so the machine ran
-the same decks about 19% slower that day. The row has no margin against
-the speed of the machine, and the two runs that stop (the tester at
-ss_cold, DSET 0 after about 8 minutes, the model bench at ss_cold) would
-add about 6 core-minutes if they ran to their ends. The tester's six runs
-are the largest share (design notes 4.8 and 4.10). The stand-in and the
-5 ns reference runs are made outside CI and are not in that sum. CI's
-aim of 30 minutes on 8 cores was met in three of the four runs and
-missed in the third, by 1.4 minutes.
-`make typ` took 8.7 minutes on a fresh clone with an empty HOME on the
-idle machine (commit 6c76128), over its aim of 3 minutes: the build of
-the netlists, both layouts, their merged netlists, the model and the
-Python environment took 0.7 minutes, and the one direction run at tt,
-DSET 0 took 8.0, the cost of its 34 pixel events on the row's 1,597 PSP
-devices (design notes 4.5 and 4.8). `make settle`, whose deck
-also takes the dark-state nodeset while its supply ramps from 0 V, was
-run on the present pixel with the merged blocks (2026-12-22, commit
-c0fc1e6): the bias settles 47.8 us to 60.6 us after power-up and 43.6 us
-to 49.3 us after a DSET change (datasheet, section 5); each run's
-operating point came from gmin stepping, with no transient fallback.
+**The run budget of 200 core-minutes and the aim of 30 minutes of CI are
+not met.** The tester's six runs now all complete, at 14.3 to 16.1
+minutes each, where before the retune the run at ss_cold, DSET 0 stopped
+after about 8 minutes; that run alone adds about 6 core-minutes. The
+same runs of the pixel before the retune took 187.8, 197.1, 220.0 and
+204.2 core-minutes in four CI runs (150b626, 6c76128, 428b771, d7354c0)
+with identical figures, because the machine's speed moved by about 19%
+between days (design note 4.10). The tester is the largest share. The
+stand-in and the 5 ns reference runs are made outside CI and are not in
+that sum. `make typ` took 8.7 minutes on a fresh clone with an empty HOME
+on the idle machine (commit 6c76128, before the retune), over its aim of
+3 minutes.
 
 Four faults are planted, and the sign-off catches each: the start-up and
 layout faults above, a slip in the sequencer
 (tests/faults/seq_early_shift.patch, the shift one cycle early, caught by
 sequencer_bench), and a slip in the pixel (tests/faults/pixel_f_ratio.patch,
-the F stage drawn twice as wide), whose mismatch run now completes at the
-20 ns step with a mean fall delay of 1.310 us, outside the 0.9 to 1.1 us
-of delay_1us.
+the F stage drawn twice as wide), caught by delay_1us.
 
 ## 2 Set-up and runs
 
