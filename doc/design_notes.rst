@@ -292,12 +292,14 @@ where the end of the direction run at ss_cold, DSET 3 had only 1.7 us to
 spare, so it was not tried in the row.
 
 The second retune kept every direction margin at every corner (direction
-runs of commit a990551: T window at least 355 ns, null lead at least
-247 ns, narrowest preferred pulse 353 ns, all at ff_hot, DSET 0 or
-ss_cold, DSET 3). Its nominal mismatch run at ff_hot, DSET 3 then let two
+runs of commit a990551: T window at least 354.7 ns and narrowest
+preferred pulse 353.1 ns at ff_hot, DSET 0, null lead at least 246.8 ns
+at ss_cold, DSET 3). Its nominal mismatch run at ff_hot, DSET 3 then let two
 pixels' DIR cross VDD/2 for up to 0.62 ns, about 5 us after the global
 light-off, while F' and R recover. The glitch filter's gate capacitor MGC
-went from 1/1 um to 1/2 um, which doubles the filter time.
+went from 1/1 um to 1/2 um, twice the capacitance that sets the filter
+time. At 20 ns that run then stops (doc/open_rows.rst, section 2); at
+5 ns it completes with no excursion.
 
 3.12 Model load current
 -----------------------
