@@ -104,7 +104,7 @@ Tester pin hold                    0.2 V to 0.8 V through 100 Ohm
 The following table gives the figures of the specification rows, worst
 over the corners, delay settings and mismatch samples that each row names,
 from one whole ``signoff run signoff/sokbias.toml`` with Gear integration
-(the CI run of commit d7bbe41 on a clean clone). The reference, the master
+(the CI run of commit 7e0f481 on a clean clone). The reference, the master
 and the pixel bias diodes are extracted from their layouts, with their
 parallel fingers merged, in every bench; the pixel, injector and test
 mirror are schematics. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V,
@@ -354,7 +354,7 @@ Leg lines within 0.4 mV            8.7 us             26.0 us
 DIR pulse, preferred sweep         617 to 620 ns      772 to 774 ns
 ================================== ================== ==================
 
-In the CI run of commit d7bbe41 (retuned pixel, drawn blocks merged) the
+In the CI run of commit 7e0f481 (retuned pixel, drawn blocks merged) the
 tester bench read 16 ones and 16 zeros at every corner at DSET 0 and 3,
 with VBPI settled within 12.0 us (ff_hot, DSET 3) to 17.7 us (ss_cold,
 DSET 0) of INJ_EN and every DIR pulse of the preferred sweep 512 ns to

@@ -70,7 +70,7 @@ every run that completes meets them. Design notes 4.3 and 4.4 trace the
 stop to a Newton attempt that diverges when many gates flip in one step,
 and to ngspice retrying the kit's OSDI devices from that diverged
 iterate. On the retuned pixel with the three drawn blocks merged (CI run
-of d7bbe41) the runs that stop are these:
+of 7e0f481) the runs that stop are these:
 
 .. list-table::
    :header-rows: 1

@@ -37,7 +37,7 @@ the delays from the bias.
 ## 1 Results
 
 Every figure below comes from one whole run of `signoff run
-signoff/sokbias.toml` with Gear integration (the CI run of commit d7bbe41
+signoff/sokbias.toml` with Gear integration (the CI run of commit 7e0f481
 on a clean clone), in which every row bench and the trim search simulate
 the reference, the master and the pixel bias diodes extracted from their
 layouts (build/layout), with the parallel fingers of each device merged
