@@ -20,6 +20,9 @@ import os
 import re
 import sys
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from sokbias.delays import DelayError, sample_runs, table_falls  # noqa: E402
+
 DEVICE = re.compile(r"^(sg13_\w*[np]mos|cap_cmim|rppd|rhigh|rsil)$", re.I)
 
 # terminals of a device by its model: MOS d g s b, the rest two or three
@@ -143,25 +146,9 @@ def write_group(group, sources, out):
 # Shares
 # ------------------------------------------------------------------------------
 
-def read_falls(post, matched=16):
-    """Fall delays of pixels 0 to matched-1 from a mismatch run's post.log."""
-    falls = []
-    with open(post) as handle:
-        for line in handle:
-            words = line.split()
-            if len(words) >= 3 and words[0].isdigit() and int(words[0]) < matched:
-                falls.append(float(words[2]))
-    if len(falls) != matched:
-        raise BudgetError("%s: %d fall delays, expected %d" % (post, len(falls), matched))
-    return falls
-
-
 def pooled(folder, dset):
     """Pooled variance (%^2) of the fall delays about their row means, samples used, stopped."""
-    # signoff names a run by its parameters as given: dset=3 or dset=3.0
-    pattern = re.compile(r"^tt_dset_%d(\.0)?_sample_\d+$" % dset)
-    runs = sorted(path for path in glob.glob(os.path.join(folder, "spec", "mismatch", "tt_dset_*"))
-                  if pattern.match(os.path.basename(path)))
+    runs = sample_runs(folder, dset)
     if not runs:
         raise BudgetError("%s: no sample runs at DSET %d" % (folder, dset))
     squares = 0.0
@@ -173,7 +160,7 @@ def pooled(folder, dset):
         if not os.path.isfile(post):
             stopped.append(os.path.basename(run))
             continue
-        falls = read_falls(post)
+        falls = table_falls(post)
         mean = sum(falls) / len(falls)
         squares += sum((100.0 * (fall / mean - 1.0)) ** 2 for fall in falls)
         freedom += len(falls) - 1
@@ -215,7 +202,7 @@ def main(argv=None):
         if not args.group or not args.out:
             parser.error("give a group and --out, or --table")
         write_group(args.group, args.source or ["build/netlist", "build/merged"], args.out)
-    except (BudgetError, OSError) as error:
+    except (BudgetError, DelayError, OSError) as error:
         print("error: %s" % error, file=sys.stderr)
         return 1
     return 0

@@ -22,7 +22,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from sokbias.delays import DelayError, load, read_raw  # noqa: E402
+from sokbias.delays import DelayError, load, read_raw, table_falls  # noqa: E402
+from sokbias.delays import sample_runs as mismatch_samples  # noqa: E402
 
 SIZE = (6.4, 4.8)
 DPI = 100
@@ -83,20 +84,11 @@ def transient(path):
 
 
 def pixel_falls(folder):
-    """Fall delays in us at F of the matched pixels, from the table in
-    post.log: pixel, rise_us, fall_us, and fall_logic_us where the bench
-    takes the restored edge too."""
-    path = os.path.join(folder, "post.log")
-    falls = {}
-    for line in read_text(path).splitlines():
-        fields = line.split()
-        if len(fields) in (3, 4) and fields[0].isdigit():
-            falls[int(fields[0])] = float(fields[2])
-    missing = [pixel for pixel in range(MATCHED)
-               if pixel not in falls or not numpy.isfinite(falls[pixel])]
-    if missing:
-        raise PlotError(f"{path}: no fall delay for pixels {missing}")
-    return numpy.array([falls[pixel] for pixel in range(MATCHED)])
+    """Fall delays in us at F of the matched pixels, from the table in post.log."""
+    try:
+        return numpy.array(table_falls(os.path.join(folder, "post.log"), MATCHED))
+    except DelayError as error:
+        raise PlotError(str(error)) from error
 
 
 # ------------------------------------------------------------------------------
@@ -330,8 +322,7 @@ def plot_startup(args):
 # ------------------------------------------------------------------------------
 
 def sample_runs(folder, dset):
-    pattern = os.path.join(folder, "spec", "mismatch", f"tt_dset_{dset}*_sample_*")
-    runs = sorted(glob.glob(pattern), key=lambda run: int(run.rsplit("_", 1)[1]))
+    runs = mismatch_samples(folder, dset)
     if not runs:
         raise PlotError(f"{folder}: no mismatch samples at DSET {dset}")
     return runs

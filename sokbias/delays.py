@@ -11,6 +11,7 @@ are its excursions above VDD/2.
 """
 
 import argparse
+import glob
 import math
 import os
 import re
@@ -214,6 +215,41 @@ def row_delays(path, pixels, prefix="xrow.xpix", vdd=None):
 def spread_pct(values):
     values = numpy.asarray(values, dtype=float)
     return 100.0 * float(numpy.std(values, ddof=1) / numpy.mean(values))
+
+
+# ------------------------------------------------------------------------------
+# Records of mismatch runs
+# ------------------------------------------------------------------------------
+
+def sample_runs(folder, dset):
+    """Run folders of the mismatch samples at one DSET under a signoff folder,
+    in sample order. signoff names a run by its parameters as given, so a
+    sample at DSET 3 is tt_dset_3_sample_N or tt_dset_3.0_sample_N."""
+    pattern = re.compile(r"^tt_dset_%d(\.0)?_sample_(\d+)$" % dset)
+    runs = []
+    for path in glob.glob(os.path.join(folder, "spec", "mismatch", "tt_dset_*")):
+        match = pattern.match(os.path.basename(path))
+        if match:
+            runs.append((int(match.group(2)), path))
+    return [path for _, path in sorted(runs)]
+
+
+def table_falls(path, matched=16):
+    """Fall delays in us at F of pixels 0 to matched-1, from the table that
+    main prints: pixel, rise_us, fall_us, and fall_logic_us with --restored."""
+    if not os.path.isfile(path):
+        raise DelayError(f"{path}: no such file")
+    falls = {}
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if len(fields) in (3, 4) and fields[0].isdigit():
+                falls[int(fields[0])] = float(fields[2])
+    missing = [pixel for pixel in range(matched)
+               if pixel not in falls or not math.isfinite(falls[pixel])]
+    if missing:
+        raise DelayError(f"{path}: no fall delay for pixels {missing}")
+    return [falls[pixel] for pixel in range(matched)]
 
 
 # ------------------------------------------------------------------------------

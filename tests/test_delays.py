@@ -231,3 +231,22 @@ def test_missing_direction_output_fails(simulate, capsys):
     assert "node dir1 is not in the record" in capsys.readouterr().err
     assert delays.main([str(simulate("known_delays")), "--pixels", "3", "--pulses"]) == 1
     assert "node dir0 is not in the record" in capsys.readouterr().err
+
+
+def test_sample_runs_take_both_names_in_sample_order(tmp_path):
+    for name in ("tt_dset_3.0_sample_70010", "tt_dset_3_sample_70002", "tt_dset_0_sample_70001",
+                 "tt_dset_3.0_tmax_5n_sample_1", "tt_dset_3"):
+        (tmp_path / "spec" / "mismatch" / name).mkdir(parents=True)
+    runs = delays.sample_runs(str(tmp_path), 3)
+    assert [run.rsplit("/", 1)[1] for run in runs] == ["tt_dset_3_sample_70002", "tt_dset_3.0_sample_70010"]
+
+
+def test_table_falls_needs_every_matched_pixel(tmp_path):
+    post = tmp_path / "post.log"
+    rows = [f"{pixel:>5}  1.9  {1.0 + pixel / 100:.4f}  1.3" for pixel in range(17)]
+    post.write_text("pixel rise_us fall_us fall_logic_us\n" + "\n".join(rows) + "\nfall_mean_us = 1.07\n")
+    falls = delays.table_falls(str(post))
+    assert len(falls) == 16 and falls[0] == 1.0 and falls[15] == pytest.approx(1.15)
+    post.write_text("\n".join(rows[:15]) + "\n")
+    with pytest.raises(delays.DelayError, match=r"pixels \[15\]"):
+        delays.table_falls(str(post))
