@@ -38,6 +38,61 @@ proc ends {dummies active} {
 }
 
 # ------------------------------------------------------------------------------
+# Kit devices
+# ------------------------------------------------------------------------------
+# A kind is one device of the kit's generator, kept as a cell definition with
+# its orientation (0 as the generator draws it), its size and the centres of
+# its terminals from its lower-left corner. Blocks keep their kinds in the
+# global dict kinds.
+
+proc copy {def orient name} {
+    if {$orient eq "0"} { getcell $def } else { getcell $def $orient }
+    identify $name
+}
+
+proc probe {kind type w l orient} {
+    box 0 0 0 0
+    magic::gencell sg13g2::$type GEN_$kind w $w l $l nf 1 m 1 \
+        viasrc 0 viadrn 0 viagate 0 topc 1 botc 0
+    set def [instance list celldef GEN_$kind]
+    select cell GEN_$kind
+    delete
+    box 0 0 0 0
+    copy $def $orient PROBE_$kind
+    select cell PROBE_$kind
+    lassign [box values] bx1 by1 bx2 by2
+    set offsets {}
+    foreach t {D S G} {
+        goto PROBE_$kind/$t
+        lassign [box values] tx ty
+        dict set offsets $t [list [expr {$tx - $bx1}] [expr {$ty - $by1}]]
+    }
+    select cell PROBE_$kind
+    delete
+    return [dict create def $def orient $orient \
+        w [expr {$bx2 - $bx1}] h [expr {$by2 - $by1}] offsets $offsets]
+}
+
+proc size {kind key} {
+    global kinds
+    return [dict get $kinds $kind $key]
+}
+
+# copy with its lower-left corner at (x, y), returned with its terminal centres
+proc place {kind name x y} {
+    global kinds
+    set x [snap $x]
+    set y [snap $y]
+    box $x $y $x $y
+    copy [dict get $kinds $kind def] [dict get $kinds $kind orient] $name
+    set d [dict create x $x y $y]
+    dict for {t o} [dict get $kinds $kind offsets] {
+        dict set d $t [list [expr {$x + [lindex $o 0]}] [expr {$y + [lindex $o 1]}]]
+    }
+    return $d
+}
+
+# ------------------------------------------------------------------------------
 # Output
 # ------------------------------------------------------------------------------
 # An array of whole units (the reference core) ends its line with the word

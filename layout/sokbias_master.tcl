@@ -146,57 +146,14 @@ set KINDS {
 }
 set kinds {}
 
-proc copy {def orient name} {
-    if {$orient eq "0"} { getcell $def } else { getcell $def $orient }
-    identify $name
-}
-
 foreach {kind spec} $KINDS {
     lassign $spec type w l orient
-    box 0 0 0 0
-    magic::gencell sg13g2::$type GEN_$kind w $w l $l nf 1 m 1 \
-        viasrc 0 viadrn 0 viagate 0 topc 1 botc 0
-    set def [instance list celldef GEN_$kind]
-    select cell GEN_$kind
-    delete
-    box 0 0 0 0
-    copy $def $orient PROBE_$kind
-    select cell PROBE_$kind
-    lassign [box values] bx1 by1 bx2 by2
-    set offsets {}
-    foreach t {D S G} {
-        goto PROBE_$kind/$t
-        lassign [box values] tx ty
-        dict set offsets $t [list [expr {$tx - $bx1}] [expr {$ty - $by1}]]
-    }
-    select cell PROBE_$kind
-    delete
-    dict set kinds $kind [dict create def $def orient $orient \
-        w [expr {$bx2 - $bx1}] h [expr {$by2 - $by1}] offsets $offsets]
-}
-
-proc size {kind axis} {
-    global kinds
-    return [dict get $kinds $kind $axis]
+    dict set kinds $kind [probe $kind $type $w $l $orient]
 }
 
 proc offset {kind t axis} {
     global kinds
     return [lindex [dict get $kinds $kind offsets $t] [expr {$axis eq "x" ? 0 : 1}]]
-}
-
-# copy with its lower-left corner at (x, y), returned with its terminal centres
-proc place {kind name x y} {
-    global kinds
-    set x [snap $x]
-    set y [snap $y]
-    box $x $y $x $y
-    copy [dict get $kinds $kind def] [dict get $kinds $kind orient] $name
-    set d [dict create x $x y $y]
-    dict for {t o} [dict get $kinds $kind offsets] {
-        dict set d $t [list [expr {$x + [lindex $o 0]}] [expr {$y + [lindex $o 1]}]]
-    }
-    return $d
 }
 
 # upright dummy: one Metal1 plate over both strips and the gate contact,

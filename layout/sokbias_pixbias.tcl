@@ -76,54 +76,12 @@ proc tap {type x1 y1 x2 y2} {
 set ORIENT 90
 set kinds  {}
 
-proc copy {def name} {
-    global ORIENT
-    getcell $def $ORIENT
-    identify $name
-}
-
 dict for {kind spec} $DEVICES {
     lassign $spec type w l fingers
-    box 0 0 0 0
-    magic::gencell sg13g2::$type GEN_$kind w $w l $l nf 1 m 1 \
-        viasrc 0 viadrn 0 viagate 0 topc 1 botc 0
-    set def [instance list celldef GEN_$kind]
-    select cell GEN_$kind
-    delete
-    box 0 0 0 0
-    copy $def PROBE_$kind
-    select cell PROBE_$kind
-    lassign [box values] bx1 by1 bx2 by2
-    set offsets {}
-    foreach t {D S G} {
-        goto PROBE_$kind/$t
-        lassign [box values] tx ty
-        dict set offsets $t [list [expr {$tx - $bx1}] [expr {$ty - $by1}]]
-    }
-    select cell PROBE_$kind
-    delete
-    set width [expr {$bx2 - $bx1}]
-    dict set kinds $kind [dict create def $def fingers $fingers w $width h [expr {$by2 - $by1}] \
-        pitch [snap [expr {$width + $GAP}]] offsets $offsets]
-}
-
-proc size {kind key} {
-    global kinds
-    return [dict get $kinds $kind $key]
-}
-
-# copy with its lower-left corner at (x, y), returned with its terminal centres
-proc place {kind name x y} {
-    global kinds
-    set x [snap $x]
-    set y [snap $y]
-    box $x $y $x $y
-    copy [dict get $kinds $kind def] $name
-    set d [dict create x $x y $y]
-    dict for {t o} [dict get $kinds $kind offsets] {
-        dict set d $t [list [expr {$x + [lindex $o 0]}] [expr {$y + [lindex $o 1]}]]
-    }
-    return $d
+    set probed [probe $kind $type $w $l $ORIENT]
+    dict set probed fingers $fingers
+    dict set probed pitch [snap [expr {[dict get $probed w] + $GAP}]]
+    dict set kinds $kind $probed
 }
 
 # dummy: one Metal1 plate over both strips and the gate contact, with a
