@@ -161,8 +161,9 @@ pad VSS [expr {($NX0 + $NX1 + 0.5) / 2.0}] [expr {$RAIL / 2.0}]
 # pMOS arrays
 # ------------------------------------------------------------------------------
 # Matching: PS and PL are each one upright finger of their pixel load's
-# size (the F load and the F' load), each between two dummies of the same
-# unit, and the pixel's loads must be drawn the same way. PL is stacked
+# length (the F load and the F' load, which are 1.2 times as wide), each
+# between two dummies of the same unit, and the pixel's loads must be drawn
+# in the same orientation. PL is stacked
 # above PS in the same well, each on its own VDD rail, so that neither
 # array has the other as a neighbour along its length.
 

@@ -99,7 +99,8 @@ devices and 58 ports match, 5,167 fF of wiring):
 
 The pixel bias block (layout/sokbias_pixbias.tcl, 22.2 by 83.8 um) draws
 the PS, PL and NL diodes of one pixel, each one upright finger of the
-size of the pixel device it biases with a dummy at each end. Its own row
+length of the pixel device it biases (the F and F' loads are 1.2 times as
+wide) with a dummy at each end. Its own row
 takes sixteen copies at the PS leg current and holds the spread of the
 current that each diode sets in a mismatch-free copy of the F load to
 1.3%, half in variance of the 1.8% that the design budget gives the
