@@ -102,7 +102,7 @@ the PS, PL and NL diodes of one pixel, each one upright finger of the
 length of the pixel device it biases (the F and F' loads are 1.2 times as
 wide) with a dummy at each end. Its own row
 takes sixteen copies at the PS leg current and holds the spread of the
-current that each diode sets in a mismatch-free copy of the F load to
+current that each diode sets in a mismatch-free copy of its own unit to
 1.3%, half in variance of the 1.8% that the design budget gives the
 diode against the pixel load (sokbias architecture, section 3.1). There is no
 locked limits file for this block, so its kind, corners and row are in
