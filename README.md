@@ -37,8 +37,8 @@ the delays from the bias.
 ## 1 Results
 
 Every figure below comes from one whole run of `signoff run
-signoff/sokbias.toml` with Gear integration (the CI run of commit 7e0f481
-on a clean clone), in which every row bench and the trim search simulate
+signoff/sokbias.toml` with Gear integration (the CI run of commit e0efa3b
+on a clean clone; that of 7e0f481 gave the same figures), in which every row bench and the trim search simulate
 the reference, the master and the pixel bias diodes extracted from their
 layouts (build/layout), with the parallel fingers of each device merged
 into one instance (build/merged), and the pixel, injector and test mirror
@@ -156,29 +156,30 @@ doc/standin_10ns.rst, and `make robust` and `make bright`
 the retune and were not run again.
 
 On a clean clone beside nothing but the tools, `.ci/run` passed with an
-empty HOME in 33.5 minutes on 8 cores with nothing else running (commit
-7e0f481, 2026-12-22): the row configuration ends SIGNOFF OPEN with only
-the ten pending 'tool:' rows open (its rows took 31.0 minutes and its
-planted faults 1.2 minutes), the three drawn blocks end SIGNOFF PASS,
-and `make test` passes 78 tests. The CPU time of each bench of the row
-configuration, taken from the file times of its run folders in that
-sign-off run (each run is one ngspice or command process on one core),
-is:
+empty HOME in 33.8 minutes on 8 cores with nothing else running (commit
+e0efa3b, 2026-12-23; the commits after it change only comments and
+texts): the row configuration ends SIGNOFF OPEN with only the ten
+pending 'tool:' rows open (its rows took 31.3 minutes and its planted
+faults 1.2 minutes), the three drawn blocks end SIGNOFF PASS, and `make
+test` passes 80 tests. Its figures equal those of the CI run of 7e0f481,
+row for row. The CPU time of each bench of the row configuration, taken
+from the file times of its run folders in the sign-off run (each run is
+one ngspice or command process on one core), is:
 
-| bench | runs | core-minutes, CI of 7e0f481 | core-minutes, CI of 428b771 |
-|---|---|---|---|
-| tester | 6 | 90.2 | 79.8 |
-| direction | 6 | 58.1 | 58.6 |
-| mismatch | 16 | 46.8 | 47.0 |
-| supply | 2 | 22.3 | 19.7 |
-| model | 3 | 4.8 | 4.4 |
-| flicker | 2 | 3.7 | 3.9 |
-| master | 2 | 2.2 | 2.1 |
-| startup | 3 | 1.6 | 1.5 |
-| trim | 9 | 1.6 | 1.3 |
-| flow | 1 | 1.3 | 1.2 |
-| testpin, line, sequencer | 19 | 0.4 | 0.3 |
-| **sum** | 69 | **232.9** | **220.0** |
+| bench | runs | core-minutes, CI of e0efa3b | core-minutes, CI of 7e0f481 | core-minutes, CI of 428b771 |
+|---|---|---|---|---|
+| tester | 6 | 88.3 | 90.2 | 79.8 |
+| direction | 6 | 60.1 | 58.1 | 58.6 |
+| mismatch | 16 | 53.3 | 46.8 | 47.0 |
+| supply | 2 | 21.6 | 22.3 | 19.7 |
+| model | 3 | 4.9 | 4.8 | 4.4 |
+| flicker | 2 | 3.4 | 3.7 | 3.9 |
+| master | 2 | 2.0 | 2.2 | 2.1 |
+| startup | 3 | 1.7 | 1.6 | 1.5 |
+| trim | 9 | 1.4 | 1.6 | 1.3 |
+| flow | 1 | 1.4 | 1.3 | 1.2 |
+| testpin, line, sequencer | 19 | 0.3 | 0.4 | 0.3 |
+| **sum** | 69 | **238.4** | **232.9** | **220.0** |
 
 **The run budget of 200 core-minutes and the aim of 30 minutes of CI are
 not met.** The tester's six runs now all complete, at 14.3 to 16.1
