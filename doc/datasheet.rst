@@ -116,8 +116,8 @@ Parameter                              Limit           Worst          Condition
 Fall-delay mismatch, sigma/mean        6 % (4 % aim)   3.20 %         tt, DSET 3, 10 of 10 runs
 Reference error after trim             5 %             1.72 %         ss_cold, 27 C, 1.08 V
 Reference change, 1.08 V to 1.32 V     3 %             1.32 %         ss_cold
-Start-up after a 1 us ramp             20 us           4.01 us        ss_cold
-Start-up after a 10 ms ramp            20 us           0 us           every corner
+Start-up after a 1 us ramp             20 us           4.01 us        ss_cold, start-up bench (below)
+Start-up after a 10 ms ramp            20 us           0 us           every corner, start-up bench
 Test pin copy error, 0.2 V to 0.8 V    2 %             0.55 %         ss_cold, 5 samples
 Preferred-direction pulses             16              16             5 of 6 runs, 6th at 5 ns
 Null-direction pulses                  0               0              5 of 6 runs, 6th at 5 ns
@@ -142,7 +142,12 @@ meets the 4% aim in all ten samples (1.39% to 2.99% at DSET 0, 1.47% to
 under the bright bar and 7.83 uA settled lit at DSET 0, and 3.73 uA,
 5.54 uA and 5.59 uA at DSET 3, with the 1 uA of the test pin subtracted.
 The tester and logic rows are described in sections 6 and 8, and the
-model in section 7.
+model in section 7. The start-up figures come from the start-up bench,
+which feeds the reference into the master input alone (the master's legs
+on the rails, no test mirror and no pixel bias diodes) and starts its
+transient from the state that its on-state node guess leaves; in the row
+the test mirror also loads VBP and VBPC, and the reference starts later
+than these figures say.
 
 The direction bench prints the timing margins below (limits of the
 project's own), over the five direction runs that complete at 20 ns and
@@ -293,6 +298,10 @@ INJ0..INJ16 output    injector of pixel N on
 TDO         output    test data, one bit per cycle, pixel 0 first
 =========== ========= ====================================================
 
+Outside test mode RST_N must be held low, or pulsed low once the supply is
+up: the sequencer's registers power up unknown, and INJ_EN and INJ are
+forced off only by RST_N or by a TCLK rising edge with TEST_EN low.
+
 With TEST_EN high the sequencer raises INJ_EN, waits 32 cycles for the
 injector line and the bias to settle, clears the capture flops and lights
 the pixels one per cycle from pixel 0 to pixel 16 as a thermometer code.
@@ -420,19 +429,19 @@ gate-drain capacitance, which the model leaves out. Before the retune the
 model was 1.8% to 6.6% short everywhere (commit c0fc1e6).
 
 The false-direction rate was taken, on an earlier pixel before the retune
-of design note 3.11, from 1000 rows drawn from the model at
-tt (``make falsedir``, seed 7, 12 minutes on two cores). The spreads of
-each pixel's I_ps, I_pl, I_n, k_F and k_F' come from six mismatch runs of
-the schematic master, 17 pixbias loads and 17 pixels with the kit's
-mismatch models: 1.3%, 1.7%, 1.5%, 7.3% and 7.0% at DSET 0, and 1.8%, 2.2%,
-2.0%, 9.0% and 8.6% at DSET 3. Each row ran the direction stimulus at DSET
-0 and 3. There was no null pulse and no missed preferred pulse in 64,000
-pixel events, and the narrowest preferred pulse was 678 ns at DSET 0 and
-805 ns at DSET 3. The model is checked on transistors only for the fall
-delay. Its light-on timing and its pulse decisions (the extracted inverter
-trips, no gate delay) are not, the draws are independent, so the
-photodiode load that k_F and k_F' share is not correlated, and the
-capacitors get no mismatch.
+of design note 3.11, from 1000 rows drawn from the model at tt (``make
+falsedir``, seed 7, 12 minutes on two cores). The spreads of each pixel's
+I_ps, I_pl, I_n, k_F and k_F' come from six mismatch runs of the schematic
+master, 17 pixbias loads and 17 pixels with the kit's mismatch models:
+1.3%, 1.7%, 1.5%, 7.3% and 7.0% at DSET 0, and 1.8%, 2.2%, 2.0%, 9.0% and
+8.6% at DSET 3. Each row ran the direction stimulus (light-on edges only,
+every pixel turned dark at once) at DSET 0 and 3. There was no null pulse
+and no missed preferred pulse in 64,000 pixel events, and the narrowest
+preferred pulse was 678 ns at DSET 0 and 805 ns at DSET 3. The model is
+checked on transistors only for the fall delay. Its light-on timing and
+its pulse decisions (the extracted inverter trips, no gate delay) are not,
+the draws are independent, so the photodiode load that k_F and k_F' share
+is not correlated, and the capacitors get no mismatch.
 
 8. Sequencer layout
 ===================
@@ -495,10 +504,13 @@ At trim code 1000 the reference rises with temperature, from 0.899 uA at
 
    Reference current against supply at tt.
 
-After the 1 us ramp at ss_cold the reference stays below 10% of its final
-0.803 uA until 4.07 us, passes half of it at 4.34 us and enters the 1%
-band at 5.01 us, 4.01 us after t0 (the supply reaching 1.08 V). The bench
-records only the current, so the supply trace is the ramp of its source.
+After the 1 us ramp at ss_cold, on the start-up bench (the reference into
+the master input alone, without the test mirror, its transient started
+from the bench's on-state node guess; the row's reference starts later),
+the reference stays below 10% of its final 0.803 uA until 4.07 us, passes
+half of it at 4.34 us and enters the 1% band at 5.01 us, 4.01 us after t0
+(the supply reaching 1.08 V). The bench records only the current, so the
+supply trace is the ramp of its source.
 
 .. figure:: plots/startup_ss_cold.png
 

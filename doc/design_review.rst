@@ -292,9 +292,9 @@ schematic, in the run named in the README's results table.
 ==========================
 
 A review of the drawn row, with a whole ``signoff run`` on a clean clone
-and the waveforms of its mismatch runs, found the cases R25 to R38. R32
-and R35 concern the run time. Unless the last
-column names another run, the figures are from the row benches in the
+and the waveforms of its mismatch runs, found the cases R25 to R38, and a
+read of the datasheet against its benches found R39. R32 and R35 concern
+the run time. Unless the last column names another run, the figures are from the row benches in the
 sign-off run named in the README's results table, with the reference and
 master extracted.
 
@@ -464,3 +464,10 @@ master extracted.
        blocks: every run has a figure at one step, none stops at both.
      - The open-rows note, section 2; doc/robust.rst,
        doc/bright_light.rst, doc/mismatch.rst.
+   * - R39
+     - The datasheet gave the start-up bench's figure as the row's, left
+       RST_N's state outside test mode unsaid, and did not name the
+       false-direction stimulus.
+     - minor
+     - The conditions are named; RST_N must be low or pulsed low.
+     - Datasheet, sections 4, 6, 7 and 9.

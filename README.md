@@ -53,8 +53,8 @@ retuned for the fall-delay spread (design note 3.11).
 | fall_mismatch_logic (project) | at most 6 % | 2.92 % | tt, DSET 3, sample 3 | drawn blocks | mismatch | met |
 | iref_trimmed | at most 5 % | 1.72 % | ss_cold, 27 C, 1.08 V | reference and master extracted | trim | met |
 | iref_line | at most 3 % | 1.32 % | ss_cold | reference and master extracted | line | met |
-| startup_ramp_1us | at most 20 us | 4.01 us | ss_cold | reference and master extracted | startup | met |
-| startup_ramp_10ms | at most 20 us | 0 us | every corner | reference and master extracted | startup | met |
+| startup_ramp_1us | at most 20 us | 4.01 us | ss_cold; reference into the master input alone, no test mirror, transient started from the bench's on-state node guess (the row's reference starts later) | reference and master extracted | startup | met |
+| startup_ramp_10ms | at most 20 us | 0 us | every corner; same bench | reference and master extracted | startup | met |
 | testpin_copy | at most 2 % | 0.55 % | ss_cold, sample 5 | drawn blocks | testpin, 5 samples | met |
 | direction_typ | 0 errors | 0 | tt, DSET 0 | drawn blocks | direction | met |
 | direction_preferred | at least 16 | 16 | every corner and DSET; ff_hot, DSET 3 at 5 ns | drawn blocks | direction | **open** (tool): ff_hot, DSET 3 stops at 31.25 us at 20 ns |
