@@ -46,12 +46,12 @@ C {lab_pin.sym} 380 -200 0 0 {name=l18 lab=VPS}
 C {lab_pin.sym} 420 -230 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 420 -200 0 1 {name=l20 lab=VDD}
 T {F load, 1.2 times the PS diode, centres the 1 us and 4 us delays} 490 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=M6 l=10u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=M6 l=10u w=5.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -170 0 1 {name=l21 lab=FP}
 C {lab_pin.sym} 780 -200 0 0 {name=l22 lab=VPL}
 C {lab_pin.sym} 820 -230 0 1 {name=l23 lab=VDD}
 C {lab_pin.sym} 820 -200 0 1 {name=l24 lab=VDD}
-T {F' load, 1.2 times the PL diode, keeps I_pl = I_ps} 890 -210 0 0 0.2 0.2 {}
+T {F' load, 2.7 times the PL diode: F' recovers before F on light-off} 890 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -200 0 0 {name=M7 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -170 0 1 {name=l25 lab=R}
 C {lab_pin.sym} 1580 -200 0 0 {name=l26 lab=SWG}

@@ -103,8 +103,13 @@ Tester pin hold                    0.2 V to 0.8 V through 100 Ohm
 
 The following table gives the figures of the specification rows, worst
 over the corners, delay settings and mismatch samples that each row names,
-from one whole ``signoff run signoff/sokbias.toml`` with Gear integration
-(the CI run of commit 7e0f481 on a clean clone). The reference, the master
+from ``signoff sim`` runs of every row bench on the present pixel (the
+direction bench at each corner and setting, and the tester, mismatch,
+flicker, supply and model benches in one run, on the commit that sets the
+F' load of design note 3.13), with Gear integration; the reference, test
+pin and logic rows, which the pixel does not touch, are from the CI run of
+commit 7e0f481 on a clean clone. No whole sign-off run was made on the
+present pixel. The reference, the master
 and the pixel bias diodes are extracted from their layouts, with their
 parallel fingers merged, in every bench; the pixel, injector and test
 mirror are schematics. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V,
@@ -119,28 +124,28 @@ Reference change, 1.08 V to 1.32 V     3 %             1.32 %         ss_cold
 Start-up after a 1 us ramp             20 us           4.01 us        ss_cold, start-up bench (below)
 Start-up after a 10 ms ramp            20 us           0 us           every corner, start-up bench
 Test pin copy error, 0.2 V to 0.8 V    2 %             0.55 %         ss_cold, 5 samples
-Preferred-direction pulses             16              16             5 of 6 runs, 6th at 5 ns
-Null-direction pulses                  0               0              5 of 6 runs, 6th at 5 ns
+Preferred-direction pulses             16              16             every corner, DSET 0 and 3
+Null-direction pulses                  0               0              every corner, DSET 0 and 3
+Preferred pulses on a dark edge        16              16             every corner, DSET 0 and 3
+Null pulses on a dark edge             0               0              every corner, DSET 0 and 3
 Pulses under 100 kHz flicker           0               0              tt, DSET 0 and 3
-Supply current, injector off           12 uA           7.83 uA        tt, DSET 0, lit
+Supply current, injector off           12 uA           8.58 uA        tt, DSET 0, lit
 Injector current                       90 to 110 nA    99.5 to 100.1  tt, DSET 0 and 3
-Wrong tester bits                      0               0              every corner, DSET 0 and 3
-Model against transistors, fall delay  10 %            6.45 %         ff_hot
+Wrong tester bits                      0               0              5 of 6 runs, ss_cold, DSET 0 stops
+Model against transistors, fall delay  10 %            6.60 %         ff_hot
 Sequencer testbench failures           0               0              RTL in Icarus
 Unknown outputs after reset            0               0              RTL in Icarus
 Routing violations of the sequencer    0               0              OpenROAD flow
 Sequencer slack, slow and fast         0 ns            0.407, 0.168   hold, 5 % derate
 ====================================== =============== ============== ==========================
 
-Two runs stop with "timestep too small" and give no figure: the direction
-run at ff_hot, DSET 3 (31.25 us, while the row recovers from all-dark)
-and the nominal mismatch run at ff_hot, DSET 3 (20.26 us, after the
-global light-off). Both complete with a 5 ns maximum step and meet every
-row they feed (doc/open_rows.rst, section 2). The fall-delay mismatch
+One run stops with "timestep too small" and gives no figure: the tester
+run at ss_cold, DSET 0 (41.91 us); no stand-in of it was made on the
+present pixel (doc/open_rows.rst, section 2). The fall-delay mismatch
 meets the 4% aim in all ten samples (1.39% to 2.99% at DSET 0, 1.47% to
-3.20% at DSET 3). The supply bench gives 5.23 uA settled dark, 6.71 uA
-under the bright bar and 7.83 uA settled lit at DSET 0, and 3.73 uA,
-5.54 uA and 5.59 uA at DSET 3, with the 1 uA of the test pin subtracted.
+3.20% at DSET 3). The supply bench gives 5.23 uA settled dark, 6.86 uA
+under the bright bar and 8.58 uA settled lit at DSET 0, and 3.73 uA,
+5.56 uA and 5.76 uA at DSET 3, with the 1 uA of the test pin subtracted.
 The tester and logic rows are described in sections 6 and 8, and the
 model in section 7. The start-up figures come from the start-up bench,
 which feeds the reference into the master input alone (the master's legs
@@ -149,31 +154,39 @@ transient from the state that its on-state node guess leaves; in the row
 the test mirror also loads VBP and VBPC, and the reference starts later
 than these figures say.
 
-The direction bench prints the timing margins below (limits of the
-project's own), over the five direction runs that complete at 20 ns and
-the sixth (ff_hot, DSET 3) at 5 ns. The preferred pulse is taken as its
-area over VDD, and the end margin is the time from the slowest restored R
-edge of the preferred sweep to the end of the run.
+The direction bench passes a bright bar through the row each way, so
+every pixel sees a light-on edge and then a dark edge in both directions.
+It prints the timing margins below (limits of the project's own where
+given) over its six runs, all complete at 20 ns. The pulses are taken as
+their area over VDD. The end margin is the smallest time from R's
+restored light-on edge to the pixel's own dark edge, or from the last
+restored edge of a light-off to the end of the run; the recovery runs
+from a pixel's light-off until its R is back above VDD/2. On the dark
+edge R follows F' through the pixel's own SWG and R stages, so the lead
+of T's rise over F''s recovery is a chain of the pixel's own gates.
 
 ========================================= =========== ============ =====================
 Margin                                    Limit       Worst        Condition
 ========================================= =========== ============ =====================
-T window, F's restored edge ahead of R's  200 ns      354.8 ns     ff_hot, DSET 0
-Null lead, S falling ahead of T rising    150 ns      246.8 ns     ss_cold, DSET 3
-Recovery after all-dark                   20 us       5.13 us      tt, DSET 3
-Preferred DIR pulse                       300 ns      352.8 ns     ff_hot, DSET 0
-End of the run after the last R edge      1 us        1.65 us      ss_cold, DSET 3
+T window, F's restored edge ahead of R's  200 ns      548.4 ns     ff_hot, DSET 0
+Null lead, S falling ahead of T rising    150 ns      201.7 ns     ss_cold, DSET 3
+Recovery after a pixel's light-off        20 us       3.07 us      tt, DSET 3
+Preferred DIR pulse                       300 ns      546.3 ns     ff_hot, DSET 0
+End margin                                1 us        1.10 us      ss_cold, DSET 3
+Dark edge, T rising after F' recovers     none        66.4 ns      ff_hot, DSET 0
+Preferred DIR pulse on a dark edge        none        297.2 ns     ff_hot, DSET 0
 ========================================= =========== ============ =====================
 
 The mismatch bench also takes the fall delay at FBR, the restored edge of
 F that the logic uses, and counts the DIR pulses of its two global light
-steps. In the same CI run (tt, five samples at each setting) the sigma at
-the restored edge is 1.32% to 2.73% at DSET 0 and 1.40% to 2.92% at
-DSET 3, and the mean lies 0.26 us (DSET 0) and 1.37 us (DSET 3) after F
+steps. In the same runs (tt, five samples at each setting) the sigma at
+the restored edge is 1.30% to 2.71% at DSET 0 and 1.35% to 2.84% at
+DSET 3, and the mean lies 0.24 us (DSET 0) and 1.37 us (DSET 3) after F
 at tt with no mismatch. With no mismatch no pixel's DIR crosses VDD/2 on
 either global step at any corner, DSET 0 or 3 (row global_step_pulses,
-design notes 3.10 and 3.11; ff_hot, DSET 3 at 5 ns). With mismatch the
-two S inputs of a pixel flip tens of nanoseconds apart and the pulse
+design notes 3.10 and 3.11). With mismatch (samples of the CI run of
+commit 7e0f481, before the F' load change of design note 3.13) the two S
+inputs of a pixel flip tens of nanoseconds apart and the pulse
 passes the filter: 14 to 16 of the 16 pixels pulse on the two global
 steps at DSET 0, the widest for 125.2 ns, and 0 to 4 at DSET 3, the
 widest for 365.7 ns. Such pulses are long enough for a capture flop: with
@@ -212,7 +225,11 @@ Mean fall sigma, DSET 0 and 3          3.00 %, 3.34 %       2.29 %, 2.48 %
 Worst fall sigma of 30, DSET 0 and 3   4.60 %, 5.16 %       3.32 %, 3.51 %
 ====================================== ==================== ====================
 
-The photodiode node values include the photodiode's 50 fF. The larger
+The photodiode node values include the photodiode's 50 fF. The F' load
+has since gone to 5.4/10 um, 2.7 times its diode, so that F' and R recover
+before F on light-off (design note 3.13); it adds 30 um2 of gate (251.4 um2
+per pixel) and none on the photodiode node. ``make mc`` was not run again
+on it. The larger
 node slows F's fall on light-on, which narrows the T window at ff_hot,
 DSET 0 from 524 ns to 354.8 ns.
 
@@ -589,15 +606,12 @@ The figures are written from the GDS by ``scripts/layout_png.py``.
 ==============
 
 Every row not met stands in ``signoff/pending`` with its reason. The rows
-Ten rows miss a figure only because two runs of the sign-off stop with
-"timestep too small" (design note 4.4): the direction run at ff_hot,
-DSET 3 (direction_preferred, direction_null, t_window, null_lead,
-pulse_width, run_end, recovery, op_direction) and the nominal mismatch
-run at ff_hot, DSET 3 (global_step_pulses, op_mismatch). Every run that
-completes meets them, and both runs complete with a 5 ns maximum step and
-meet every row they feed (doc/open_rows.rst, section 2). The tester run
-at ss_cold, DSET 0 and the model bench at ss_cold, which stopped before
-the retune, complete now.
+Two rows miss a figure only because the tester run at ss_cold, DSET 0
+stops with "timestep too small" at 41.91 us (design note 4.4):
+tester_bits and op_tester. The five other tester runs meet them; no
+stand-in of that run was made on the present pixel. The direction run
+and the nominal mismatch run at ff_hot, DSET 3, which stopped on the
+pixel before the F' load change, complete now.
 
 The settling times of ``make settle``, the delays of ``make delays``, the
 light levels of ``make robust`` and ``make bright``, the tester sequence

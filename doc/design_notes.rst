@@ -310,6 +310,46 @@ fall delay came out 11% to 14% longer than the transistor slice at every
 corner. The bench now reads each load's own current at its diode's drain
 voltage from the DC sweep it already makes.
 
+3.13 Light-off order of F, F' and R
+-----------------------------------
+
+On light-off T = F xor R opens on whichever of F's and R's restored edges
+comes first, and R follows F' through SWG, the R switch and R's own
+inverters, so R always recovers after F'. In the null direction S stays
+high until the pixel's own F' has recovered, so F must recover after R.
+With the F' load at 1.2 times its diode (2.4/10 um, I_pl = I_ps) and twice
+the mirror ratio, F' crossed back only when the mirrored light fell below
+I_pl / 2, half of F's threshold, and then climbed to the high trip of its
+starved inverter. F recovered first, and on a dark edge crossing the row
+every pixel pulsed in the null direction: 16 pixels at tt, DSET 0, T
+rising 66.4 ns before F' recovered, and preferred dark-edge pulses of
+80.0 ns (direction run at tt, DSET 0 of commit ebf2621).
+
+The F' load M6 went to 5.4/10 um, 2.7 times its diode, so that F'
+crosses back once the mirrored light falls below 1.35 times the leg
+current, above F's 1.2 times, and then charges at 2.7 times the leg
+current. On light-on F' then starts to fall later than F, at that same
+current, but falls at twice the light less I_pl, so the light-on null
+lead shrinks. A scratch chain of three pixels (master
+legs as current sources, the bar stimulus of the direction bench, not
+kept) set the width: from 2.4 um to 3.6, 4.8, 5.4 and 6 um the light-on
+null lead at ss_cold, DSET 0 went from 450 ns to 380, 290, 237 and
+177 ns, and the light-off margin of F's restored edge after R's from
+-35 ns to 176, 315, 366 and 408 ns (at tt, DSET 0: -150, 136, a stopped
+run, 393 and 448 ns). The width costs 30 um2 of gate on the PL line and
+none on the photodiode node.
+
+In the row (``signoff sim signoff/sokbias.toml direction`` at each corner
+and DSET 0 and 3, one run each on this pixel, all complete at 20 ns with
+no transient fallback) no pixel pulses on the null dark edge and all 16
+on the preferred one, T rises at least 66.4 ns after F' has recovered
+(ff_hot, DSET 0), and the narrowest preferred dark-edge pulse is 297.2 ns
+(ff_hot, DSET 0). The light-on rows hold: null lead at least 201.7 ns
+(ss_cold, DSET 3; 246.8 ns before), T window at least 548.4 ns, preferred
+pulse at least 546.3 ns, run end at least 1.10 us and recovery at most
+3.07 us. The direction run at ff_hot, DSET 3, which stopped at 20 ns on
+the earlier pixel, completes.
+
 
 4. Row runs
 ===========

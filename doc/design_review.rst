@@ -293,7 +293,8 @@ schematic, in the run named in the README's results table.
 
 A review of the drawn row, with a whole ``signoff run`` on a clean clone
 and the waveforms of its mismatch runs, found the cases R25 to R38, and a
-read of the datasheet against its benches found R39. R32 and R35 concern
+read of the datasheet against its benches found R39; R40 came from a
+dark-edge run of the direction bench. R32 and R35 concern
 the run time. Unless the last column names another run, the figures are from the row benches in the
 sign-off run named in the README's results table, with the reference and
 master extracted.
@@ -471,3 +472,10 @@ master extracted.
      - minor
      - The conditions are named; RST_N must be low or pulsed low.
      - Datasheet, sections 4, 6, 7 and 9.
+   * - R40
+     - A dark edge crossing the row: F recovered before F' and R, so every
+       pixel pulsed in the null direction at tt, DSET 0.
+     - serious
+     - F' load 2.7 times its diode, so F' and R recover first (design
+       note 3.13).
+     - Rows dark_preferred and dark_null.

@@ -64,9 +64,16 @@ lengthened.
 2. Rows whose runs stop
 =======================
 
-Two row runs of the sign-off stop with "timestep too small" and give no
-figure, so the ten rows they feed stand in the pending list although
-every run that completes meets them. Design notes 4.3 and 4.4 trace the
+On the present pixel (F' load 5.4/10 um, design note 3.13) one row run
+stops with "timestep too small": the tester run at ss_cold, DSET 0 at
+41.91 us (``signoff sim`` of the tester bench on that pixel), so
+tester_bits and op_tester stand in the pending list; the five other
+tester runs meet them, and no stand-in of that run was made on this
+pixel. The direction and nominal mismatch runs at ff_hot, DSET 3 in the
+table below complete on it. The rest of this section is of the pixel
+before that change: two row runs of the sign-off stopped and gave no
+figure, so the ten rows they fed stood in the pending list although
+every run that completed met them. Design notes 4.3 and 4.4 trace the
 stop to a Newton attempt that diverges when many gates flip in one step,
 and to ngspice retrying the kit's OSDI devices from that diverged
 iterate. On the retuned pixel with the three drawn blocks merged (CI run
@@ -189,3 +196,37 @@ its runs (tt, reference, master and pixbias merged).
        20 ns and the 4 others at 5 ns, mean 2.48%, worst 3.51%. None over 4%
      - every row met at every corner (CI run below); sign-off samples
        1.39% to 3.20%
+
+5. Direction on a dark edge
+===========================
+
+The specification asks for a pulse at every pixel in the preferred
+direction and none in the null direction, and names no edge polarity. The
+direction bench passes a bright bar each way, and the rows dark_preferred
+(at least 16) and dark_null (0) count the pulses on its dark edge at every
+corner, DSET 0 and 3. On the pixel before the change below every pixel
+pulsed on the null dark edge at tt, DSET 0, because F recovered ahead of
+F' and R (design note 3.13). The table gives each circuit attempt with
+its runs (``signoff sim signoff/sokbias.toml direction`` at each corner
+and setting, reference, master and pixbias merged, 20 ns maximum step).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 32 30 30
+
+   * - Attempt
+     - Change
+     - Dark-edge rows
+     - Light-on rows
+   * - before
+     - F' load M6 2.4/10 um, 1.2 times its diode (commit ebf2621)
+     - tt, DSET 0: 16 null pulses, T rising 66.4 ns before F' recovers,
+       narrowest preferred pulse 80.0 ns; other corners not run
+     - tt, DSET 0: all met
+   * - 1
+     - F' load M6 5.4/10 um, 2.7 times its diode
+     - met at every corner and setting: 16 preferred and 0 null pulses;
+       T rises at least 66.4 ns after F' recovers, narrowest preferred
+       pulse 297.2 ns (both ff_hot, DSET 0)
+     - all met; null lead at least 201.7 ns (ss_cold, DSET 3), every run
+       complete

@@ -161,7 +161,7 @@ pad VSS [expr {($NX0 + $NX1 + 0.5) / 2.0}] [expr {$RAIL / 2.0}]
 # pMOS arrays
 # ------------------------------------------------------------------------------
 # Matching: PS and PL are each one upright finger of their pixel load's
-# length (the F load and the F' load, which are 1.2 times as wide), each
+# length (the F load and the F' load, 1.2 and 2.7 times as wide), each
 # between two dummies of the same unit, and the pixel's loads must be drawn
 # in the same orientation. PL is stacked
 # above PS in the same well, each on its own VDD rail, so that neither

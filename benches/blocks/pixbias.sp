@@ -93,8 +93,9 @@ In15     vdd      nl15     {i_n}
 * ------------------------------------------------------------------------------
 * mm_ok=0 takes the copies out of the mismatch draw, so that their spread is
 * the spread of the diode voltages alone.
-* Each copy is the diode's own unit. The pixel's F and F' loads are 1.2 times
-* as wide, which scales every copy current alike and leaves the spread as is.
+* Each copy is the diode's own unit. The pixel's F load is 1.2 times as wide
+* and its F' load 2.7 times, which scales every copy current of a line alike
+* and leaves the spread as is.
 
 * F load
 XFps0    fps0     ps0      vdd      vdd      sg13_lv_pmos  w=2u  l=20u  ng=1  m=1  mm_ok=0

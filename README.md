@@ -36,15 +36,22 @@ the delays from the bias.
 
 ## 1 Results
 
-Every figure below comes from one whole run of `signoff run
-signoff/sokbias.toml` with Gear integration (the CI run of commit e0efa3b
-on a clean clone; that of 7e0f481 gave the same figures), in which every row bench and the trim search simulate
-the reference, the master and the pixel bias diodes extracted from their
-layouts (build/layout), with the parallel fingers of each device merged
-into one instance (build/merged), and the pixel, injector and test mirror
-from their schematics. Each row gives its worst figure over the corners,
-delay settings and mismatch samples that it names. The pixel is the one
-retuned for the fall-delay spread (design note 3.11).
+The figures below come from runs of the row configuration
+signoff/sokbias.toml with Gear integration. The rows that the pixel
+touches come from `signoff sim` runs of every row bench on the present
+pixel (the direction bench at each corner and setting, the tester,
+mismatch, flicker, supply and model benches in one run); the reference,
+test pin and logic rows come from the CI run of commit e0efa3b on a clean
+clone, which the pixel change does not touch. No whole sign-off run and
+no CI run was made on the present pixel. Every row bench and the trim
+search simulate the reference, the master and the pixel bias diodes
+extracted from their layouts (build/layout), with the parallel fingers of
+each device merged into one instance (build/merged), and the pixel,
+injector and test mirror from their schematics. Each row gives its worst
+figure over the corners, delay settings and mismatch samples that it
+names. The pixel is the one retuned for the fall-delay spread (design
+note 3.11), with the F' load made 2.7 times its diode for the light-off
+order (design note 3.13).
 
 | Row | Limit | Worst figure | Where | View | Run (bench) | Status |
 |---|---|---|---|---|---|---|
@@ -57,23 +64,26 @@ retuned for the fall-delay spread (design note 3.11).
 | startup_ramp_10ms | at most 20 us | 0 us | every corner; same bench | reference and master extracted | startup | met |
 | testpin_copy | at most 2 % | 0.55 % | ss_cold, sample 5 | drawn blocks | testpin, 5 samples | met |
 | direction_typ | 0 errors | 0 | tt, DSET 0 | drawn blocks | direction | met |
-| direction_preferred | at least 16 | 16 | every corner and DSET; ff_hot, DSET 3 at 5 ns | drawn blocks | direction | **open** (tool): ff_hot, DSET 3 stops at 31.25 us at 20 ns |
-| direction_null | 0 | 0 | every corner and DSET; ff_hot, DSET 3 at 5 ns | drawn blocks | direction | **open** (tool), the same run |
+| direction_preferred | at least 16 | 16 | every corner and DSET | drawn blocks | direction | met |
+| direction_null | 0 | 0 | every corner and DSET | drawn blocks | direction | met |
 | flicker_null | 0 | 0 | tt, DSET 0 and 3 | drawn blocks | flicker | met (stretch) |
-| supply_current | at most 12 uA | 7.83 uA | tt, DSET 0, lit | drawn blocks | supply, DSET 0 and 3 | met |
-| delay_1us (project) | 0.9 to 1.1 us | 1.026 us | tt, DSET 0 | drawn blocks | mismatch | met |
-| delay_4us (project) | 3.6 to 4.4 us | 3.954 us | tt, DSET 3 | drawn blocks | mismatch | met |
-| t_window (project) | at least 200 ns | 354.8 ns | ff_hot, DSET 0 | drawn blocks | direction | **open** (tool), the same run; 2357.8 ns there at 5 ns |
-| null_lead (project) | at least 150 ns | 246.8 ns | ss_cold, DSET 3 | drawn blocks | direction | **open** (tool), the same run; 290.8 ns there at 5 ns |
-| pulse_width (project) | at least 300 ns | 352.8 ns | ff_hot, DSET 0 | drawn blocks | direction | **open** (tool), the same run; 707.1 ns there at 5 ns |
-| run_end (project) | at least 1 us | 1.65 us | ss_cold, DSET 3 | drawn blocks | direction | **open** (tool), the same run; 6.08 us there at 5 ns |
-| recovery (project) | at most 20 us | 5.13 us | tt, DSET 3 | drawn blocks | direction | **open** (tool), the same run; 4.99 us there at 5 ns |
-| global_step_pulses (project) | 0 | 0 | every corner, DSET 0 and 3; ff_hot, DSET 3 at 5 ns | drawn blocks | mismatch, nominal | **open** (tool): ff_hot, DSET 3 stops at 20.26 us at 20 ns |
-| op_mismatch, op_direction (project) | 0 | 0 | every run that completes; both stopped runs at 5 ns | drawn blocks | mismatch, direction | **open** (tool), the same two runs |
-| op_mismatch_samples, op_flicker, op_supply, op_tester (project) | 0 | 0 | every run | drawn blocks | each row bench | met |
+| supply_current | at most 12 uA | 8.58 uA | tt, DSET 0, lit | drawn blocks | supply, DSET 0 and 3 | met |
+| delay_1us (project) | 0.9 to 1.1 us | 1.020 us | tt, DSET 0 | drawn blocks | mismatch | met |
+| delay_4us (project) | 3.6 to 4.4 us | 3.952 us | tt, DSET 3 | drawn blocks | mismatch | met |
+| t_window (project) | at least 200 ns | 548.4 ns | ff_hot, DSET 0 | drawn blocks | direction | met |
+| null_lead (project) | at least 150 ns | 201.7 ns | ss_cold, DSET 3 | drawn blocks | direction | met |
+| pulse_width (project) | at least 300 ns | 546.3 ns | ff_hot, DSET 0 | drawn blocks | direction | met |
+| run_end (project) | at least 1 us | 1.10 us | ss_cold, DSET 3 | drawn blocks | direction | met |
+| recovery (project) | at most 20 us | 3.07 us | tt, DSET 3 | drawn blocks | direction | met |
+| dark_preferred (project) | at least 16 | 16 | every corner and DSET | drawn blocks | direction | met |
+| dark_null (project) | 0 | 0 | every corner and DSET | drawn blocks | direction | met |
+| global_step_pulses (project) | 0 | 0 | every corner, DSET 0 and 3 | drawn blocks | mismatch, nominal | met |
+| op_mismatch, op_direction (project) | 0 | 0 | every run | drawn blocks | mismatch, direction | met |
+| op_mismatch_samples, op_flicker, op_supply (project) | 0 | 0 | every run | drawn blocks | each row bench | met |
+| op_tester (project) | 0 | 0 | five of six runs | drawn blocks | tester | **open** (tool): ss_cold, DSET 0 stops at 41.91 us |
 | injector_current (project) | 90 to 110 nA | 99.5 to 100.1 nA | tt, DSET 0 and 3 | drawn blocks | master | met |
-| tester_bits | 0 | 0 | every corner and DSET | drawn blocks, logic in Icarus | tester | met |
-| model_fall_agreement | at most 10 % | 6.45 % | ff_hot | model against a transistor slice, drawn blocks | model | met |
+| tester_bits | 0 | 0 | five of six runs | drawn blocks, logic in Icarus | tester | **open** (tool), the same run |
+| model_fall_agreement | at most 10 % | 6.60 % | ff_hot | model against a transistor slice, drawn blocks | model | met |
 | sequencer_bench | 0 failures | 0 | | RTL in Icarus | sequencer | met |
 | sequencer_reset | 0 unknown bits | 0 | | RTL in Icarus | sequencer | met |
 | flow_route | 0 | 0 | | routed sequencer | flow | met |
@@ -99,8 +109,8 @@ devices and 58 ports match, 5,167 fF of wiring):
 
 The pixel bias block (layout/sokbias_pixbias.tcl, 22.2 by 83.8 um) draws
 the PS, PL and NL diodes of one pixel, each one upright finger of the
-length of the pixel device it biases (the F and F' loads are 1.2 times as
-wide) with a dummy at each end. Its own row
+length of the pixel device it biases (the F load is 1.2 times as wide and
+the F' load 2.7 times) with a dummy at each end. Its own row
 takes sixteen copies at the PS leg current and holds the spread of the
 current that each diode sets in a mismatch-free copy of its own unit to
 1.3%, half in variance of the 1.8% that the design budget gives the
@@ -182,7 +192,14 @@ one ngspice or command process on one core), is:
 | **sum** | 69 | **238.4** | **232.9** | **220.0** |
 
 **The run budget of 200 core-minutes and the aim of 30 minutes of CI are
-not met.** The tester's six runs now all complete, at 14.3 to 16.1
+not met, and the dark-edge bench makes it worse.** The direction bench
+with its two bright bars took 34 to 39 minutes a run on the present pixel
+(six runs side by side with a seventh on the eight cores, about 224
+core-minutes for the six), against about 10 minutes for the light-on
+bench; the old pixel's run at tt, DSET 0 on the bar bench took 38 minutes
+beside them. Each dark edge costs the solver about as much as a light-on
+edge, and the bench has twice as many. No CI run was made on the present
+pixel, so the table above is of the pixel before. The tester's six runs now all complete, at 14.3 to 16.1
 minutes each, where before the retune the run at ss_cold, DSET 0 stopped
 after about 8 minutes; that run alone adds about 6 core-minutes. The
 same runs of the pixel before the retune took 187.8, 197.1, 220.0 and
