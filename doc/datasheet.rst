@@ -142,7 +142,7 @@ Sequencer slack, slow and fast         0 ns            0.407, 0.168   hold, 5 % 
 One run stops with "timestep too small" and gives no figure: the tester
 run at ss_cold, DSET 0 (41.91 us); no stand-in of it was made on the
 present pixel (doc/open_rows.rst, section 2). The fall-delay mismatch
-meets the 4% aim in all ten samples (1.39% to 2.99% at DSET 0, 1.47% to
+meets the 4% aim in all ten samples (1.38% to 2.98% at DSET 0, 1.47% to
 3.20% at DSET 3). The supply bench gives 5.23 uA settled dark, 6.86 uA
 under the bright bar and 8.58 uA settled lit at DSET 0, and 3.73 uA,
 5.56 uA and 5.76 uA at DSET 3, with the 1 uA of the test pin subtracted.
@@ -225,13 +225,12 @@ Mean fall sigma, DSET 0 and 3          3.00 %, 3.34 %       2.29 %, 2.48 %
 Worst fall sigma of 30, DSET 0 and 3   4.60 %, 5.16 %       3.32 %, 3.51 %
 ====================================== ==================== ====================
 
-The photodiode node values include the photodiode's 50 fF. The F' load
-has since gone to 5.4/10 um, 2.7 times its diode, so that F' and R recover
-before F on light-off (design note 3.13); it adds 30 um2 of gate (251.4 um2
-per pixel) and none on the photodiode node. ``make mc`` was not run again
-on it. The larger
-node slows F's fall on light-on, which narrows the T window at ff_hot,
-DSET 0 from 524 ns to 354.8 ns.
+The photodiode node values include the photodiode's 50 fF. The larger
+node slows F's fall on light-on, which narrowed the T window at ff_hot,
+DSET 0 from 524 ns to 354.8 ns. The F' load has since gone to 5.4/10 um,
+2.7 times its diode, so that F' and R recover before F on light-off
+(design note 3.13); it adds 30 um2 of gate (251.4 um2 per pixel) and none
+on the photodiode node. ``make mc`` was not run again on it.
 
 5. Delays and bias settling
 ===========================
@@ -270,7 +269,7 @@ netlist, doc/robust.rst).
 R falls through its load, whose current follows the setting, once F' has
 fallen and turned the R stage's pMOS off, so the rise delay is 1.6 to 1.9
 times the fall delay (1.7 to 1.8 at tt). With mismatch, the ten samples of
-the sign-off run of section 4 give fall sigmas of 1.39% to 2.99% at DSET 0
+the mismatch runs of section 4 give fall sigmas of 1.38% to 2.98% at DSET 0
 and 1.47% to 3.20% at DSET 3.
 
 The bias settles through the nanoampere legs into the pixbias diodes. The

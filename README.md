@@ -57,7 +57,7 @@ order (design note 3.13).
 |---|---|---|---|---|---|---|
 | fall_mismatch | at most 6 % | 3.20 % | tt, DSET 3, sample 3 | drawn blocks | mismatch, 5 samples at DSET 0 and 3 | met |
 | fall_mismatch_stretch | at most 4 % | 3.20 % (10 of 10 samples under 4 %) | tt, DSET 3, sample 3 | drawn blocks | mismatch | met (stretch) |
-| fall_mismatch_logic (project) | at most 6 % | 2.92 % | tt, DSET 3, sample 3 | drawn blocks | mismatch | met |
+| fall_mismatch_logic (project) | at most 6 % | 2.84 % | tt, DSET 3, sample 5 | drawn blocks | mismatch | met |
 | iref_trimmed | at most 5 % | 1.72 % | ss_cold, 27 C, 1.08 V | reference and master extracted | trim | met |
 | iref_line | at most 3 % | 1.32 % | ss_cold | reference and master extracted | line | met |
 | startup_ramp_1us | at most 20 us | 4.01 us | ss_cold; reference into the master input alone, no test mirror, transient started from the bench's on-state node guess (the row's reference starts later) | reference and master extracted | startup | met |
