@@ -140,8 +140,9 @@ Sequencer slack, slow and fast         0 ns            0.407, 0.168   hold, 5 % 
 ====================================== =============== ============== ==========================
 
 One run stops with "timestep too small" and gives no figure: the tester
-run at ss_cold, DSET 0 (41.91 us); no stand-in of it was made on the
-present pixel (doc/open_rows.rst, section 2). The fall-delay mismatch
+run at ss_cold, DSET 0 (41.91 us). The same deck with a 5 ns maximum
+step completes and reads all 32 bits right (doc/open_rows.rst,
+section 2). The fall-delay mismatch
 meets the 4% aim in all ten samples (1.38% to 2.98% at DSET 0, 1.47% to
 3.20% at DSET 3). The supply bench gives 5.23 uA settled dark, 6.86 uA
 under the bright bar and 8.58 uA settled lit at DSET 0, and 3.73 uA,
@@ -607,8 +608,9 @@ The figures are written from the GDS by ``scripts/layout_png.py``.
 Every row not met stands in ``signoff/pending`` with its reason. The rows
 Two rows miss a figure only because the tester run at ss_cold, DSET 0
 stops with "timestep too small" at 41.91 us (design note 4.4):
-tester_bits and op_tester. The five other tester runs meet them; no
-stand-in of that run was made on the present pixel. The direction run
+tester_bits and op_tester. The five other tester runs meet them, and
+the same run with a 5 ns maximum step (the stand-in) completes with all
+32 bits right and op_fallback 0. The direction run
 and the nominal mismatch run at ff_hot, DSET 3, which stopped on the
 pixel before the F' load change, complete now.
 

@@ -68,8 +68,11 @@ On the present pixel (F' load 5.4/10 um, design note 3.13) one row run
 stops with "timestep too small": the tester run at ss_cold, DSET 0 at
 41.91 us (``signoff sim`` of the tester bench on that pixel), so
 tester_bits and op_tester stand in the pending list; the five other
-tester runs meet them, and no stand-in of that run was made on this
-pixel. The direction and nominal mismatch runs at ff_hot, DSET 3 in the
+tester runs meet them. The same deck with a 5 ns maximum step
+(``signoff sim benches/standin/standin.toml tester --corner ss_cold --at
+dset=0 --at tmax=5n``, on commit 29e576d, whose row is that of the
+present pixel) completes: 16 ones and 16 zeros on TDO, no injector error,
+op_fallback 0 (gmin stepping found the operating point). The direction and nominal mismatch runs at ff_hot, DSET 3 in the
 table below complete on it. The rest of this section is of the pixel
 before that change: two row runs of the sign-off stopped and gave no
 figure, so the ten rows they fed stood in the pending list although

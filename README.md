@@ -80,9 +80,9 @@ order (design note 3.13).
 | global_step_pulses (project) | 0 | 0 | every corner, DSET 0 and 3 | drawn blocks | mismatch, nominal | met |
 | op_mismatch, op_direction (project) | 0 | 0 | every run | drawn blocks | mismatch, direction | met |
 | op_mismatch_samples, op_flicker, op_supply (project) | 0 | 0 | every run | drawn blocks | each row bench | met |
-| op_tester (project) | 0 | 0 | five of six runs | drawn blocks | tester | **open** (tool): ss_cold, DSET 0 stops at 41.91 us |
+| op_tester (project) | 0 | 0 | five of six runs; 0 at 5 ns in the sixth | drawn blocks | tester | **open** (tool): ss_cold, DSET 0 stops at 41.91 us |
 | injector_current (project) | 90 to 110 nA | 99.5 to 100.1 nA | tt, DSET 0 and 3 | drawn blocks | master | met |
-| tester_bits | 0 | 0 | five of six runs | drawn blocks, logic in Icarus | tester | **open** (tool), the same run |
+| tester_bits | 0 | 0 | five of six runs; 0 at 5 ns in the sixth | drawn blocks, logic in Icarus | tester | **open** (tool), the same run |
 | model_fall_agreement | at most 10 % | 6.60 % | ff_hot | model against a transistor slice, drawn blocks | model | met |
 | sequencer_bench | 0 failures | 0 | | RTL in Icarus | sequencer | met |
 | sequencer_reset | 0 unknown bits | 0 | | RTL in Icarus | sequencer | met |
@@ -140,27 +140,29 @@ the sign-off needed ngspice's transient fallback for its operating point
 The fall-delay spread was traced to its devices with `make budget`
 (doc/mismatch.rst, section 2): on the pixel before the retune the
 photodiode load and the F stage, each 0.25/10 um, carried about 90% of
-the variance. They are now 0.4/16 um, with the F and F' loads 1.2 times
-their pixbias diodes to hold the delay settings (design note 3.11). `make
-mc SEED=7 SAMPLES=30` (its 20 ns half, with the four samples that stopped
-run again at 5 ns) gives a mean fall sigma of 2.29% and 2.48% and a worst
+the variance. They are now 0.4/16 um, with the F load 1.2 times its pixbias
+diode to hold the delay settings (design note 3.11; the F' load is 2.7
+times its diode, design note 3.13). On the pixel before the F' load
+change, `make mc SEED=7 SAMPLES=30` (its 20 ns half, with the four
+samples that stopped run again at 5 ns) gave a mean fall sigma of 2.29% and 2.48% and a worst
 of 3.32% and 3.51% at DSET 0 and 3, against 3.00%, 3.34%, 4.60% and
-5.16% before, so no sample of the 60 misses the 4% stretch limit. The
-pixel's gate area grew from 200.6 to 221.4 um2 and the photodiode node
-from 71.5 to 86.6 fF dark (datasheet, section 4). A larger pair closed
+5.16% before the retune, so no sample of the 60 missed the 4% stretch
+limit. The retune grew the pixel's gate area from 200.6 to 221.4 um2 and
+the photodiode node from 71.5 to 86.6 fF dark, and the F' load adds
+30 um2 more, 251.4 um2 in all (datasheet, section 4). A larger pair closed
 the T window (doc/open_rows.rst, section 4).
 
-Two of the 32 row transients stop with "timestep too small": the
-direction run at ff_hot, DSET 3 (31.25 us, while the row recovers from
-all-dark) and the nominal mismatch run at ff_hot, DSET 3 (20.26 us, after
-the global light-off). Design note 4.4 traces such stops to ngspice
-retrying the kit's OSDI devices from a diverged Newton iterate, so the
-ten rows they feed stand in `signoff/pending` with reasons that start
-with "tool:". Both runs complete with a 5 ns maximum step through the
-stand-in configuration (benches/standin/standin.toml) and meet every row
-they feed. The stops move with the circuit: the tester run at ss_cold,
-DSET 0 and the model bench at ss_cold, which stopped on the pixel before
-the retune, complete now. The stand-in tables doc/standin.rst and
+One row transient stops with "timestep too small" in `signoff sim` of
+the present pixel: the tester run at ss_cold, DSET 0 (41.91 us, while
+the injectors sweep the row). Design note 4.4 traces such stops to
+ngspice retrying the kit's OSDI devices from a diverged Newton iterate,
+so the two rows it feeds, tester_bits and op_tester, stand in
+`signoff/pending` with reasons that start with "tool:". The same deck
+with a 5 ns maximum step through the stand-in configuration
+(benches/standin/standin.toml) completes and reads all 32 bits right.
+The stops move with the circuit: the direction run and the nominal
+mismatch run at ff_hot, DSET 3, which stopped on the pixel before the
+F' load change, complete now. The stand-in tables doc/standin.rst and
 doc/standin_10ns.rst, and `make robust` and `make bright`
 (doc/robust.rst, doc/bright_light.rst), are records of the pixel before
 the retune and were not run again.
