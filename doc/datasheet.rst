@@ -103,13 +103,10 @@ Tester pin hold                    0.2 V to 0.8 V through 100 Ohm
 
 The following table gives the figures of the specification rows, worst
 over the corners, delay settings and mismatch samples that each row names,
-from ``signoff sim`` runs of every row bench on the present pixel (the
-direction bench at each corner and setting, and the tester, mismatch,
-flicker, supply and model benches in one run, on the commit that sets the
-F' load of design note 3.13), with Gear integration; the reference, test
-pin and logic rows, which the pixel does not touch, are from the CI run of
-commit 7e0f481 on a clean clone. No whole sign-off run was made on the
-present pixel. The reference, the master
+from the CI run of commit 35dc486 on a clean clone (``signoff run
+signoff/sokbias.toml``, present pixel, 2026-12-23), with Gear integration.
+The ``signoff sim`` runs of every row bench on the commit that set the F'
+load of design note 3.13 gave the same figures. The reference, the master
 and the pixel bias diodes are extracted from their layouts, with their
 parallel fingers merged, in every bench; the pixel, injector and test
 mirror are schematics. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V,
@@ -185,14 +182,17 @@ the restored edge is 1.30% to 2.71% at DSET 0 and 1.35% to 2.84% at
 DSET 3, and the mean lies 0.24 us (DSET 0) and 1.37 us (DSET 3) after F
 at tt with no mismatch. With no mismatch no pixel's DIR crosses VDD/2 on
 either global step at any corner, DSET 0 or 3 (row global_step_pulses,
-design notes 3.10 and 3.11). With mismatch (samples of the CI run of
-commit 7e0f481, before the F' load change of design note 3.13) the two S
-inputs of a pixel flip tens of nanoseconds apart and the pulse
-passes the filter: 14 to 16 of the 16 pixels pulse on the two global
-steps at DSET 0, the widest for 125.2 ns, and 0 to 4 at DSET 3, the
-widest for 365.7 ns. Such pulses are long enough for a capture flop: with
-mismatch the row reports a global light change as motion at some of its
-pixels.
+design notes 3.10 and 3.11). With mismatch, in the ten samples of the CI
+run of section 4, no pixel's DIR crosses VDD/2 on either global step
+either (dir_pulse_pixels 0 in every sample; in sample 3 at DSET 0 DIR
+stays within 3 uV of ground). On the pixel before the F' load change of
+design note 3.13 (CI run of commit 7e0f481) the two S inputs flipped tens
+of nanoseconds apart in the samples, and 14 to 16 of the 16 pixels
+pulsed on the two global steps at DSET 0 (the widest for 125.2 ns) and
+0 to 4 at DSET 3 (365.7 ns). This fits the light-off order of design
+note 3.13: on the direction bench's dark edge T now opens at least
+66.4 ns after F' has recovered, more than the mismatch moves those edges
+apart (the samples save no F' or T, so this is not read off them).
 
 On the pixel before the retune of design note 3.11, with the light edge
 moving one pixel per microsecond at tt (``make robust``, doc/robust.rst,
@@ -244,10 +244,12 @@ the pixel before the retune of design note 3.11 with the reference and
 master merged (Gear, 20 ns maximum step; its command on one core, run on
 2026-12-22 at commit c0fc1e6; every run completed, none needed the
 transient fallback). ``make delays`` was not run again on the retuned
-pixel. Its nominal mismatch runs in the CI run of section 4 give a fall
-delay of 1.026 us and 3.954 us at tt, 1.132 us and 4.335 us at ss_cold,
-and 0.866 us at ff_hot for DSET 0 and 3 (ff_hot, DSET 3 stops), and rise
-delays of 1.959 us and 6.945 us at tt.
+pixel. On the present pixel the nominal mismatch runs of the CI run of
+section 4 give a fall delay of 1.020 us and 3.952 us at tt, 1.124 us and
+4.330 us at ss_cold, and 0.861 us and 3.261 us at ff_hot for DSET 0 and
+3, and rise delays of 2.106 us and 6.985 us at tt; the larger F' load of
+design note 3.13 makes R fall later on light-on than the 1.959 us and
+6.945 us of the CI run of 7e0f481.
 
 ====== ========== ========== ============= ============= ============ ============
 DSET   Fall, tt   Rise, tt   Fall, ss_cold Rise, ss_cold Fall, ff_hot Rise, ff_hot
@@ -380,15 +382,15 @@ Leg lines within 0.4 mV            8.7 us             26.0 us
 DIR pulse, preferred sweep         617 to 620 ns      772 to 774 ns
 ================================== ================== ==================
 
-In the CI run of commit 7e0f481 (retuned pixel, drawn blocks merged) the
-tester bench read 16 ones and 16 zeros at every corner at DSET 0 and 3,
-with VBPI settled within 12.0 us (ff_hot, DSET 3) to 17.7 us (ss_cold,
-DSET 0) of INJ_EN and every DIR pulse of the preferred sweep 512 ns to
-1004 ns wide. The table above is of the pixel before the retune. Before
-the retune the ss_cold run at DSET 0 stopped at 79.39 us with the stop of
-design note 4.4, and completed only with a 10 ns maximum step (``make
-standin10``, design note 4.9); on the retuned pixel it completes at the
-sign-off's 20 ns.
+In the CI run of section 4 (present pixel, drawn blocks merged) the
+tester bench read 16 ones and 16 zeros at every corner at DSET 0 and 3
+except ss_cold, DSET 0, with VBPI settled within 12.0 us (ff_hot, DSET 3)
+to 17.7 us (ss_cold, DSET 0) of INJ_EN and every DIR pulse of the
+preferred sweep 822.8 ns to 1055.4 ns wide. The run at ss_cold, DSET 0
+stops at 41.91 us with the stop of design note 4.4; with a 5 ns maximum
+step (the stand-in) it completes with 16 ones and 16 zeros, and its
+preferred pulses are 795.1 ns to 798.7 ns wide. The table above is of the
+pixel before the retune of design note 3.11.
 
 Raising INJ_EN disturbs the leg lines through the master, and at DSET 3 the
 NL line is back within 0.4 mV only 26 us after INJ_EN, which the 32-cycle
@@ -421,26 +423,28 @@ fall delay with a transistor slice of the row (reference and master
 extracted, wire loads, a pixbias on every leg and pixel 0), whose fall
 delays at tt lie within 0.3% of the row means. The bench takes the F and
 F' load currents from the loads themselves at their diodes' drain
-voltage, since the loads are 1.2 times their pixbias diodes (design note
-3.12). The following table gives both, from ``signoff sim
-signoff/sokbias.toml model`` on the retuned pixel with the drawn blocks
-merged (commit c7b64d1, 2026-12-22, 20 ns maximum step at every corner).
+voltage, since the loads are larger than their pixbias diodes, the F load
+1.2 times and the F' load 2.7 times (design notes 3.12 and 3.13). The
+following table gives both, from the CI run of section 4 (present pixel,
+drawn blocks merged, 20 ns maximum step at every corner).
 
 ========= ========= ========= ========= ========= ===========
 Corner    DSET 0    DSET 1    DSET 2    DSET 3    Worst error
 ========= ========= ========= ========= ========= ===========
-tt        0.972     1.978     2.921     3.839     5.6%
-          1.029     2.063     3.022     3.955
-ss_cold   1.081     2.171     3.201     4.211     4.6%
-          1.134     2.248     3.297     4.327
-ff_hot    0.855     1.819     2.739     3.651     6.4%
-          0.884     1.803     2.635     3.430
+tt        0.972     1.979     2.921     3.839     4.9%
+          1.023     2.057     3.018     3.953
+ss_cold   1.082     2.172     3.201     4.211     4.0%
+          1.127     2.243     3.293     4.325
+ff_hot    0.855     1.819     2.739     3.650     6.6%
+          0.877     1.797     2.629     3.424
 ========= ========= ========= ========= ========= ===========
 
 The first line of each corner is the model and the second the transistor
-slice, in us. The limit of the specification is 10%. The model is 2.7%
-to 5.6% short of the transistors at tt and ss_cold and at ff_hot, DSET 0,
-and 0.9% to 6.4% long at ff_hot, DSET 1 to 3. Just after light-off the
+slice, in us. The limit of the specification is 10%. The model is 2.5%
+to 4.9% short of the transistors at tt and ss_cold and at ff_hot, DSET 0,
+and 1.2% to 6.6% long at ff_hot, DSET 1 to 3 (on the retuned pixel before
+the F' load change, commit c7b64d1: 2.7% to 5.6% short and 0.9% to 6.4%
+long). Just after light-off the
 falling PD pulls F down by a few millivolts through the stage's
 gate-drain capacitance, which the model leaves out. Before the retune the
 model was 1.8% to 6.6% short everywhere (commit c0fc1e6).

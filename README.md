@@ -36,22 +36,16 @@ the delays from the bias.
 
 ## 1 Results
 
-The figures below come from runs of the row configuration
-signoff/sokbias.toml with Gear integration. The rows that the pixel
-touches come from `signoff sim` runs of every row bench on the present
-pixel (the direction bench at each corner and setting, the tester,
-mismatch, flicker, supply and model benches in one run); the reference,
-test pin and logic rows come from the CI run of commit e0efa3b on a clean
-clone, which the pixel change does not touch. No whole sign-off run and
-no CI run was made on the present pixel. Every row bench and the trim
-search simulate the reference, the master and the pixel bias diodes
-extracted from their layouts (build/layout), with the parallel fingers of
-each device merged into one instance (build/merged), and the pixel,
-injector and test mirror from their schematics. Each row gives its worst
-figure over the corners, delay settings and mismatch samples that it
-names. The pixel is the one retuned for the fall-delay spread (design
-note 3.11), with the F' load made 2.7 times its diode for the light-off
-order (design note 3.13).
+The figures below come from the CI run of commit 35dc486 on a clean
+clone (`signoff run signoff/sokbias.toml`, Gear integration), on the
+present pixel: the one retuned for the fall-delay spread (design note
+3.11), with the F' load made 2.7 times its diode for the light-off order
+(design note 3.13). Every row bench and the trim search simulate the
+reference, the master and the pixel bias diodes extracted from their
+layouts (build/layout), with the parallel fingers of each device merged
+into one instance (build/merged), and the pixel, injector and test mirror
+from their schematics. Each row gives its worst figure over the corners,
+delay settings and mismatch samples that it names.
 
 | Row | Limit | Worst figure | Where | View | Run (bench) | Status |
 |---|---|---|---|---|---|---|
@@ -168,46 +162,54 @@ doc/standin_10ns.rst, and `make robust` and `make bright`
 the retune and were not run again.
 
 On a clean clone beside nothing but the tools, `.ci/run` passed with an
-empty HOME in 33.8 minutes on 8 cores with nothing else running (commit
-e0efa3b, 2026-12-23; the commits after it change only comments and
-texts): the row configuration ends SIGNOFF OPEN with only the ten
-pending 'tool:' rows open (its rows took 31.3 minutes and its planted
-faults 1.2 minutes), the three drawn blocks end SIGNOFF PASS, and `make
-test` passes 80 tests. Its figures equal those of the CI run of 7e0f481,
-row for row. The CPU time of each bench of the row configuration, taken
-from the file times of its run folders in the sign-off run (each run is
-one ngspice or command process on one core), is:
+empty HOME in 35.7 minutes on 8 cores with nothing else running (commit
+35dc486, 2026-12-23; the commits after it change only comments and
+texts): the row configuration ends SIGNOFF OPEN with only the two
+pending 'tool:' rows of the tester run at ss_cold, DSET 0 open (its rows
+took 33.3 minutes and its planted faults 1.2 minutes), the three drawn
+blocks end SIGNOFF PASS, and `make test` passes 80 tests. The CPU time of
+each bench of the row configuration, taken from the file times of its
+run folders in the sign-off run (each run is one ngspice or command
+process on one core), is:
 
-| bench | runs | core-minutes, CI of e0efa3b | core-minutes, CI of 7e0f481 | core-minutes, CI of 428b771 |
-|---|---|---|---|---|
-| tester | 6 | 88.3 | 90.2 | 79.8 |
-| direction | 6 | 60.1 | 58.1 | 58.6 |
-| mismatch | 16 | 53.3 | 46.8 | 47.0 |
-| supply | 2 | 21.6 | 22.3 | 19.7 |
-| model | 3 | 4.9 | 4.8 | 4.4 |
-| flicker | 2 | 3.4 | 3.7 | 3.9 |
-| master | 2 | 2.0 | 2.2 | 2.1 |
-| startup | 3 | 1.7 | 1.6 | 1.5 |
-| trim | 9 | 1.4 | 1.6 | 1.3 |
-| flow | 1 | 1.4 | 1.3 | 1.2 |
-| testpin, line, sequencer | 19 | 0.3 | 0.4 | 0.3 |
-| **sum** | 69 | **238.4** | **232.9** | **220.0** |
+| bench | runs | core-minutes, CI of 35dc486 | core-minutes, CI of e0efa3b | core-minutes, CI of 7e0f481 | core-minutes, CI of 428b771 |
+|---|---|---|---|---|---|
+| tester | 6 | 70.1 | 88.3 | 90.2 | 79.8 |
+| direction | 6 | 89.7 | 60.1 | 58.1 | 58.6 |
+| mismatch | 16 | 39.2 | 53.3 | 46.8 | 47.0 |
+| supply | 2 | 20.5 | 21.6 | 22.3 | 19.7 |
+| model | 3 | 4.6 | 4.9 | 4.8 | 4.4 |
+| flicker | 2 | 3.4 | 3.4 | 3.7 | 3.9 |
+| master | 2 | 2.1 | 2.0 | 2.2 | 2.1 |
+| startup | 3 | 1.4 | 1.7 | 1.6 | 1.5 |
+| trim | 9 | 1.3 | 1.4 | 1.6 | 1.3 |
+| flow | 1 | 1.3 | 1.4 | 1.3 | 1.2 |
+| testpin, line, sequencer | 19 | 0.3 | 0.3 | 0.4 | 0.3 |
+| **sum** | 69 | **234.1** | **238.4** | **232.9** | **220.0** |
 
 **The run budget of 200 core-minutes and the aim of 30 minutes of CI are
-not met, and the dark-edge bench makes it worse.** The direction bench
-with its two bright bars took 34 to 39 minutes a run on the present pixel
-(six runs side by side with a seventh on the eight cores, about 224
-core-minutes for the six), against about 10 minutes for the light-on
-bench; the old pixel's run at tt, DSET 0 on the bar bench took 38 minutes
-beside them. Each dark edge costs the solver about as much as a light-on
-edge, and the bench has twice as many. No CI run was made on the present
-pixel, so the table above is of the pixel before. The tester's six runs now all complete, at 14.3 to 16.1
-minutes each, where before the retune the run at ss_cold, DSET 0 stopped
-after about 8 minutes; that run alone adds about 6 core-minutes. The
-same runs of the pixel before the retune took 187.8, 197.1, 220.0 and
-204.2 core-minutes in four CI runs (150b626, 6c76128, 428b771, d7354c0)
-with identical figures, because the machine's speed moved by about 19%
-between days (design note 4.10). The tester is the largest share. The
+not met, and the dark-edge bench made it worse.** In the CI of 35dc486
+the direction runs, each with a bright bar passed both ways, took 13.2 to
+16.3 minutes (89.7 core-minutes for the six), against 60.1 core-minutes
+for the six runs of the light-on bench in the CI of e0efa3b; the benches that the bar did not change took less than
+there (the five complete tester runs 13.5 minutes on average against
+14.7, supply 20.5 against 21.6 core-minutes, mismatch 39.2 against 53.3),
+so the machine was likely faster that day and the bar's cost is, if
+anything, understated. In a run of the bar bench at tt,
+DSET 0 with ngspice's run statistics (rusage, a copy of the sign-off's
+deck beside three other runs), the run took 14,083 accepted and 5,274
+rejected steps and 92,978 Newton iterations in 911 s, 774 s of it in
+loading the devices. While the null bar crosses, with one light-on and one
+dark edge each microsecond, it took about 275 steps a microsecond; while
+the preferred bar crosses, about 430 (about 230 on the light-on edges
+alone, and 50 a microsecond in the quiet span between the bars). Each
+dark edge costs about as much as a light-on edge, and the bench has twice
+as many. The tester run at ss_cold, DSET 0 stops after 2.8 minutes, so
+run to its end it would add about 11 minutes, about 245 core-minutes in
+all; the five others took 12.8 to 14.3 minutes each. The same runs of the pixel before the retune took
+187.8, 197.1, 220.0 and 204.2 core-minutes in four CI runs (150b626,
+6c76128, 428b771, d7354c0) with identical figures, because the machine's
+speed moved by about 19% between days (design note 4.10). The
 stand-in and the 5 ns reference runs are made outside CI and are not in
 that sum. `make typ` took 8.7 minutes on a fresh clone with an empty HOME
 on the idle machine (commit 6c76128, before the retune), over its aim of
