@@ -500,7 +500,9 @@ records of the runs below, and nothing is simulated in drawing them.
 Extracted core means the reference and master extracted from their
 layouts, with the pixel, pixbias, injector and test mirror as schematics;
 drawn blocks means the pixbias extracted too. The pixel before the retune
-of design note 3.11 is marked as earlier.
+of design note 3.11 is marked as earlier, the retuned pixel before the F'
+load change of design note 3.13 as retuned, and the pixel with it as
+present.
 
 ========================= ============================================ ==========================================
 Figure                    Run                                          View
@@ -509,8 +511,8 @@ Delay against DSET        make delays, no mismatch                     extracted
 Reference against supply  line bench at tt, 0 C, 27 C and 70 C         reference and master extracted
 Start-up                  start-up bench at ss_cold, 1 us ramp         reference and master extracted
 Fall-delay spread         make mc SEED=7 SAMPLES=30, tt, 20 ns half    drawn blocks, retuned pixel
-Tester sequence           make tester, tt, DSET 0                      extracted core, earlier pixel, Icarus
-Light step                mismatch sample 1 of the sign-off's draw, tt drawn blocks, retuned pixel
+Tester sequence           tester bench of CI, tt, DSET 0               drawn blocks, present pixel, Icarus
+Light step                mismatch sample 1 of CI, tt                  drawn blocks, present pixel
 ========================= ============================================ ==========================================
 
 .. figure:: plots/delay_dset.png
@@ -557,14 +559,15 @@ whose draw differs.
 
 In the tester sequence TEST_EN rises at 3.75 us and INJ_EN at 4 us.
 The preferred sweep turns on INJ0 to INJ16 one per microsecond from 37 us,
-and each DIRn pulses 0.67 us after INJn for 617 ns to 620 ns. TDO
-carries the 16 preferred bits (ones) from 62 us to 78 us and the 16 null
-bits (zeros) from 136 us to 152 us. The null sweep, from INJ16 at 111 us
-to INJ0 at 127 us, gives no DIR pulse. When every injector turns off at
-once (78 us and 152 us), no DIR line rises above 4 mV at nominal (no
-mismatch). The record is of ``make tester`` on the pixel before the
-retune with the reference and master merged (commit c0fc1e6, 2026-12-22), which read
-1111111111111111 0000000000000000, and runs to 153 us.
+and each DIRn rises through VDD/2 0.81 us after INJn and stays above it
+for 698 ns to 700 ns (837 ns to 840 ns as the bench's area over VDD).
+TDO carries the 16 preferred bits (ones) from 62 us to 78 us and the 16
+null bits (zeros) from 136 us to 152 us. The null sweep, from INJ16 at
+111 us to INJ0 at 127 us, gives no DIR pulse. When every injector turns
+off at once (78 us and 152 us), no DIR line rises above 0.01 mV at
+nominal (no mismatch). The record is of the tester run at tt, DSET 0 in
+the CI run of section 4 (present pixel, reference and master merged),
+which read 1111111111111111 0000000000000000, and runs to 153 us.
 
 .. figure:: plots/tester_sequence.png
 
@@ -572,11 +575,12 @@ retune with the reference and master merged (commit c0fc1e6, 2026-12-22), which 
 
 The two figures below show the light, F and R of pixels 0 to 15 for one
 light step on every pixel at once, from mismatch sample 1 at tt, the
-draw of the sign-off (the sign-off run of commit c7b64d1, retuned pixel,
-drawn blocks merged; fall sigma 1.39% and 1.47%). The bias is settled
-before the light comes at 5 us. At DSET 3 R has crossed VDD/2 by about
-12.5 us and is still falling when the light goes off at 15 us; it returns
-to VDD once F' has recovered, about 5 us after light-off.
+draw of the sign-off (the CI run of section 4, present pixel, drawn
+blocks merged; fall sigma 1.38% and 1.47%). The bias is settled before
+the light comes at 5 us. At DSET 3 R crosses VDD/2 at 11.9 us to
+12.3 us and is still falling when the light goes off at 15 us; it
+returns to VDD once F' has recovered, 3.0 us to 3.3 us after light-off
+(at DSET 0, 0.77 us to 0.83 us).
 
 .. figure:: plots/light_step_dset0.png
 
@@ -609,8 +613,8 @@ The figures are written from the GDS by ``scripts/layout_png.py``.
 11. Open items
 ==============
 
-Every row not met stands in ``signoff/pending`` with its reason. The rows
-Two rows miss a figure only because the tester run at ss_cold, DSET 0
+Every row not met stands in ``signoff/pending`` with its reason. Two
+rows miss a figure only because the tester run at ss_cold, DSET 0
 stops with "timestep too small" at 41.91 us (design note 4.4):
 tester_bits and op_tester. The five other tester runs meet them, and
 the same run with a 5 ns maximum step (the stand-in) completes with all
@@ -619,10 +623,14 @@ and the nominal mismatch run at ff_hot, DSET 3, which stopped on the
 pixel before the F' load change, complete now.
 
 The settling times of ``make settle``, the delays of ``make delays``, the
-light levels of ``make robust`` and ``make bright``, the tester sequence
-curve and the curves of delay, reference and start-up in section 9 come
-from runs of the pixel before the retune, made on 2026-12-22 at commit
-c0fc1e6, as each names; the spread and light-step curves are of the
-retuned pixel. ``make mc SEED=7 SAMPLES=30`` on the retuned pixel gives a
-worst fall sigma of 3.32% and 3.51% at DSET 0 and 3 over 30 samples each
-(doc/mismatch.rst). The run cost of CI is given in the README.
+light levels of ``make robust`` and ``make bright``, and the curves of
+delay, reference and start-up in section 9 come from runs of the pixel
+before the retune, made on 2026-12-22 at commit c0fc1e6, as each names;
+the spread curve is of the retuned pixel before the F' load change of
+design note 3.13, and the tester sequence and light-step curves are of
+the present pixel (CI run of section 4). ``make mc
+SEED=7 SAMPLES=30`` on that pixel gave a worst fall sigma of 3.32% and
+3.51% at DSET 0 and 3 over 30 samples each (doc/mismatch.rst); it was not
+run again on the present pixel. The run cost of CI is given in the
+README: 234.1 core-minutes in the CI run of section 4, over the 200 of
+the run budget.
