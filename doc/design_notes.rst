@@ -348,7 +348,18 @@ on the preferred one, T rises at least 66.4 ns after F' has recovered
 (ss_cold, DSET 3; 246.8 ns before), T window at least 548.4 ns, preferred
 pulse at least 546.3 ns, run end at least 1.10 us and recovery at most
 3.07 us. The direction run at ff_hot, DSET 3, which stopped at 20 ns on
-the earlier pixel, completes.
+the earlier pixel, completes. The CI run of 35dc486 gave the same
+figures. The same six runs with a 5 ns maximum step (doc/standin.rst)
+move the dark-edge margins by at most 0.64 ns (T after F', ss_cold,
+DSET 3: 614.66 against 615.30 ns) and 1.71 ns (narrowest preferred
+dark-edge pulse, ss_cold, DSET 0: 462.30 against 464.01 ns), and give
+the same counts.
+
+In the mismatch samples of that CI run no DIR crosses VDD/2 on either
+global light step, where on the earlier pixel 14 to 16 pixels pulsed at
+DSET 0 (datasheet, section 4). The larger F' load also makes R fall
+later on light-on: the nominal rise delay at tt is 2.106 us and
+6.985 us at DSET 0 and 3, against 1.959 us and 6.945 us before.
 
 
 4. Row runs
@@ -672,8 +683,8 @@ compared is the sign-off's 20 ns step against it: doc/standin.rst,
 written by scripts/steps.py (``make steps``), sets every figure of every
 row run of the stand-in beside the sign-off's and marks each difference
 against 1% of the row's limit (the table now holds the runs of the
-merged netlist, design note 4.8; the figures of this note are those of
-its earlier version). On the pixel with the DIR filter the stand-in ran
+present pixel, design note 3.13; the figures of this note are those of
+its first version). On the pixel with the DIR filter the stand-in ran
 through the commands of ``make standin``, a bench or corner at a time
 (mismatch, flicker and supply; the tester at ss_cold; the direction
 bench; the tester at tt and ff_hot, on two to four cores beside other
@@ -826,7 +837,8 @@ all the same: the direction and mismatch benches at every corner, DSET 0
 and 3 and every sample were run with a 5 ns maximum step on the merged
 netlist (``signoff sim benches/standin/standin.toml direction mismatch
 --at tmax=5n``, beside the tester and model runs below), and
-doc/standin.rst sets them beside the CI run of 150b626. Every figure that
+doc/standin.rst then set them beside the CI run of 150b626 (it now holds
+the present pixel's runs, design note 3.13). Every figure that
 both give agrees within 1% of its limit: the largest shares are 1.01 ns
 of 2 ns on the T window (ff_hot, DSET 3), 0.58 ns of 1.5 ns on the null
 lead (ss_cold, DSET 3), 0.021 of 0.06 points on the fall sigma at the
@@ -903,7 +915,7 @@ from the three spec folders. Its targets were run by their commands on
 2026-12-22, each on three or four of the eight cores, at commit c0fc1e6
 with the merged netlists of the sign-off.
 
-The 5 ns runs gave every figure of doc/standin.rst again to the digit,
+The 5 ns runs gave every figure of doc/standin.rst, as it then was, again to the digit,
 and stopped the same two runs (mismatch sample 1 at tt, DSET 3 at
 20.84 us; the nominal mismatch run at ff_hot, DSET 0 at 10.27 us). Of the
 102 runs of the table, every figure that both steps give agrees within

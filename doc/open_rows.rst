@@ -123,16 +123,19 @@ place of 20 ns, which the benches take from the parameter tmax::
 It runs every row bench at every corner, delay setting and sample of its
 rows through benches/standin/standin.toml, the row configuration with
 every time-out tripled. The 5 ns step is also the reference against which
-the sign-off's 20 ns step is judged (design note 4.7). On the merged
-netlist the direction and mismatch benches were run whole at 5 ns, and
-the tester at ss_cold, DSET 0 and the model bench at ss_cold, each through
-the commands of the stand-in a bench or corner at a time; doc/standin.rst
-sets those figures beside the sign-off's. Every run that completes at
-both steps agrees within 1% of its limit (the largest share is 1.01 ns of
-the 2 ns allowed on the T window at ff_hot, DSET 3); the 5 ns step stops
-mismatch sample 1 at tt, DSET 3 (20.84 us) and the nominal mismatch run
-at ff_hot, DSET 0 (10.27 us), which complete at 20 ns and so have no
-reference, and the tester at ss_cold, DSET 0 stops at both.
+the sign-off's 20 ns step is judged (design note 4.7). On the present
+pixel the direction and mismatch benches were run whole at 5 ns
+(``signoff sim benches/standin/standin.toml direction mismatch --at
+tmax=5n``, on commit 1b8f302, whose row is that of the CI run of
+35dc486), beside the tester run at ss_cold, DSET 0 above, and
+doc/standin.rst sets those figures beside the CI run of 35dc486. No 5 ns
+run stops, and every figure of the 124 runs that both steps give agrees
+within 1% of its row's limit: the largest share is 1.37 ns of the 2 ns
+allowed on the T window at tt, DSET 3, then 0.66 ns of 1.5 ns on the
+null lead at ss_cold, DSET 3. On the merged netlist before the retune
+the 5 ns step stopped mismatch sample 1 at tt, DSET 3 (20.84 us) and the
+nominal mismatch run at ff_hot, DSET 0 (10.27 us), and the tester at
+ss_cold, DSET 0 stopped at both steps.
 
 For that run ``make standin10`` runs the direction and mismatch benches
 whole at 5 ns and at 10 ns, and the tester at ss_cold, DSET 0 at 10 ns,

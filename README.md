@@ -156,8 +156,12 @@ with a 5 ns maximum step through the stand-in configuration
 (benches/standin/standin.toml) completes and reads all 32 bits right.
 The stops move with the circuit: the direction run and the nominal
 mismatch run at ff_hot, DSET 3, which stopped on the pixel before the
-F' load change, complete now. The stand-in tables doc/standin.rst and
-doc/standin_10ns.rst, and `make robust` and `make bright`
+F' load change, complete now. doc/standin.rst sets the direction and
+mismatch benches at every corner, DSET 0 and 3 and sample, run again at
+5 ns on the present pixel, beside the CI run of 35dc486: no 5 ns run
+stops, and every figure agrees within 1% of its row's limit (the largest
+share 1.37 ns of the 2 ns allowed on the T window, tt, DSET 3). The
+10 ns table doc/standin_10ns.rst, and `make robust` and `make bright`
 (doc/robust.rst, doc/bright_light.rst), are records of the pixel before
 the retune and were not run again.
 
