@@ -1021,6 +1021,37 @@ themselves (about 80 steps of five iterations each, note 4.5) on the
 row's 1,597 PSP devices, which only a change of the row's device count or
 of its Newton work could lower.
 
+4.11 The bright-bar bench and the KLU solver
+--------------------------------------------
+
+The direction bench's two bright bars (note 3.13) give it 68 pixel
+events where the light-on bench had 34 and two global steps. A copy of
+its deck at tt, DSET 0 with ngspice's run statistics (beside three other
+runs) took 14,083 accepted and 5,274 rejected steps and 92,978 Newton
+iterations in 911 s, 774 s of it in loading the devices and 85 s in
+factoring the matrix (6,173 equations). It took about 275 accepted steps
+a microsecond while the null bar crossed (one light-on and one dark edge
+each microsecond), about 430 while the preferred bar crossed, where the
+DIR pulses add their edges, and 50 in the quiet span. In the CI run of
+35dc486 the six direction runs took 89.7 core-minutes against 60.1 for
+the light-on bench in the CI run of e0efa3b, and the row 234.1.
+
+KLU in place of ngspice's Sparse solver was then tried as a lever that
+changes neither step nor tolerance. Two copies of that deck run side by
+side took 1,153 s with Sparse (factor 118 s, solve 30 s) and 1,021 s with
+KLU (factor 40 s, solve 11 s), with 14,083 against 14,092 accepted steps
+and the four VDD/2 crossings of DIR0 within 0.05 ns. The same deck had
+taken 911 s two hours before, so the machine had slowed by about a fifth
+in between. The row configuration with KLU (CI run of bb8eaad, clean
+clone, nothing else running) did not hold: both supply runs stopped with
+"timestep too small" (27.76 us on inj12 at DSET 0, 26.05 us on inj9 at
+DSET 3), mismatch sample 2 at tt, DSET 3 stopped at 18.16 us on inj_en,
+and the model bench's block decks met a singular matrix at a PSP noise
+node and gave no figure, while the tester run at ss_cold, DSET 0, which
+stops on Sparse, read its 32 bits. Its row runs took 253.9 core-minutes
+by their folders' file times, and the rows 36.0 minutes of the CI's 38.8,
+on that slower hour, so the saving could not be read off it. KLU was not taken; the row configuration runs on Sparse.
+
 5. Layout
 =========
 

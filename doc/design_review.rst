@@ -427,7 +427,9 @@ master extracted.
        setting was loosened. A digital TCLK saved 9.6% of a tester run
        with a co-simulation warning, trtol 10 and 12 under 3% of a
        direction run, and reltol 3e-4 saved 16% but moved the null lead
-       by 5.3 ns; none was taken (design note 4.10).
+       by 5.3 ns; none was taken (design note 4.10). KLU saved 11.5% of
+       a direction run but stopped three row runs in CI (design note
+       4.11); not taken.
      - The CI run named in the README.
    * - R36
      - A power-up ramp in every run would add about 50 core-minutes and a

@@ -213,7 +213,11 @@ run to its end it would add about 11 minutes, about 245 core-minutes in
 all; the five others took 12.8 to 14.3 minutes each. The same runs of the pixel before the retune took
 187.8, 197.1, 220.0 and 204.2 core-minutes in four CI runs (150b626,
 6c76128, 428b771, d7354c0) with identical figures, because the machine's
-speed moved by about 19% between days (design note 4.10). The
+speed moved by about 19% between days (design note 4.10). KLU in place
+of ngspice's Sparse solver cut a direction run by 11.5% side by side with
+the same steps, but in a CI run of the row (bb8eaad) it stopped both
+supply runs and a mismatch sample and broke the model bench's block decks,
+so it was not taken (design note 4.11). The
 stand-in and the 5 ns reference runs are made outside CI and are not in
 that sum. `make typ` took 8.7 minutes on a fresh clone with an empty HOME
 on the idle machine (commit 6c76128, before the retune), over its aim of
