@@ -168,7 +168,8 @@ the retune and were not run again.
 On a clean clone beside nothing but the tools, `.ci/run` passed with an
 empty HOME in 35.7 minutes on 8 cores with nothing else running (commit
 35dc486, 2026-12-23; the commits after it change only documents and
-the datasheet's plots): the row configuration ends SIGNOFF OPEN with only the two
+the datasheet's plots, apart from the KLU trial of design note 4.11,
+which was reverted, so every source is that of 35dc486): the row configuration ends SIGNOFF OPEN with only the two
 pending 'tool:' rows of the tester run at ss_cold, DSET 0 open (its rows
 took 33.3 minutes and its planted faults 1.2 minutes), the three drawn
 blocks end SIGNOFF PASS, and `make test` passes 80 tests. The CPU time of
