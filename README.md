@@ -166,35 +166,39 @@ share 1.37 ns of the 2 ns allowed on the T window, tt, DSET 3). The
 the retune and were not run again.
 
 On a clean clone beside nothing but the tools, `.ci/run` passed with an
-empty HOME in 35.7 minutes on 8 cores with nothing else running (commit
-35dc486, 2026-12-23; the commits after it change only documents and
-the datasheet's plots, apart from the KLU trial of design note 4.11,
-which was reverted, so every source is that of 35dc486): the row configuration ends SIGNOFF OPEN with only the two
+empty HOME in 43.5 minutes on 8 cores with nothing else running (commit
+32e8918, 2026-12-23, 19:06 UTC; the commits after it change only
+documents): the row configuration ends SIGNOFF OPEN with only the two
 pending 'tool:' rows of the tester run at ss_cold, DSET 0 open (its rows
-took 33.3 minutes and its planted faults 1.2 minutes), the three drawn
-blocks end SIGNOFF PASS, and `make test` passes 80 tests. The CPU time of
-each bench of the row configuration, taken from the file times of its
-run folders in the sign-off run (each run is one ngspice or command
-process on one core), is:
+took 40.9 minutes and its planted faults 1.4 minutes), the three drawn
+blocks end SIGNOFF PASS, and `make test` passes 80 tests. Its sources are
+those of 35dc486 (the KLU trial of design note 4.11 between them was
+reverted), whose CI run three hours earlier passed in 35.7 minutes with
+every figure the same, value for value; the machine ran the same decks
+about 23% slower in the evening. The CPU time of each bench of the row
+configuration, taken from the file times of its run folders in the
+sign-off run (each run is one ngspice or command process on one core),
+is:
 
-| bench | runs | core-minutes, CI of 35dc486 | core-minutes, CI of e0efa3b | core-minutes, CI of 7e0f481 | core-minutes, CI of 428b771 |
-|---|---|---|---|---|---|
-| tester | 6 | 70.1 | 88.3 | 90.2 | 79.8 |
-| direction | 6 | 89.7 | 60.1 | 58.1 | 58.6 |
-| mismatch | 16 | 39.2 | 53.3 | 46.8 | 47.0 |
-| supply | 2 | 20.5 | 21.6 | 22.3 | 19.7 |
-| model | 3 | 4.6 | 4.9 | 4.8 | 4.4 |
-| flicker | 2 | 3.4 | 3.4 | 3.7 | 3.9 |
-| master | 2 | 2.1 | 2.0 | 2.2 | 2.1 |
-| startup | 3 | 1.4 | 1.7 | 1.6 | 1.5 |
-| trim | 9 | 1.3 | 1.4 | 1.6 | 1.3 |
-| flow | 1 | 1.3 | 1.4 | 1.3 | 1.2 |
-| testpin, line, sequencer | 19 | 0.3 | 0.3 | 0.4 | 0.3 |
-| **sum** | 69 | **234.1** | **238.4** | **232.9** | **220.0** |
+| bench | runs | core-minutes, CI of 32e8918 | core-minutes, CI of 35dc486 | core-minutes, CI of e0efa3b | core-minutes, CI of 7e0f481 | core-minutes, CI of 428b771 |
+|---|---|---|---|---|---|---|
+| tester | 6 | 88.4 | 70.1 | 88.3 | 90.2 | 79.8 |
+| direction | 6 | 112.6 | 89.7 | 60.1 | 58.1 | 58.6 |
+| mismatch | 16 | 44.7 | 39.2 | 53.3 | 46.8 | 47.0 |
+| supply | 2 | 25.0 | 20.5 | 21.6 | 22.3 | 19.7 |
+| model | 3 | 5.0 | 4.6 | 4.9 | 4.8 | 4.4 |
+| flicker | 2 | 4.1 | 3.4 | 3.4 | 3.7 | 3.9 |
+| master | 2 | 2.8 | 2.1 | 2.0 | 2.2 | 2.1 |
+| startup | 3 | 1.6 | 1.4 | 1.7 | 1.6 | 1.5 |
+| trim | 9 | 1.3 | 1.3 | 1.4 | 1.6 | 1.3 |
+| flow | 1 | 1.3 | 1.3 | 1.4 | 1.3 | 1.2 |
+| testpin, line, sequencer | 19 | 0.4 | 0.3 | 0.3 | 0.4 | 0.3 |
+| **sum** | 69 | **287.2** | **234.1** | **238.4** | **232.9** | **220.0** |
 
 **The run budget of 200 core-minutes and the aim of 30 minutes of CI are
-not met, and the dark-edge bench made it worse.** In the CI of 35dc486
-the direction runs, each with a bright bar passed both ways, took 13.2 to
+not met, and the dark-edge bench made it worse.** The same runs took
+287.2 core-minutes in the CI of 32e8918 and 234.1 in that of 35dc486,
+three hours apart. In the CI of 35dc486 the direction runs, each with a bright bar passed both ways, took 13.2 to
 16.3 minutes (89.7 core-minutes for the six), against 60.1 core-minutes
 for the six runs of the light-on bench in the CI of e0efa3b; the benches that the bar did not change took less than
 there (the five complete tester runs 13.5 minutes on average against
@@ -209,9 +213,9 @@ dark edge each microsecond, it took about 275 steps a microsecond; while
 the preferred bar crosses, about 430 (about 230 on the light-on edges
 alone, and 50 a microsecond in the quiet span between the bars). Each
 dark edge costs about as much as a light-on edge, and the bench has twice
-as many. The tester run at ss_cold, DSET 0 stops after 2.8 minutes, so
-run to its end it would add about 11 minutes, about 245 core-minutes in
-all; the five others took 12.8 to 14.3 minutes each. The same runs of the pixel before the retune took
+as many. The tester run at ss_cold, DSET 0 stops after 2.8 minutes in the CI of
+35dc486, so run to its end it would add about 11 minutes, about 245
+core-minutes in all; the five others took 12.8 to 14.3 minutes each. The same runs of the pixel before the retune took
 187.8, 197.1, 220.0 and 204.2 core-minutes in four CI runs (150b626,
 6c76128, 428b771, d7354c0) with identical figures, because the machine's
 speed moved by about 19% between days (design note 4.10). KLU in place
