@@ -632,5 +632,6 @@ the present pixel (CI run of section 4). ``make mc
 SEED=7 SAMPLES=30`` on that pixel gave a worst fall sigma of 3.32% and
 3.51% at DSET 0 and 3 over 30 samples each (doc/mismatch.rst); it was not
 run again on the present pixel. The run cost of CI is given in the
-README: 234.1 core-minutes in the CI run of section 4, over the 200 of
-the run budget.
+README: 234.1 core-minutes in the CI run of section 4 and 287.2 in that
+of 32e8918, the same sources on a slower hour, over the 200 of the run
+budget.

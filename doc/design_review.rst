@@ -390,7 +390,9 @@ master extracted.
        core-minutes, over the budget and the aim (design note 4.10), so
        this finding is not closed. The direction bench's bright bars
        (R40) raised its six runs from 60.1 to 89.7 core-minutes, and the
-       CI run of 35dc486 took 35.7 minutes and 234.1 core-minutes.
+       CI run of 35dc486 took 35.7 minutes and 234.1 core-minutes, and
+       that of 32e8918, the same sources three hours later, 43.5 minutes
+       and 287.2 core-minutes.
      - The CI run named in the README, with the CPU time of each bench;
        tests/test_merge.py; the block sign-offs match the merged netlists
        with the schematics and Magic's capacitance.
