@@ -146,8 +146,8 @@ the photodiode node from 71.5 to 86.6 fF dark, and the F' load adds
 30 um2 more, 251.4 um2 in all (datasheet, section 4). A larger pair closed
 the T window (doc/open_rows.rst, section 4).
 
-One row transient stops with "timestep too small" in `signoff sim` of
-the present pixel: the tester run at ss_cold, DSET 0 (41.91 us, while
+One row transient stops with "timestep too small" in the sign-off of
+the present pixel (the CI runs below): the tester run at ss_cold, DSET 0 (41.91 us, while
 the injectors sweep the row). Design note 4.4 traces such stops to
 ngspice retrying the kit's OSDI devices from a diverged Newton iterate,
 so the two rows it feeds, tester_bits and op_tester, stand in
@@ -204,16 +204,9 @@ for the six runs of the light-on bench in the CI of e0efa3b; the benches that th
 there (the five complete tester runs 13.5 minutes on average against
 14.7, supply 20.5 against 21.6 core-minutes, mismatch 39.2 against 53.3),
 so the machine was likely faster that day and the bar's cost is, if
-anything, understated. In a run of the bar bench at tt,
-DSET 0 with ngspice's run statistics (rusage, a copy of the sign-off's
-deck beside three other runs), the run took 14,083 accepted and 5,274
-rejected steps and 92,978 Newton iterations in 911 s, 774 s of it in
-loading the devices. While the null bar crosses, with one light-on and one
-dark edge each microsecond, it took about 275 steps a microsecond; while
-the preferred bar crosses, about 430 (about 230 on the light-on edges
-alone, and 50 a microsecond in the quiet span between the bars). Each
-dark edge costs about as much as a light-on edge, and the bench has twice
-as many. The tester run at ss_cold, DSET 0 stops after 2.8 minutes in the CI of
+anything, understated. Each dark edge costs the solver about as much as
+a light-on edge, and the bench has twice as many (design note 4.11 gives
+the steps and iterations of a run). The tester run at ss_cold, DSET 0 stops after 2.8 minutes in the CI of
 35dc486, so run to its end it would add about 11 minutes, about 245
 core-minutes in all; the five others took 12.8 to 14.3 minutes each. The same runs of the pixel before the retune took
 187.8, 197.1, 220.0 and 204.2 core-minutes in four CI runs (150b626,
