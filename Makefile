@@ -368,7 +368,7 @@ plots: venv $(LAYOUTS:%=build/layout/%.gds)
 # ------------------------------------------------------------------------------
 
 test: layout venv
-	$(PYTHON) -m pytest -q tests
+	KLAYOUT_PY=$(KLAYOUT_PY) $(PYTHON) -m pytest -q tests
 
 clean:
 	rm -rf build

@@ -593,7 +593,7 @@ returns to VDD once F' has recovered, 3.0 us to 3.3 us after light-off
 10. Layout
 ==========
 
-The reference (13,083 um2) and the master with its 51 legs (62,001 um2)
+The reference (13,083 um2) and the master with its 51 legs (65,443 um2)
 are drawn in Magic by layout/sokbias_ref.tcl and layout/sokbias_master.tcl.
 The figures are written from the GDS by ``scripts/layout_png.py``.
 
@@ -608,7 +608,8 @@ The figures are written from the GDS by ``scripts/layout_png.py``.
 
    Master, cut into three strips that follow on from the top: decode and
    switches at the left, the interleaved nMOS array of input units,
-   injector units and legs, and the pMOS array at the right end.
+   injector units and legs with a substrate tap strip up every gap, and
+   the pMOS array at the right end.
 
 11. Open items
 ==============

@@ -741,7 +741,7 @@ its drain side to the source), leaves the dummies out and keeps every
 wiring capacitor: 182 instances in the master and 33 in the reference.
 Every configuration simulates the merged netlist through the sign-off's
 extracted key, so the block sign-offs match it with the schematic (186
-devices and 58 ports of the master) and with Magic's capacitance (5,167 fF
+devices and 58 ports of the master) and with Magic's capacitance (6,973 fF
 of wiring in the master). The row then holds 1,597 PSP instances in place
 of 1,950. The direction run at tt, DSET 0 took 7.9 minutes against 9.9
 on Magic's netlist (``-D merged=build/extracted``, both with five to
@@ -1130,3 +1130,19 @@ Square brackets inside a string in a layout script were taken as command
 substitution, and ``split`` on a string with repeated spaces gave empty
 words, which placed pieces in the wrong spot without an error. The scripts
 keep their data in Tcl lists and dicts.
+
+5.10 Substrate ties along the long nMOS fingers
+-----------------------------------------------
+
+The kit's rule LU.b asks that no part of N+Activ in PWell lie more than
+20 um from a substrate tie, and the kit's deck flags only a diffusion
+shape that no grown tie touches. The 40.7 um diffusion of a 2u x 40u
+finger, tied only on the rail below and between the columns above, broke
+the rule along its middle while the deck passed. A 3.0 um pitch left
+0.45 um between the gate poly of neighbouring fingers, no room for a tie
+that keeps its pSD 0.30 um from the next gate, so the nMOS array stands
+at 3.2 um and a tap strip (0.30 um of pSD diffusion with a contact
+column and Metal1) runs up every gap from the rail to the top of the
+cascodes. scripts/latchup.py grows the ties by a polygon inscribed in the
+20 um circle and reports every part of N+Activ left outside; ``make
+test`` runs it on the three drawn blocks (tests/test_latchup.py).

@@ -43,7 +43,12 @@ set DUMMY   2
 
 source [file join [file dirname [info script]] sokbias_draw.tcl]
 
-set P          3.0
+# Column pitch of each array. A 2u x 40u leg finger is longer than twice the
+# 20 um that any part of N+Activ may lie from a substrate tie, so a tap strip
+# runs up every gap of the nMOS array; 3.2 um leaves room for it between one
+# finger's gate contact strip and the next finger's gate. The pMOS array,
+# tied through its well, keeps 3.0 um.
+set pitch      {n 3.2 p 3.0}
 set LANEP      0.6
 set TRUNKP     0.8
 set lanes      {}
@@ -250,7 +255,8 @@ proc finger {name group low high cascode out} {
 }
 
 proc columns {side order x0 yb yc kinds supply rail gates porty} {
-    global P DUMMY fingers
+    global pitch DUMMY fingers
+    set P [dict get $pitch $side]
     lassign $kinds kb kc
     lassign $gates gb gc
     set n [expr {[llength $order] + 2 * $DUMMY}]
@@ -303,7 +309,8 @@ proc columns {side order x0 yb yc kinds supply rail gates porty} {
 
 # taps between all columns of an array, under its supply lane
 proc gaptaps {side x0 n kind supply} {
-    global P
+    global pitch
+    set P [dict get $pitch $side]
     set y [laney $side:gap:$supply]
     for {set col 0} {$col < $n - 1} {incr col} {
         set x [expr {$x0 + $col * $P + [offset $kind S x] + $P / 2.0}]
@@ -316,11 +323,28 @@ proc gaptaps {side x0 n kind supply} {
     }
 }
 
+# A substrate tap strip up every gap of an nMOS array, from the rail tap to
+# the top of the cascodes, so that no part of a finger lies more than
+# 20 um from a tie. Its centre stands 0.45 um right of the gate contact:
+# 0.27 um of Metal1 from the gate contacts, and its pSD 0.35 um from the next
+# finger's gate (pSD.j asks 0.30 um).
+proc striptaps {x0 n kind y1 y2} {
+    global pitch
+    set P [dict get $pitch n]
+    for {set col 0} {$col < $n - 1} {incr col} {
+        set x [expr {$x0 + $col * $P + [offset $kind G x] + 0.45}]
+        rect psd [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+        rect psc [expr {$x - 0.08}] [expr {$y1 + 0.17}] [expr {$x + 0.08}] [expr {$y2 - 0.17}]
+        rect metal1 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+    }
+}
+
 # Array centre over the active columns, the dummy columns placed at its
 # ends, and the centroid of each group. A stack finger under a dummy
 # cascode is an active column.
-proc centroids {name xs first n y groups} {
-    global P DUMMY centroids
+proc centroids {name side xs first n y groups} {
+    global pitch DUMMY centroids
+    set P [dict get $pitch $side]
     set x1 [expr {$first + $DUMMY * $P}]
     set x2 [expr {$first + ($n - $DUMMY - 1) * $P}]
     set active {}
@@ -423,9 +447,9 @@ foreach net $trunks {
 }
 set XR  [expr {$XL + 0.8 + [llength $trunks] * $TRUNKP}]
 set X0  [expr {$XR + 2.0}]
-set X1  [expr {$X0 + $ncols * $P}]
+set X1  [expr {$X0 + $ncols * [dict get $pitch n]}]
 set XP0 [expr {$X1 + 5.0}]
-set XPE [expr {$XP0 + ($pcols + 1) * $P}]
+set XPE [expr {$XP0 + ($pcols + 1) * [dict get $pitch p]}]
 
 set RAIL  1.45
 set PRAIL 1.6
@@ -481,8 +505,10 @@ rect metal1 [expr {$XP0 - 0.6}] 0.0 [expr {$XPE + 0.6}] 2.0
 
 set nx [columns n $norder $X0 $YB $YC {nleg ncas} VSS $RAIL {vgn IIN} $PORTY]
 
-# the cascodes sit more than 20 um above the rail, so they get their own taps
+# taps between the legs and the cascodes join the VSS lane, and tap strips
+# up the gaps join them to the rail
 gaptaps n $X0 $ncols nleg VSS
+striptaps $X0 $ncols nleg 1.2 [expr {$YC + [size ncas h]}]
 
 # the bottom gate line joins the diode node of unit 0 at the left end
 set xv [expr {$X0 - 1.0}]
@@ -492,10 +518,10 @@ hook n:gap:vgn $xv
 
 set groups {}
 foreach g {unit0 unit1 unit2 unit3 inj0 inj1 inj2 inj3} { lappend groups $g $g }
-centroids NMOS $nx [expr {$X0 + [offset nleg S x]}] $ncols [laney n:gate:vgn] $groups
+centroids NMOS n $nx [expr {$X0 + [offset nleg S x]}] $ncols [laney n:gate:vgn] $groups
 set groups {}
 foreach g {unit0 unit1 unit2 unit3 inj0 inj1 inj2 inj3} { lappend groups $g cascode:$g }
-centroids NCAS $nx [expr {$X0 + [offset nleg S x]}] $ncols [laney n:gate:IIN] $groups
+centroids NCAS n $nx [expr {$X0 + [offset nleg S x]}] $ncols [laney n:gate:IIN] $groups
 
 # ------------------------------------------------------------------------------
 # pMOS array
@@ -507,11 +533,11 @@ centroids NCAS $nx [expr {$X0 + [offset nleg S x]}] $ncols [laney n:gate:IIN] $g
 set px [columns p $porder $XP0 $YBP $YCP {pleg pcas} VDD $PRAIL {vgp vcp} $PPORTY]
 gaptaps p $XP0 [expr {$pcols + 1}] pleg VDD
 rect nwell [expr {$XP0 - 1.2}] 0.7 [expr {$XPE + 1.2}] [expr {$YCP + [size pbias h] + 0.6}]
-centroids PMOS $px [expr {$XP0 + [offset pleg S x]}] $pcols [laney p:gate:vgp] {diode diode}
+centroids PMOS p $px [expr {$XP0 + [offset pleg S x]}] $pcols [laney p:gate:vgp] {diode diode}
 
 # The cascode bias diode MPB stands beside the row, outside the matched
 # part, its drain strapped to its gate on the vcp line.
-set x [expr {$XP0 + $pcols * $P + [offset pleg S x]}]
+set x [expr {$XP0 + $pcols * [dict get $pitch p] + [offset pleg S x]}]
 set d [place pbias MPB [expr {$x - [offset pbias S x]}] $YCP]
 drop p:gap:VDD [tx $d S] [ty $d S]
 hook p:gate:vcp [tx $d G]

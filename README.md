@@ -93,13 +93,20 @@ The drawn blocks are signed off on their own, each end SIGNOFF PASS with
 zero DRC errors, LVS matched and its row met on the extraction at tt,
 ss_cold and ff_hot. Each configuration simulates, and matches against the
 schematic and Magic's capacitance, the merged netlist (the master: 186
-devices and 58 ports match, 5,167 fF of wiring):
+devices and 58 ports match, 6,973 fF of wiring):
 
 | Configuration | Row | Limit | Worst figure | Where |
 |---|---|---|---|---|
 | signoff/sokbias_ref.toml | ref_line | at most 3 % | 1.32 % | ss_cold |
-| signoff/sokbias_master.toml | leg_mismatch | at most 6 % | 1.21 % | tt, DSET 3, sample 5 |
+| signoff/sokbias_master.toml | leg_mismatch | at most 6 % | 1.57 % | tt, DSET 3, sample 1 |
 | signoff/sokbias_pixbias.toml | ps_copy_mismatch (project) | at most 1.3 % | 1.14 % | ss_cold, DSET 3, sample 4 |
+
+The kit's DRC deck checks its latch-up rule LU.b (no part of N+Activ in
+PWell more than 20 um from a substrate tie) only per diffusion shape, so
+a long finger tied at one end passes it. `make test` runs
+scripts/latchup.py on the three drawn GDS files, which measures every
+part: none lies farther than 20 um from a tie. The master's nMOS array
+has a tap strip up every gap for it (design note 5.10).
 
 The pixel bias block (layout/sokbias_pixbias.tcl, 22.2 by 83.8 um) draws
 the PS, PL and NL diodes of one pixel, each one upright finger of the
@@ -238,7 +245,7 @@ item stands in `signoff/pending`, which lists every row and part of the
 specification not met or not built yet.
 
     make typ      # the whole row at typical, prints the direction pulses of all 16 pixels
-    make test     # tests of the delay extractor, the finger merge, the budget groups, the step comparison and the drawn arrangement
+    make test     # tests of the delay extractor, the finger merge, the budget groups, the step comparison, the drawn arrangement and the substrate ties of the drawn blocks
 
 Both make their own Python environment under build/venv when it is absent.
 `.ci/run` checks the tools, builds every netlist, the three layouts and their merged netlists, runs
@@ -295,6 +302,6 @@ ngspice's transient fallback. The raw file is read with spicelib. Python
 | benches/ | the row, reference, tester, model and sequencer benches, benches/blocks/ with each block's shortest bench, benches/crossings/ with the crossing corners, benches/standin/ with the configuration of the stand-in runs |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | sokbias/ | the delay extractor |
-| scripts/ | the EXTBlock step of the layouts, the finger merge of their extracted netlists, the layout and datasheet plots, the false-direction run of the model, the mismatch budget and its expected terms, the writer of the dark-state nodeset of the row benches, the comparison of the two step settings |
+| scripts/ | the EXTBlock step of the layouts, the finger merge of their extracted netlists, the layout and datasheet plots, the false-direction run of the model, the mismatch budget and its expected terms, the writer of the dark-state nodeset of the row benches, the comparison of the two step settings, the substrate-tie distance of the drawn blocks |
 | tests/ | the tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | datasheet, design review table, design notes, open rows, crossings, bright-light, mismatch and robustness notes, and the stand-in tables (doc/standin.rst and doc/standin_10ns.rst, written by scripts/steps.py) |
