@@ -614,14 +614,17 @@ The figures are written from the GDS by ``scripts/layout_png.py``.
 11. Open items
 ==============
 
-Every row not met stands in ``signoff/pending`` with its reason. Two
-rows miss a figure only because the tester run at ss_cold, DSET 0
-stops with "timestep too small" at 41.91 us (design note 4.4):
-tester_bits and op_tester. The five other tester runs meet them, and
-the same run with a 5 ns maximum step (the stand-in) completes with all
-32 bits right and op_fallback 0. The direction run
-and the nominal mismatch run at ff_hot, DSET 3, which stopped on the
-pixel before the F' load change, complete now.
+Every row not met stands in ``signoff/pending`` with its reason. Nine
+rows miss a figure only because the direction run at ff_hot, DSET 0
+stops with "timestep too small" at 55.76 us (design note 4.4) in the
+CI run of 945897e, the first on the master with its substrate tap
+strips (design note 5.10): direction_preferred, direction_null,
+t_window, null_lead, pulse_width, run_end, dark_preferred, dark_null and
+op_direction. The five other direction runs meet them. The tester run at
+ss_cold, DSET 0, which stopped at 41.91 us on the master before the tap
+strips, completes in that CI run with all 32 bits right. The figures of
+sections 4 to 9 come from runs of the master before the tap strips,
+as each names, and were not run again on the present master.
 
 The settling times of ``make settle``, the delays of ``make delays``, the
 light levels of ``make robust`` and ``make bright``, and the curves of

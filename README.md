@@ -49,34 +49,35 @@ delay settings and mismatch samples that it names.
 
 | Row | Limit | Worst figure | Where | View | Run (bench) | Status |
 |---|---|---|---|---|---|---|
-| fall_mismatch | at most 6 % | 3.20 % | tt, DSET 3, sample 3 | drawn blocks | mismatch, 5 samples at DSET 0 and 3 | met |
-| fall_mismatch_stretch | at most 4 % | 3.20 % (10 of 10 samples under 4 %) | tt, DSET 3, sample 3 | drawn blocks | mismatch | met (stretch) |
-| fall_mismatch_logic (project) | at most 6 % | 2.84 % | tt, DSET 3, sample 5 | drawn blocks | mismatch | met |
+| fall_mismatch | at most 6 % | 3.31 % | tt, DSET 3, sample 3 | drawn blocks | mismatch, 5 samples at DSET 0 and 3 | met |
+| fall_mismatch_stretch | at most 4 % | 3.31 % (10 of 10 samples under 4 %) | tt, DSET 3, sample 3 | drawn blocks | mismatch | met (stretch) |
+| fall_mismatch_logic (project) | at most 6 % | 2.95 % | tt, DSET 3, sample 3 | drawn blocks | mismatch | met |
 | iref_trimmed | at most 5 % | 1.72 % | ss_cold, 27 C, 1.08 V | reference and master extracted | trim | met |
 | iref_line | at most 3 % | 1.32 % | ss_cold | reference and master extracted | line | met |
-| startup_ramp_1us | at most 20 us | 4.01 us | ss_cold; reference into the master input alone, no test mirror, transient started from the bench's on-state node guess (the row's reference starts later) | reference and master extracted | startup | met |
+| startup_ramp_1us | at most 20 us | 4.00 us | ss_cold; reference into the master input alone, no test mirror, transient started from the bench's on-state node guess (the row's reference starts later) | reference and master extracted | startup | met |
 | startup_ramp_10ms | at most 20 us | 0 us | every corner; same bench | reference and master extracted | startup | met |
 | testpin_copy | at most 2 % | 0.55 % | ss_cold, sample 5 | drawn blocks | testpin, 5 samples | met |
 | direction_typ | 0 errors | 0 | tt, DSET 0 | drawn blocks | direction | met |
-| direction_preferred | at least 16 | 16 | every corner and DSET | drawn blocks | direction | met |
-| direction_null | 0 | 0 | every corner and DSET | drawn blocks | direction | met |
+| direction_preferred | at least 16 | 16 | five of six runs | drawn blocks | direction | **open** (tool): ff_hot, DSET 0 stops at 55.76 us |
+| direction_null | 0 | 0 | five of six runs | drawn blocks | direction | **open** (tool): ff_hot, DSET 0 stops at 55.76 us |
 | flicker_null | 0 | 0 | tt, DSET 0 and 3 | drawn blocks | flicker | met (stretch) |
 | supply_current | at most 12 uA | 8.58 uA | tt, DSET 0, lit | drawn blocks | supply, DSET 0 and 3 | met |
 | delay_1us (project) | 0.9 to 1.1 us | 1.020 us | tt, DSET 0 | drawn blocks | mismatch | met |
 | delay_4us (project) | 3.6 to 4.4 us | 3.952 us | tt, DSET 3 | drawn blocks | mismatch | met |
-| t_window (project) | at least 200 ns | 548.4 ns | ff_hot, DSET 0 | drawn blocks | direction | met |
-| null_lead (project) | at least 150 ns | 201.7 ns | ss_cold, DSET 3 | drawn blocks | direction | met |
-| pulse_width (project) | at least 300 ns | 546.3 ns | ff_hot, DSET 0 | drawn blocks | direction | met |
-| run_end (project) | at least 1 us | 1.10 us | ss_cold, DSET 3 | drawn blocks | direction | met |
+| t_window (project) | at least 200 ns | 1,147.5 ns | tt, DSET 0, five of six runs | drawn blocks | direction | **open** (tool): ff_hot, DSET 0 stops at 55.76 us |
+| null_lead (project) | at least 150 ns | 201.7 ns | ss_cold, DSET 3, five of six runs | drawn blocks | direction | **open** (tool): ff_hot, DSET 0 stops at 55.76 us |
+| pulse_width (project) | at least 300 ns | 701.7 ns | tt, DSET 0, five of six runs | drawn blocks | direction | **open** (tool): ff_hot, DSET 0 stops at 55.76 us |
+| run_end (project) | at least 1 us | 1.10 us | ss_cold, DSET 3, five of six runs | drawn blocks | direction | **open** (tool): ff_hot, DSET 0 stops at 55.76 us |
 | recovery (project) | at most 20 us | 3.07 us | tt, DSET 3 | drawn blocks | direction | met |
-| dark_preferred (project) | at least 16 | 16 | every corner and DSET | drawn blocks | direction | met |
-| dark_null (project) | 0 | 0 | every corner and DSET | drawn blocks | direction | met |
+| dark_preferred (project) | at least 16 | 16 | five of six runs | drawn blocks | direction | **open** (tool): ff_hot, DSET 0 stops at 55.76 us |
+| dark_null (project) | 0 | 0 | five of six runs | drawn blocks | direction | **open** (tool): ff_hot, DSET 0 stops at 55.76 us |
 | global_step_pulses (project) | 0 | 0 | every corner, DSET 0 and 3 | drawn blocks | mismatch, nominal | met |
-| op_mismatch, op_direction (project) | 0 | 0 | every run | drawn blocks | mismatch, direction | met |
+| op_mismatch (project) | 0 | 0 | every run | drawn blocks | mismatch | met |
+| op_direction (project) | 0 | 0 | five of six runs | drawn blocks | direction | **open** (tool): ff_hot, DSET 0 stops at 55.76 us |
 | op_mismatch_samples, op_flicker, op_supply (project) | 0 | 0 | every run | drawn blocks | each row bench | met |
-| op_tester (project) | 0 | 0 | five of six runs; 0 at 5 ns in the sixth | drawn blocks | tester | **open** (tool): ss_cold, DSET 0 stops at 41.91 us |
+| op_tester (project) | 0 | 0 | every run | drawn blocks | tester | met |
 | injector_current (project) | 90 to 110 nA | 99.5 to 100.1 nA | tt, DSET 0 and 3 | drawn blocks | master | met |
-| tester_bits | 0 | 0 | five of six runs; 0 at 5 ns in the sixth | drawn blocks, logic in Icarus | tester | **open** (tool), the same run |
+| tester_bits | 0 | 0 | every corner and DSET | drawn blocks, logic in Icarus | tester | met |
 | model_fall_agreement | at most 10 % | 6.60 % | ff_hot | model against a transistor slice, drawn blocks | model | met |
 | sequencer_bench | 0 failures | 0 | | RTL in Icarus | sequencer | met |
 | sequencer_reset | 0 unknown bits | 0 | | RTL in Icarus | sequencer | met |
@@ -154,56 +155,59 @@ the photodiode node from 71.5 to 86.6 fF dark, and the F' load adds
 the T window (doc/open_rows.rst, section 4).
 
 One row transient stops with "timestep too small" in the sign-off of
-the present pixel (the CI runs below): the tester run at ss_cold, DSET 0 (41.91 us, while
-the injectors sweep the row). Design note 4.4 traces such stops to
-ngspice retrying the kit's OSDI devices from a diverged Newton iterate,
-so the two rows it feeds, tester_bits and op_tester, stand in
-`signoff/pending` with reasons that start with "tool:". The same deck
-with a 5 ns maximum step through the stand-in configuration
-(benches/standin/standin.toml) completes and reads all 32 bits right.
-The stops move with the circuit: the direction run and the nominal
-mismatch run at ff_hot, DSET 3, which stopped on the pixel before the
-F' load change, complete now. doc/standin.rst sets the direction and
-mismatch benches at every corner, DSET 0 and 3 and sample, run again at
-5 ns on the present pixel, beside the CI run of 35dc486: no 5 ns run
-stops, and every figure agrees within 1% of its row's limit (the largest
-share 1.37 ns of the 2 ns allowed on the T window, tt, DSET 3). The
-10 ns table doc/standin_10ns.rst, and `make robust` and `make bright`
+the present design (the CI run of 945897e below): the direction run at
+ff_hot, DSET 0 (55.76 us, during the preferred sweep, trouble reported
+at dset1). Design note 4.4 traces such stops to ngspice retrying the
+kit's OSDI devices from a diverged Newton iterate, so the nine rows it
+feeds stand in `signoff/pending` with reasons that start with "tool:".
+The stops move with the circuit: this run completed on the master
+before its substrate tap strips (design note 5.10), and the tester run
+at ss_cold, DSET 0, which stopped at 41.91 us on that master, completes
+now with all 32 bits right. doc/standin.rst sets the direction and
+mismatch benches at every corner, DSET 0 and 3 and sample, run at 5 ns
+on the master before the tap strips, beside the CI run of 35dc486: no
+5 ns run stopped, and every figure agreed within 1% of its row's limit.
+It was not run again on the present master. The 10 ns table
+doc/standin_10ns.rst, and `make robust` and `make bright`
 (doc/robust.rst, doc/bright_light.rst), are records of the pixel before
 the retune and were not run again.
 
-On a clean clone beside nothing but the tools, `.ci/run` passed with an
-empty HOME in 43.5 minutes on 8 cores with nothing else running (commit
-32e8918, 2026-12-23, 19:06 UTC; the commits after it change only
-documents): the row configuration ends SIGNOFF OPEN with only the two
-pending 'tool:' rows of the tester run at ss_cold, DSET 0 open (its rows
-took 40.9 minutes and its planted faults 1.4 minutes), the three drawn
-blocks end SIGNOFF PASS, and `make test` passes 80 tests. Its sources are
-those of 35dc486 (the KLU trial of design note 4.11 between them was
-reverted), whose CI run three hours earlier passed in 35.7 minutes with
-every figure the same, value for value; the machine ran the same decks
-about 23% slower in the evening. The CPU time of each bench of the row
+On a clean clone beside nothing but the tools, `.ci/run` with an empty
+HOME on 8 cores with nothing else running FAILED on commit 945897e
+(2026-12-24, 10:54 UTC, 49.4 minutes): the row configuration ended
+SIGNOFF FAIL on the nine direction rows of the stopped ff_hot, DSET 0
+run, which were not yet in `signoff/pending`; the three drawn blocks
+ended SIGNOFF PASS. `make test` did not run in it; run afterwards in that
+clone it passed 87 tests. The pending list now holds those nine rows and
+no longer the two tester rows; .ci/run was not run again on the commit
+that changed it. The earlier record: on commit 32e8918 (2026-12-23,
+19:06 UTC) `.ci/run` passed in 43.5 minutes, the row configuration
+SIGNOFF OPEN on the two tester rows, and 35dc486, the same sources,
+passed three hours earlier in 35.7 minutes. The CPU time of each bench of the row
 configuration, taken from the file times of its run folders in the
 sign-off run (each run is one ngspice or command process on one core),
 is:
 
-| bench | runs | core-minutes, CI of 32e8918 | core-minutes, CI of 35dc486 | core-minutes, CI of e0efa3b | core-minutes, CI of 7e0f481 | core-minutes, CI of 428b771 |
-|---|---|---|---|---|---|---|
-| tester | 6 | 88.4 | 70.1 | 88.3 | 90.2 | 79.8 |
-| direction | 6 | 112.6 | 89.7 | 60.1 | 58.1 | 58.6 |
-| mismatch | 16 | 44.7 | 39.2 | 53.3 | 46.8 | 47.0 |
-| supply | 2 | 25.0 | 20.5 | 21.6 | 22.3 | 19.7 |
-| model | 3 | 5.0 | 4.6 | 4.9 | 4.8 | 4.4 |
-| flicker | 2 | 4.1 | 3.4 | 3.4 | 3.7 | 3.9 |
-| master | 2 | 2.8 | 2.1 | 2.0 | 2.2 | 2.1 |
-| startup | 3 | 1.6 | 1.4 | 1.7 | 1.6 | 1.5 |
-| trim | 9 | 1.3 | 1.3 | 1.4 | 1.6 | 1.3 |
-| flow | 1 | 1.3 | 1.3 | 1.4 | 1.3 | 1.2 |
-| testpin, line, sequencer | 19 | 0.4 | 0.3 | 0.3 | 0.4 | 0.3 |
-| **sum** | 69 | **287.2** | **234.1** | **238.4** | **232.9** | **220.0** |
+| bench | runs | core-minutes, CI of 945897e | core-minutes, CI of 32e8918 | core-minutes, CI of 35dc486 | core-minutes, CI of e0efa3b | core-minutes, CI of 7e0f481 | core-minutes, CI of 428b771 |
+|---|---|---|---|---|---|---|---|
+| tester | 6 | 105.0 | 88.4 | 70.1 | 88.3 | 90.2 | 79.8 |
+| direction | 6 | 115.4 | 112.6 | 89.7 | 60.1 | 58.1 | 58.6 |
+| mismatch | 16 | 50.0 | 44.7 | 39.2 | 53.3 | 46.8 | 47.0 |
+| supply | 2 | 25.4 | 25.0 | 20.5 | 21.6 | 22.3 | 19.7 |
+| model | 3 | 5.6 | 5.0 | 4.6 | 4.9 | 4.8 | 4.4 |
+| flicker | 2 | 4.4 | 4.1 | 3.4 | 3.4 | 3.7 | 3.9 |
+| master | 2 | 2.4 | 2.8 | 2.1 | 2.0 | 2.2 | 2.1 |
+| startup | 3 | 1.9 | 1.6 | 1.4 | 1.7 | 1.6 | 1.5 |
+| trim | 9 | 1.8 | 1.3 | 1.3 | 1.4 | 1.6 | 1.3 |
+| flow | 1 | 1.6 | 1.3 | 1.3 | 1.4 | 1.3 | 1.2 |
+| testpin, line, sequencer | 19 | 0.4 | 0.4 | 0.3 | 0.3 | 0.4 | 0.3 |
+| **sum** | 69 | **313.9** | **287.2** | **234.1** | **238.4** | **232.9** | **220.0** |
 
 **The run budget of 200 core-minutes and the aim of 30 minutes of CI are
-not met, and the dark-edge bench made it worse.** The same runs took
+not met, and the dark-edge bench made it worse.** The CI of 945897e
+took 313.9 core-minutes, its tester runs all complete (the sixth no
+longer stops after 2.8 minutes) and its direction run at ff_hot, DSET 0
+stopping after 13 minutes. The same runs took
 287.2 core-minutes in the CI of 32e8918 and 234.1 in that of 35dc486,
 three hours apart. In the CI of 35dc486 the direction runs, each with a bright bar passed both ways, took 13.2 to
 16.3 minutes (89.7 core-minutes for the six), against 60.1 core-minutes
