@@ -136,8 +136,11 @@ Routing violations of the sequencer    0               0              OpenROAD f
 Sequencer slack, slow and fast         0 ns            0.407, 0.168   hold, 5 % derate
 ====================================== =============== ============== ==========================
 
-One run stops with "timestep too small" and gives no figure: the tester
-run at ss_cold, DSET 0 (41.91 us). The same deck with a 5 ns maximum
+In that run (the master before its substrate tap strips) one run stops
+with "timestep too small" and gives no figure: the tester run at
+ss_cold, DSET 0 (41.91 us). On the present master (CI run of 945897e)
+every tester run completes and the direction run at ff_hot, DSET 0
+stops instead (section 11). The same deck with a 5 ns maximum
 step completes and reads all 32 bits right (doc/open_rows.rst,
 section 2). The fall-delay mismatch
 meets the 4% aim in all ten samples (1.38% to 2.98% at DSET 0, 1.47% to

@@ -64,6 +64,14 @@ lengthened.
 2. Rows whose runs stop
 =======================
 
+On the present master, with its substrate tap strips (design note
+5.10), the CI run of 945897e stops in one row run: the direction run at
+ff_hot, DSET 0 at 55.76 us (trouble reported at dset1), so its nine rows
+stand in the pending list; the five other direction runs meet them, and
+all six tester runs complete with every bit right. No stand-in of that
+direction run is recorded here. What follows is of the master before
+the tap strips.
+
 On the present pixel (F' load 5.4/10 um, design note 3.13) one row run
 stops with "timestep too small": the tester run at ss_cold, DSET 0 at
 41.91 us (``signoff sim`` of the tester bench on that pixel), so
