@@ -68,8 +68,11 @@ On the present master, with its substrate tap strips (design note
 5.10), the CI run of 945897e stops in one row run: the direction run at
 ff_hot, DSET 0 at 55.76 us (trouble reported at dset1), so its nine rows
 stand in the pending list; the five other direction runs meet them, and
-all six tester runs complete with every bit right. No stand-in of that
-direction run is recorded here. What follows is of the master before
+all six tester runs complete with every bit right. The same deck with
+a 5 ns maximum step (``signoff sim benches/standin/standin.toml direction
+--corner ff_hot --at dset=0 --at tmax=5n``, on commit 945897e) completes:
+16 preferred and 0 null pixels, T window 548.7 ns, null lead 414.3 ns,
+pulse 546.6 ns, run end 2.48 us, 16 and 0 in the dark, op_fallback 0. What follows is of the master before
 the tap strips.
 
 On the present pixel (F' load 5.4/10 um, design note 3.13) one row run

@@ -160,7 +160,10 @@ ff_hot, DSET 0 (55.76 us, during the preferred sweep, trouble reported
 at dset1). Design note 4.4 traces such stops to ngspice retrying the
 kit's OSDI devices from a diverged Newton iterate, so the nine rows it
 feeds stand in `signoff/pending` with reasons that start with "tool:".
-The stops move with the circuit: this run completed on the master
+The same deck with a 5 ns maximum step through the stand-in
+configuration (benches/standin/standin.toml) completes on commit
+945897e: 16 preferred and 0 null pixels, T window 548.7 ns, pulse
+546.6 ns (doc/open_rows.rst, section 2). The stops move with the circuit: this run completed on the master
 before its substrate tap strips (design note 5.10), and the tester run
 at ss_cold, DSET 0, which stopped at 41.91 us on that master, completes
 now with all 32 bits right. doc/standin.rst sets the direction and
