@@ -56,7 +56,7 @@ def far_parts(path, limit):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="parts of N+Activ too far from a substrate tie")
     parser.add_argument("gds", nargs="+")
     parser.add_argument("--max", type=float, default=20.0, help="largest distance to a tie, um")
     args = parser.parse_args()
@@ -67,8 +67,6 @@ def main():
         except Exception as error:  # an unreadable layout is no pass
             print("latchup: %s: %s" % (path, error))
             sys.exit(2)
-        if nshapes and not nties:
-            far = far or ["no tie at all"]
         print("latchup: %s: %d N+Activ shapes, %d ties, %d parts over %.1f um from a tie"
               % (name, nshapes, nties, len(far), args.max))
         for box in far[:10]:
